@@ -1,0 +1,68 @@
+* wiltune in its transient bench
+* The bench script sets every parameter below with .param lines ahead of this file.
+
+* bit levels from the codes
+.param bank0v={vdd*(bank-2*floor(bank/2))} bank1v={vdd*(floor(bank/2)-2*floor(bank/4))} bank2v={vdd*floor(bank/4)}
+.param trim0v={vdd*(trim-2*floor(trim/2))} trim1v={vdd*(floor(trim/2)-2*floor(trim/4))}
+.param trim2v={vdd*(floor(trim/4)-2*floor(trim/8))} trim3v={vdd*(floor(trim/8)-2*floor(trim/16))}
+.param trim4v={vdd*(floor(trim/16)-2*floor(trim/32))} trim5v={vdd*floor(trim/32)}
+
+XWT INP INN OUTP OUTN VTUNE IREF BANK0 BANK1 BANK2 TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5
++ EN CLK READY VDDA VDDD 0 wiltune
+
+* supplies, apart so that each is counted
+VDDA VDDA 0 {vdd}
+VDDD VDDD 0 {vdd}
+VREFS REFS 0 {vdd}
+
+* enable and 40 MHz clock, 100 ps edges through 50 ohm
+VEN ENS 0 pwl(0 0 {t_en} 0 {t_en+100p} {vdd} {t_off} {vdd} {t_off+100p} 0)
+REN ENS EN 50
+VENB ENBS 0 pwl(0 {vdd} {t_en} {vdd} {t_en+100p} 0 {t_off} 0 {t_off+100p} {vdd})
+VCLK CLKS 0 pulse(0 {vdd} 5n 100p 100p 12.4n 25n)
+RCLK CLKS CLK 50
+
+* bench reference: kit PMOS mirror, 20 uA into IREF while EN is high
+IREFB REFD 0 20u
+XMRD REFD REFD REFS REFS sg13_lv_pmos w=4u l=2u ng=1
+XMRO REFO REFD REFS REFS sg13_lv_pmos w=4u l=2u ng=1
+XMRS IREFM ENBR REFO REFS sg13_lv_pmos w=2u l=0.13u ng=1
+VIREF IREFM IREF 0
+RENB ENBS ENBR 50
+
+* static controls through source resistance
+VVTUNE VTS 0 {vtune}
+RVTUNE VTS VTUNE 1k
+VBANK0 BK0 0 {bank0v}
+RBANK0 BK0 BANK0 1k
+VBANK1 BK1 0 {bank1v}
+RBANK1 BK1 BANK1 1k
+VBANK2 BK2 0 {bank2v}
+RBANK2 BK2 BANK2 1k
+VTRIM0 TR0 0 {trim0v}
+RTRIM0 TR0 TRIM0 1k
+VTRIM1 TR1 0 {trim1v}
+RTRIM1 TR1 TRIM1 1k
+VTRIM2 TR2 0 {trim2v}
+RTRIM2 TR2 TRIM2 1k
+VTRIM3 TR3 0 {trim3v}
+RTRIM3 TR3 TRIM3 1k
+VTRIM4 TR4 0 {trim4v}
+RTRIM4 TR4 TRIM4 1k
+VTRIM5 TR5 0 {trim5v}
+RTRIM5 TR5 TRIM5 1k
+CREADY READY 0 20f
+
+* two tones from a 100 ohm differential source, from t_rf on
+VSP1 SP SP2 dc 0 sin(0 {a1/2} {f1} {t_rf})
+VSP2 SP2 0 dc 0 sin(0 {a2/2} {f2} {t_rf})
+VSN1 SN SN2 dc 0 sin(0 {-a1/2} {f1} {t_rf})
+VSN2 SN2 0 dc 0 sin(0 {-a2/2} {f2} {t_rf})
+RSP SP INP 50
+RSN SN INN 50
+
+* mixer load
+RLP OUTP 0 100
+CLP OUTP 0 0.3p
+RLN OUTN 0 100
+CLN OUTN 0 0.3p

@@ -1,0 +1,45 @@
+* wt_rf in its AC bench
+* The trim search changes bank, vtune, code and probe with alterparam and reset.
+.param bank=0 vtune=0.6 code=0 probe=0 iref_ua=20
+
+* bit levels from the codes
+.param bank0v={vdd*(bank-2*floor(bank/2))} bank1v={vdd*(floor(bank/2)-2*floor(bank/4))} bank2v={vdd*floor(bank/4)}
+.param code0v={vdd*(code-2*floor(code/2))} code1v={vdd*(floor(code/2)-2*floor(code/4))}
+.param code2v={vdd*(floor(code/4)-2*floor(code/8))} code3v={vdd*(floor(code/8)-2*floor(code/16))}
+.param code4v={vdd*(floor(code/16)-2*floor(code/32))} code5v={vdd*floor(code/32)}
+
+XRF INP INN OUTP OUTN VTUNE IREF BANK0 BANK1 BANK2 CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 BIASEN MUTE VDDA 0 wt_rf
+
+* supply, reference and static controls
+VDDA VDDA 0 {vdd}
+IREF 0 IREF {iref_ua*1e-6}
+VTUNE VTUNE 0 {vtune}
+VBANK0 BANK0 0 {bank0v}
+VBANK1 BANK1 0 {bank1v}
+VBANK2 BANK2 0 {bank2v}
+VCODE0 CODE0 0 {code0v}
+VCODE1 CODE1 0 {code1v}
+VCODE2 CODE2 0 {code2v}
+VCODE3 CODE3 0 {code3v}
+VCODE4 CODE4 0 {code4v}
+VCODE5 CODE5 0 {code5v}
+VBIASEN BIASEN 0 {vdd}
+VMUTE MUTE 0 0
+
+* 100 ohm differential source, 1 V differential
+VSP SP 0 dc 0 ac {probe==0 ? 0.5 : 0}
+VSN SN 0 dc 0 ac {probe==0 ? -0.5 : 0}
+RSP SP INP 50
+RSN SN INN 50
+
+* mixer load
+RLP OUTP 0 100
+CLP OUTP 0 0.3p
+RLN OUTN 0 100
+CLN OUTN 0 0.3p
+
+* tank probes: the other tank shorted, so Cc adds only capacitance to the probed one
+CSH2 XRF.T2P XRF.T2N {probe==1 ? 1n : 1e-21}
+CSH1 XRF.T1P XRF.T1N {probe==2 ? 1n : 1e-21}
+IPR1 XRF.T1N XRF.T1P dc 0 ac {probe==1 ? 1 : 0}
+IPR2 XRF.T2N XRF.T2P dc 0 ac {probe==2 ? 1 : 0}

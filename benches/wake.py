@@ -1,0 +1,102 @@
+"""Wake-up bench: from EN to every bias current settled and the output unmuted"""
+
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "python"))
+
+import numpy as np
+
+from wiltune.bench import Bench, BenchError, Transient
+from wiltune.trim import Trim
+from wiltune.spice import Session
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from trim import trimmed  # noqa: E402
+
+T_EN = 20e-9
+CLOCK = 25e-9
+SETTLE = 0.02
+TAIL = 50e-9
+DEVICE = "@n.xwt.xrf.{}.nsg13_lv_nmos[ids]"
+TAILS = {
+    "gm_tail": ["xgm.xm3"],
+    "buf_tail_p": ["xbuf.xm3"],
+    "buf_tail_n": ["xbuf.xm4"],
+    "pair1": ["xcore.xn1.xm1", "xcore.xn1.xm2"],
+    "pair2": ["xcore.xn2.xm1", "xcore.xn2.xm2"],
+}
+
+
+def last_outside(time, value, final, share):
+    """Last time the value lies outside share of its final value."""
+    outside = np.abs(value - final) > share * abs(final)
+    if not outside.any():
+        return time[0]
+    return time[np.nonzero(outside)[0][-1] + 1] if outside[-1] == False else None  # noqa: E712
+
+
+def wake(bench, result):
+    stop = T_EN + (2 + 16 + result.code + 1) * CLOCK + 400e-9
+    params = dict(bank=result.bank, vtune=result.vtune, trim=result.code,
+                  t_en=T_EN, t_off=1.0, t_rf=1.0, a1=0.0, a2=0.0, f1=2.44e9, f2=2.34e9)
+    devices = [DEVICE.format(name) for names in TAILS.values() for name in names]
+    vectors = ["i(vdda)", "i(vddd)", "i(viref)", "v(ready)", "v(xwt.mute)"] + devices
+    control = [
+        "save " + " ".join(vectors),
+        f"tran 20p {stop:.4g} 0 40p",
+        "wrdata wake.txt " + " ".join(vectors),
+    ]
+    run = Transient(bench, "wake", params, control)
+    run.run()
+    time, columns = run.data("wake.txt")
+    i_vdda, i_vddd, i_iref, ready, mute = columns[:5]
+    currents = {}
+    index = 5
+    for name, names in TAILS.items():
+        currents[name] = sum(columns[index + k] for k in range(len(names)))
+        index += len(names)
+
+    late = time >= time[-1] - TAIL
+    settled = {}
+    for name, current in currents.items():
+        final = current[late].mean()
+        if final < 10e-6:
+            raise BenchError(f"{name} carries only {final * 1e6:.3f} uA when enabled")
+        moment = last_outside(time, current, final, SETTLE)
+        if moment is None:
+            raise BenchError(f"{name} is not within 2% of its final value at the end")
+        settled[name] = moment
+        bench.progress(f"{name} {final * 1e3:.4f} mA, within 2% from {moment * 1e6:.4f} us")
+
+    muted = np.nonzero((mute > 0.5 * bench.vdd) & (time > T_EN))[0]
+    if muted.size == 0 or time[muted[0]] > T_EN + CLOCK:
+        raise BenchError("MUTE is not high just after EN rises")
+    high = np.nonzero((ready > 0.5 * bench.vdd) & (time > T_EN))[0]
+    if high.size == 0:
+        raise BenchError("READY never rises")
+    unmuted = np.nonzero((mute < 0.5 * bench.vdd) & (time > time[muted[0]]))[0]
+    if unmuted.size == 0:
+        raise BenchError("MUTE is never released")
+    t_ready = time[high[0]]
+    t_unmute = time[unmuted[0]]
+    if np.any(mute[unmuted[0]:] > 0.5 * bench.vdd):
+        raise BenchError("MUTE rises again after its release")
+    done = max([t_unmute, t_ready] + list(settled.values()))
+    power = bench.vdd * (-i_vdda[late].mean() - i_vddd[late].mean()) + bench.vdd * i_iref[late].mean()
+    return done - T_EN, t_ready - T_EN, power, currents, time
+
+
+def main():
+    bench = Bench("wake")
+    session, search, result = trimmed(bench)
+    session.close()
+    t_wake, t_ready, power, currents, time = wake(bench, result)
+    bench.figure("t_us", t_wake * 1e6)
+    bench.figure("ready_us", t_ready * 1e6)
+    bench.figure("pon_mw", power * 1e3)
+    bench.figure("code", result.code)
+
+
+if __name__ == "__main__":
+    main()

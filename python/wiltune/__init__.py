@@ -1,0 +1,39 @@
+"""Wiltune filter trim and measurement"""
+
+from .measure import (
+    Bandwidth,
+    Gap,
+    MeasureError,
+    NoEdgeError,
+    Resonance,
+    SplitBandError,
+    bandwidth,
+    beat_period,
+    coverage_gap,
+    gnet,
+    ring_ratio,
+)
+from .spice import Session, SpiceError, kit_osdi
+from .trim import Evaluation, Trim, TrimError, TrimResult, TuneRow
+
+__all__ = [
+    "Bandwidth",
+    "Evaluation",
+    "Gap",
+    "MeasureError",
+    "NoEdgeError",
+    "Resonance",
+    "Session",
+    "SpiceError",
+    "SplitBandError",
+    "Trim",
+    "TrimError",
+    "TrimResult",
+    "TuneRow",
+    "bandwidth",
+    "beat_period",
+    "coverage_gap",
+    "gnet",
+    "kit_osdi",
+    "ring_ratio",
+]

@@ -1,0 +1,207 @@
+"""Bench set-up shared by the command benches"""
+
+import os
+import sys
+from pathlib import Path
+
+from .spice import kit_osdi
+
+ROOT = Path(__file__).resolve().parents[2]
+LEAVES = ("wt_gm", "wt_ngm", "wt_var", "wt_bank", "wt_dac", "wt_buf")
+LEVELS = ("spice/wt_ind.spice", "spice/wt_core.spice", "spice/wt_rf.spice")
+MODELS = "ihp-sg13g2/libs.tech/ngspice/models"
+
+# Corners of the locked limits, for runs outside signoff
+CORNERS = {
+    "tt": ("tt", 1.2, 27, "typ"),
+    "ss_cold": ("ss", 1.08, -40, "wcs"),
+    "ff_hot": ("ff", 1.32, 85, "bcs"),
+}
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+class Bench:
+    """Run folder, corner and deck of one command bench.
+
+    Under signoff the header and the cell netlists come from the
+    environment. Run by hand (make), the bench writes its own header for
+    the corner in WILTUNE_CORNER (default tt) and takes the leaf netlists
+    from build/xschem.
+    """
+
+    def __init__(self, name):
+        self.name = name
+        self.corner = os.environ.get("SIGNOFF_CORNER") or os.environ.get("WILTUNE_CORNER", "tt")
+        folder = os.environ.get("SIGNOFF_DIR")
+        if folder:
+            self.folder = Path(folder)
+            self.header = Path(self._need("SIGNOFF_HEADER"))
+            self.netlist = Path(self._need("SIGNOFF_NETLIST"))
+            self.vdd = float(self._need("SIGNOFF_VDD"))
+            self.temp = float(self._need("SIGNOFF_TEMP"))
+        else:
+            self.folder = ROOT / "build" / "bench" / name / self.corner
+            self.folder.mkdir(parents=True, exist_ok=True)
+            self._local_files()
+        self.seed = os.environ.get("SIGNOFF_SEED", "")
+        self.osdi = kit_osdi()
+
+    def _need(self, key):
+        value = os.environ.get(key)
+        if not value:
+            raise BenchError(f"{key} is not set")
+        return value
+
+    def _local_files(self):
+        if self.corner not in CORNERS:
+            raise BenchError(f"unknown corner {self.corner}")
+        process, vdd, temp, passive = CORNERS[self.corner]
+        pdk = os.environ.get("PDK_ROOT")
+        if not pdk:
+            raise BenchError("PDK_ROOT is not set")
+        models = Path(pdk) / MODELS
+        self.vdd = vdd
+        self.temp = temp
+        self.header = self.folder / "header.spice"
+        self.header.write_text(
+            f"* {self.corner}\n"
+            f".lib {models}/cornerMOSlv.lib mos_{process}\n"
+            f".lib {models}/cornerRES.lib res_{passive}\n"
+            f".lib {models}/cornerCAP.lib cap_{passive}\n"
+            f".temp {temp}\n.param vdd={vdd}\n"
+        )
+        self.netlist = self.folder / "cells.spice"
+        parts = []
+        for cell in LEAVES:
+            path = ROOT / "build" / "xschem" / f"{cell}.spice"
+            if not path.is_file():
+                raise BenchError(f"{path} is missing: run make netlist")
+            parts.append(path.read_text())
+        self.netlist.write_text("\n".join(parts))
+
+    def deck(self, body, levels=LEVELS, extra=()):
+        """Write the bench deck: header, cells, upper levels, body."""
+        lines = [f"* wiltune {self.name} bench at {self.corner}"]
+        lines.append(f".include {self.header}")
+        lines.append(f".include {self.netlist}")
+        for level in list(levels) + list(extra):
+            path = ROOT / level
+            if not path.is_file():
+                raise BenchError(f"{path} is missing")
+            lines.append(f".include {path}")
+        for part in body:
+            path = ROOT / part
+            if not path.is_file():
+                raise BenchError(f"{path} is missing")
+            lines.append(f".include {path}")
+        lines.append(".param vdd=" + repr(self.vdd))
+        lines.append(".end")
+        path = self.folder / f"{self.name}.sp"
+        path.write_text("\n".join(lines) + "\n")
+        return path
+
+    def figure(self, name, value, unit=""):
+        """Print one figure as signoff reads it."""
+        if value is None or value != value:
+            raise BenchError(f"figure {name} has no value")
+        print(f"{name} = {value:.6g}", flush=True)
+
+    def progress(self, text):
+        print(f"{self.name} {self.corner}: {text}", file=sys.stderr, flush=True)
+
+
+SEQUENCER = "build/seq/wt_seq_cosim.vvp"
+STDCELL = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+MACRO = ("spice/wt_seq_io.spice", "spice/wiltune.spice")
+
+
+def _spice_value(value):
+    if isinstance(value, str):
+        return value
+    return repr(float(value)) if isinstance(value, float) else str(value)
+
+
+class Transient:
+    """One batch ngspice run of the whole macro with its sequencer."""
+
+    def __init__(self, bench, name, params, control, timeout=1800):
+        self.bench = bench
+        self.name = name
+        self.params = dict(params)
+        self.control = control
+        self.timeout = timeout
+
+    def write(self):
+        bench = self.bench
+        sequencer = ROOT / SEQUENCER
+        if not sequencer.is_file():
+            raise BenchError(f"{sequencer} is missing: run make")
+        link = bench.folder / "wt_seq_io.vvp"
+        if link.is_symlink() or link.exists():
+            link.unlink()
+        link.symlink_to(sequencer)
+        stdcell = Path(os.environ.get("PDK_ROOT", "/nonexistent")) / STDCELL
+        if not stdcell.is_file():
+            raise BenchError(f"{stdcell} is missing")
+        lines = [f"* wiltune {self.name} transient at {bench.corner}"]
+        lines.append(f".include {bench.header}")
+        lines.append(f".include {bench.netlist}")
+        lines.append(f".include {stdcell}")
+        for level in LEVELS + MACRO:
+            lines.append(f".include {ROOT / level}")
+        lines.append(".param " + " ".join(f"{key}={_spice_value(value)}"
+                                          for key, value in self.params.items()))
+        lines.append(f".include {ROOT / 'benches/macro_tran.inc'}")
+        lines.append(".control")
+        lines.append("set num_threads=1")
+        lines.extend(self.control)
+        lines.append("quit 0")
+        lines.append(".endc")
+        lines.append(".end")
+        path = bench.folder / f"{self.name}.sp"
+        path.write_text("\n".join(lines) + "\n")
+        return path
+
+    def run(self):
+        """Run the deck and return its output lines; fail on any error."""
+        import subprocess
+        deck = self.write()
+        init = self.bench.folder / ".spiceinit"
+        init.write_text("".join(f"osdi {path}\n" for path in self.bench.osdi)
+                        + "set num_threads=1\n")
+        environment = dict(os.environ)
+        environment["SPICE_USERINIT_DIR"] = str(self.bench.folder)
+        self.bench.progress(f"{self.name}: ngspice -b {deck.name}")
+        try:
+            done = subprocess.run(["ngspice", "-b", str(deck)], cwd=self.bench.folder,
+                                  capture_output=True, text=True, timeout=self.timeout,
+                                  env=environment, stdin=subprocess.DEVNULL)
+        except subprocess.TimeoutExpired:
+            raise BenchError(f"{self.name}: ngspice ran past {self.timeout} s")
+        log = self.bench.folder / f"{self.name}.log"
+        log.write_text(done.stdout + done.stderr)
+        text = done.stdout + done.stderr
+        bad = [line for line in text.splitlines()
+               if line.lower().startswith("error") or "timestep too small" in line.lower()
+               or "simulation interrupted" in line.lower()]
+        if done.returncode != 0 or bad:
+            raise BenchError(f"{self.name}: ngspice failed (exit {done.returncode}): "
+                             + "; ".join(bad[:5]) + f", see {log}")
+        return done.stdout.splitlines()
+
+    def data(self, filename):
+        """Read a wrdata file as columns: time then each vector."""
+        import numpy as np
+        path = self.bench.folder / filename
+        if not path.is_file():
+            raise BenchError(f"{path} was not written")
+        table = np.loadtxt(path)
+        if table.ndim != 2 or table.shape[0] < 10:
+            raise BenchError(f"{path} holds too few points")
+        if not np.all(np.isfinite(table)):
+            raise BenchError(f"{path} holds NaN or inf")
+        time = table[:, 0]
+        return time, [table[:, column] for column in range(1, table.shape[1], 2)]

@@ -1,0 +1,263 @@
+"""Filter response measurements"""
+
+from dataclasses import dataclass
+from typing import NamedTuple, Optional
+
+import numpy as np
+
+HALF_POWER_DB = 10.0 * np.log10(2.0)
+MIN_POINTS = 5
+MIN_WINDOW_SAMPLES = 16
+
+
+class MeasureError(ValueError):
+    pass
+
+
+class NoEdgeError(MeasureError):
+    pass
+
+
+class SplitBandError(MeasureError):
+    pass
+
+
+@dataclass(frozen=True)
+class Bandwidth:
+    f_low: float
+    f_high: float
+    bw: float
+    centre: float
+    peak_db: float
+    peak_freq: float
+    centre_db: float
+    dip_db: float
+
+
+class Resonance(NamedTuple):
+    conductance: float
+    frequency: float
+
+
+class Gap(NamedTuple):
+    width: float
+    start: Optional[float]
+    end: Optional[float]
+
+
+def _real_axis(name, values):
+    axis = np.asarray(values)
+    if axis.ndim != 1:
+        raise MeasureError(f"{name} must be one-dimensional, got shape {axis.shape}")
+    if np.iscomplexobj(axis):
+        raise MeasureError(f"{name} must be real")
+    axis = axis.astype(float)
+    if axis.size < MIN_POINTS:
+        raise MeasureError(f"{name} has {axis.size} points, at least {MIN_POINTS} are needed")
+    if not np.all(np.isfinite(axis)):
+        raise MeasureError(f"{name} contains NaN or inf")
+    if not np.all(np.diff(axis) > 0):
+        raise MeasureError(f"{name} is not strictly increasing")
+    return axis
+
+
+def _samples(name, values, length):
+    data = np.asarray(values)
+    if data.ndim != 1:
+        raise MeasureError(f"{name} must be one-dimensional, got shape {data.shape}")
+    if data.size != length:
+        raise MeasureError(f"{name} has {data.size} points, expected {length}")
+    if not np.all(np.isfinite(data)):
+        raise MeasureError(f"{name} contains NaN or inf")
+    return data
+
+
+def _crossing(x0, x1, y0, y1, level):
+    return x0 + (level - y0) / (y1 - y0) * (x1 - x0)
+
+
+def bandwidth(freq, h):
+    """Half-power band of a response.
+
+    The edges are found by linear interpolation of the gain in dB between
+    sweep points, referred to the highest point of the sweep. The dip is the
+    peak gain minus the lowest gain between the two highest local maxima
+    inside the band, and zero for a single-peaked response.
+    """
+    freq = _real_axis("freq", freq)
+    gain = np.abs(_samples("response", h, freq.size)).astype(float)
+    peak = gain.max()
+    if peak <= 0.0:
+        raise MeasureError("response is zero at every point")
+
+    # Convert to dB with a floor
+    gain_db = 20.0 * np.log10(np.maximum(gain, peak * 1e-15))
+    peak_index = int(np.argmax(gain_db))
+    peak_db = float(gain_db[peak_index])
+    level = peak_db - HALF_POWER_DB
+
+    # Locate the band
+    inside = np.flatnonzero(gain_db >= level)
+    if inside[0] == 0:
+        raise NoEdgeError(
+            f"no low -3 dB edge in the sweep: gain at {freq[0]:.6g} Hz is "
+            f"{gain_db[0]:.2f} dB against a peak of {peak_db:.2f} dB"
+        )
+    if inside[-1] == freq.size - 1:
+        raise NoEdgeError(
+            f"no high -3 dB edge in the sweep: gain at {freq[-1]:.6g} Hz is "
+            f"{gain_db[-1]:.2f} dB against a peak of {peak_db:.2f} dB"
+        )
+    if np.any(np.diff(inside) != 1):
+        gaps = np.flatnonzero(np.diff(inside) != 1)
+        split = freq[inside[gaps[0]]]
+        raise SplitBandError(f"response above peak-3 dB splits into separate bands near {split:.6g} Hz")
+    first, last = int(inside[0]), int(inside[-1])
+
+    # Interpolate the edges
+    f_low = _crossing(freq[first - 1], freq[first], gain_db[first - 1], gain_db[first], level)
+    f_high = _crossing(freq[last], freq[last + 1], gain_db[last], gain_db[last + 1], level)
+    centre = 0.5 * (f_low + f_high)
+    centre_db = float(np.interp(centre, freq, gain_db))
+
+    # Measure the dip between the two highest maxima
+    maxima = [
+        index
+        for index in range(first, last + 1)
+        if gain_db[index] > gain_db[index - 1] and gain_db[index] >= gain_db[index + 1]
+    ]
+    dip_db = 0.0
+    if len(maxima) >= 2:
+        highest = sorted(maxima, key=lambda index: gain_db[index], reverse=True)[:2]
+        left, right = min(highest), max(highest)
+        dip_db = float(peak_db - gain_db[left : right + 1].min())
+
+    return Bandwidth(
+        f_low=float(f_low),
+        f_high=float(f_high),
+        bw=float(f_high - f_low),
+        centre=float(centre),
+        peak_db=peak_db,
+        peak_freq=float(freq[peak_index]),
+        centre_db=centre_db,
+        dip_db=dip_db,
+    )
+
+
+def gnet(freq, y):
+    """Net conductance of a tank at its resonance.
+
+    The resonance is the one point where Im(Y) crosses zero from negative
+    (inductive) to positive (capacitive). Any other zero crossing in the
+    sweep is rejected, because the result would depend on which one was
+    taken.
+    """
+    freq = _real_axis("freq", freq)
+    admittance = _samples("admittance", y, freq.size)
+    if not np.iscomplexobj(admittance):
+        raise MeasureError("admittance must be complex")
+    susceptance = admittance.imag.astype(float)
+    conductance = admittance.real.astype(float)
+
+    # Find sign changes of the susceptance
+    positive = susceptance >= 0.0
+    rising = np.flatnonzero(~positive[:-1] & positive[1:])
+    falling = np.flatnonzero(positive[:-1] & ~positive[1:])
+    if rising.size == 0:
+        raise MeasureError(
+            f"no resonance between {freq[0]:.6g} and {freq[-1]:.6g} Hz: Im(Y) does not cross zero upward"
+        )
+    if rising.size + falling.size > 1:
+        where = ", ".join(f"{freq[index]:.6g}" for index in np.sort(np.concatenate([rising, falling])))
+        raise MeasureError(f"Im(Y) crosses zero more than once (near {where} Hz)")
+
+    # Interpolate at the crossing
+    index = int(rising[0])
+    fraction = -susceptance[index] / (susceptance[index + 1] - susceptance[index])
+    frequency = freq[index] + fraction * (freq[index + 1] - freq[index])
+    value = conductance[index] + fraction * (conductance[index + 1] - conductance[index])
+    return Resonance(conductance=float(value), frequency=float(frequency))
+
+
+def beat_period(f0, k):
+    """Beat period of two coupled tanks with mode spacing k*f0."""
+    if not (np.isfinite(f0) and np.isfinite(k)) or f0 <= 0.0 or k <= 0.0:
+        raise MeasureError(f"beat period needs positive f0 and k, got f0={f0!r} k={k!r}")
+    return 1.0 / (k * f0)
+
+
+def _window_mean(time, energy, start, stop):
+    if start < time[0] or stop > time[-1]:
+        raise MeasureError(
+            f"window {start:.6g} s to {stop:.6g} s is not covered by data from {time[0]:.6g} s to {time[-1]:.6g} s"
+        )
+    inner = (time > start) & (time < stop)
+    count = int(np.count_nonzero(inner))
+    if count < MIN_WINDOW_SAMPLES:
+        raise MeasureError(f"window {start:.6g} s to {stop:.6g} s holds only {count} samples")
+    points = np.concatenate([[start], time[inner], [stop]])
+    values = np.concatenate(
+        [[np.interp(start, time, energy)], energy[inner], [np.interp(stop, time, energy)]]
+    )
+    return float(np.trapezoid(values, points) / (stop - start))
+
+
+def ring_ratio(t, v1, v2, t_start, window, beat, t_late=None):
+    """Growth of the ringing of two coupled tanks from one window to a later one.
+
+    The amplitude is sqrt(mean(v1^2 + v2^2)) over each window. The sum is
+    used because energy moves between the tanks at the beat frequency, so
+    the amplitude of either tank alone rises and falls within one beat
+    period. The windows must span at least two beat periods for the same
+    reason. Returns late amplitude over early amplitude.
+    """
+    time = _real_axis("t", t)
+    first = _samples("v1", v1, time.size).astype(float)
+    second = _samples("v2", v2, time.size).astype(float)
+    for name, value in (("t_start", t_start), ("window", window), ("beat", beat)):
+        if not np.isfinite(value):
+            raise MeasureError(f"{name} is not finite")
+    if beat <= 0.0:
+        raise MeasureError(f"beat period must be positive, got {beat!r}")
+    if window < 2.0 * beat:
+        raise MeasureError(f"window {window:.6g} s is shorter than two beat periods ({2.0 * beat:.6g} s)")
+    late_start = t_start + window if t_late is None else float(t_late)
+    if not np.isfinite(late_start) or late_start < t_start + window:
+        raise MeasureError(f"late window at {late_start!r} s overlaps the early window")
+
+    # Average the total energy
+    energy = first**2 + second**2
+    early = _window_mean(time, energy, t_start, t_start + window)
+    late = _window_mean(time, energy, late_start, late_start + window)
+    if early <= 0.0:
+        raise MeasureError("no signal in the early window")
+    return float(np.sqrt(late / early))
+
+
+def coverage_gap(intervals, lo, hi):
+    """Widest part of [lo, hi] that no interval covers.
+
+    Intervals can come in any order and with either end first. Returns a
+    zero width with no position when the range is fully covered.
+    """
+    if not (np.isfinite(lo) and np.isfinite(hi)) or not lo < hi:
+        raise MeasureError(f"coverage range must satisfy lo < hi, got {lo!r} and {hi!r}")
+    spans = []
+    for interval in intervals:
+        ends = np.asarray(interval, dtype=float)
+        if ends.shape != (2,) or not np.all(np.isfinite(ends)):
+            raise MeasureError(f"interval {interval!r} is not two finite numbers")
+        spans.append((float(ends.min()), float(ends.max())))
+    spans.sort()
+
+    # Walk the sorted intervals
+    widest = Gap(0.0, None, None)
+    reach = lo
+    for start, stop in spans + [(hi, hi)]:
+        gap_start, gap_end = reach, min(start, hi)
+        if gap_end - gap_start > widest.width:
+            widest = Gap(gap_end - gap_start, gap_start, gap_end)
+        reach = max(reach, stop)
+        if reach >= hi:
+            break
+    return widest

@@ -1,0 +1,255 @@
+"""Trim search and ngspice session tests"""
+
+import numpy as np
+import pytest
+
+from wiltune import Session, SpiceError, Trim, TrimError, bandwidth, coverage_gap, kit_osdi
+
+TARGET = 2.44e9
+L_SIDE = 1.5e-9
+STEP = 0.06e-3
+C_NOMINAL = 66e-15
+G_LOSS = 2.9e-3
+DIP_LIMIT_DB = 0.1
+B_AT_LIMIT = 1.1642
+
+
+def deck_capacitance(bank, vtune, cfix=2.37e-12):
+    return cfix + (7 - bank) * 85e-15 + 0.2e-12 * (1.1 - vtune)
+
+
+def reference_gain_db(freq, coupling, g_first, g_second, tank=None):
+    omega = 2.0 * np.pi * freq
+    if tank is None:
+        tank = 1.0 / ((2.0 * np.pi * TARGET) ** 2 * L_SIDE) - coupling
+    first = g_first + 1j * omega * (tank + coupling) + 1.0 / (1j * omega * L_SIDE)
+    second = g_second + 1j * omega * (tank + coupling) + 1.0 / (1j * omega * L_SIDE)
+    mutual = 1j * omega * coupling
+    return 20.0 * np.log10(np.abs(mutual / (first * second - mutual**2)))
+
+
+def reference_band(freq, gain_db):
+    inside = freq[gain_db >= gain_db.max() - 10.0 * np.log10(2.0)]
+    return inside[0], inside[-1]
+
+
+def reference_bank(coupling):
+    freq = np.linspace(1.6e9, 3.4e9, 180001)
+    margins = {}
+    for bank in range(8):
+        low, high = (
+            np.mean(reference_band(freq, reference_gain_db(freq, coupling, G_LOSS, G_LOSS, deck_capacitance(bank, vtune))))
+            for vtune in (0.1, 1.1)
+        )
+        if low <= TARGET <= high:
+            margins[bank] = min(TARGET - low, high - TARGET)
+    return max(margins, key=margins.get)
+
+
+def reference_dip(gain_db):
+    rising = np.diff(gain_db) > 0
+    maxima = np.flatnonzero(rising[:-1] & ~rising[1:]) + 1
+    if maxima.size < 2:
+        return 0.0
+    highest = np.sort(maxima[np.argsort(gain_db[maxima])[-2:]])
+    return gain_db.max() - gain_db[highest[0] : highest[1] + 1].min()
+
+
+def reference_code(freq, coupling):
+    for code in range(64):
+        conductance = G_LOSS - code * STEP
+        if reference_dip(reference_gain_db(freq, coupling, conductance, conductance)) > DIP_LIMIT_DB:
+            return code - 1
+    return 63
+
+
+@pytest.fixture(scope="module")
+def dense():
+    return np.linspace(2.25e9, 2.65e9, 40001)
+
+
+def coupled(cases, **values):
+    session = Session(cases / "coupled_tanks.sp")
+    if values:
+        session.set(**values)
+    return session
+
+
+# Dip-limited trim at three coupling values
+@pytest.mark.parametrize("scale", [0.9, 1.0, 1.1])
+def test_trim_dip_limited(cases, dense, scale):
+    coupling = scale * C_NOMINAL
+    expected = reference_code(dense, coupling)
+    estimate = (G_LOSS - 2.0 * np.pi * TARGET * coupling / B_AT_LIMIT) / STEP
+    print(f"cc {coupling * 1e15:.1f} fF: reference code {expected}, b={B_AT_LIMIT} estimate {estimate:.2f}")
+    assert abs(expected - estimate) < 1.5
+
+    with coupled(cases, cc=coupling) as session:
+        result = Trim(session).run()
+    conductance = G_LOSS - result.code * STEP
+    gain = reference_gain_db(dense, coupling, conductance, conductance)
+    low, high = reference_band(dense, gain)
+    width = high - low
+    k = coupling / (deck_capacitance(result.bank, result.vtune) + coupling)
+    print(
+        f"found code {result.code}, bw {result.bw / 1e6:.2f} MHz, reference {width / 1e6:.2f} MHz, "
+        f"1.41 k f0 {np.sqrt(2.0) * k * TARGET / 1e6:.2f} MHz"
+    )
+    assert abs(result.code - expected) <= 1
+    assert result.bank == reference_bank(coupling)
+    assert not result.saturated
+    assert result.bw == pytest.approx(width, rel=0.03)
+    assert result.bw == pytest.approx(np.sqrt(2.0) * k * TARGET, rel=0.03)
+    assert abs(result.centre - TARGET) <= 2e6
+    assert result.dip_db <= DIP_LIMIT_DB
+    assert result.gnet1 == pytest.approx(conductance / 2.0, rel=1e-4)
+    assert result.gnet2 == pytest.approx(conductance / 2.0, rel=1e-4)
+    assert result.sweeps > 20
+
+
+# Stability-limited trim with either tank weaker
+@pytest.mark.parametrize("weak", [1, 2])
+def test_trim_stability_limited(cases, weak):
+    losses = {1: 8e-3, 2: 8e-3}
+    losses[weak] = 1.53e-3
+    with coupled(cases, gloss1=losses[1], gloss2=losses[2]) as session:
+        result = Trim(session).run()
+    print(f"tank {weak} weaker: code {result.code}, gnet1 {result.gnet1 * 1e3:.4f} mS, gnet2 {result.gnet2 * 1e3:.4f} mS")
+    assert result.code == 25
+    assert result.gnet1 == pytest.approx((losses[1] - 25 * STEP) / 2.0, rel=1e-4)
+    assert result.gnet2 == pytest.approx((losses[2] - 25 * STEP) / 2.0, rel=1e-4)
+    assert result.dip_db <= DIP_LIMIT_DB
+    assert abs(result.centre - TARGET) <= 2e6
+
+
+def test_trim_saturates(cases):
+    with coupled(cases, gloss1=8e-3, gloss2=8e-3) as session:
+        result = Trim(session).run()
+    assert result.code == 63
+    assert result.saturated
+
+
+@pytest.mark.parametrize("unstable", [1, 2])
+def test_trim_unstable_at_code_zero(cases, unstable):
+    losses = {1: 4e-3, 2: 4e-3}
+    losses[unstable] = -0.2e-3
+    with coupled(cases, gloss1=losses[1], gloss2=losses[2]) as session:
+        with pytest.raises(TrimError, match="unstable at every code"):
+            Trim(session).run()
+
+
+def test_trim_no_bank(cases):
+    with coupled(cases, cfix=3.4e-12) as session:
+        with pytest.raises(TrimError, match="no bank holds"):
+            Trim(session).run()
+
+
+# Evaluation at any setting
+def test_evaluate(cases):
+    with coupled(cases, gloss1=2.9e-3, gloss2=2.5e-3) as session:
+        point = Trim(session).evaluate(3, 0.6, 10)
+    resonance = 1.0 / (2.0 * np.pi * np.sqrt(L_SIDE * (deck_capacitance(3, 0.6) + C_NOMINAL)))
+    assert point.gnet1 == pytest.approx((2.9e-3 - 10 * STEP) / 2.0, rel=1e-4)
+    assert point.gnet2 == pytest.approx((2.5e-3 - 10 * STEP) / 2.0, rel=1e-4)
+    assert point.f_res1 == pytest.approx(resonance, rel=1e-3)
+    assert point.f_res2 == pytest.approx(resonance, rel=1e-3)
+    assert point.stable
+    assert point.bandwidth().centre == pytest.approx(resonance, rel=0.01)
+
+
+def test_tune_search(cases):
+    with coupled(cases) as session:
+        rows = Trim(session).tune_search(20)
+    for row in rows:
+        low = 1.0 / (2.0 * np.pi * np.sqrt(L_SIDE * (deck_capacitance(row.bank, 0.1) + C_NOMINAL)))
+        assert row.centre_low == pytest.approx(low, rel=0.005)
+        assert row.centre_high > row.centre_low
+        assert row.stable
+    assert [row.bank for row in rows] == list(range(8))
+    assert rows[7].centre_low > rows[0].centre_low
+    gap = coverage_gap([(row.centre_low, row.centre_high) for row in rows if row.stable], 2.40e9, 2.50e9)
+    assert gap.width == 0.0
+
+
+def test_tune_search_flags_unstable(cases):
+    with coupled(cases, gloss2=1.0e-3) as session:
+        rows = Trim(session).tune_search(20)
+    assert not any(row.stable for row in rows)
+
+
+# Session failures
+def test_session_missing_deck(cases):
+    with pytest.raises(SpiceError, match="not found"):
+        Session(cases / "rlc_missing.sp")
+
+
+def test_session_syntax_error(cases):
+    with pytest.raises(SpiceError, match="failed"):
+        Session(cases / "rlc_bad_syntax.sp")
+    with Session(cases / "rlc_tank.sp") as session:
+        session.run("ac lin 11 2.0g 2.9g")
+        assert session.vector("v(tank)").size == 11
+
+
+def test_session_bad_names_and_data(cases):
+    with Session(cases / "rlc_tank.sp") as session:
+        with pytest.raises(SpiceError, match="no analysis"):
+            session.vector("v(tank)")
+        session.run("ac lin 101 2.0g 2.9g")
+        with pytest.raises(SpiceError, match="cannot be read"):
+            session.vector("v(nosuch)")
+        with pytest.raises(SpiceError, match="NaN"):
+            session.vector("log(0*mag(v(tank)))")
+        with pytest.raises(SpiceError, match="alterparam"):
+            session.set(nosuch=1)
+        with pytest.raises(SpiceError, match="not finite"):
+            session.set(q=float("nan"))
+        with pytest.raises(SpiceError, match="failed"):
+            session.run("ac lin 101 2.0g")
+        with pytest.raises(SpiceError, match="no analysis"):
+            session.vector("v(tank)")
+        with pytest.raises(SpiceError, match="unsupported"):
+            session.run("noise v(tank) iin dec 10 1g 3g")
+
+
+def test_session_new_data_after_change(cases):
+    with Session(cases / "rlc_tank.sp") as session:
+        session.run("ac lin 901 2.0g 2.9g")
+        first_plot = session.plot
+        wide = bandwidth(session.scale(), session.vector("v(tank)"))
+        session.set(q=40)
+        session.run("ac lin 901 2.0g 2.9g")
+        narrow = bandwidth(session.scale(), session.vector("v(tank)"))
+        assert session.plot != first_plot
+        assert narrow.bw == pytest.approx(wide.bw / 2.0, rel=0.01)
+        session.alter("ctank", 2.84e-12 * 1.21)
+        session.set(q=20)
+        session.run("ac lin 901 2.0g 2.9g")
+        lower = bandwidth(session.scale(), session.vector("v(tank)"))
+        assert lower.centre == pytest.approx(wide.centre / 1.1, rel=0.002)
+        assert {"tank", "frequency"} <= set(session.vectors())
+
+
+def test_session_tran(cases):
+    with Session(cases / "ring_tanks.sp") as session:
+        session.run("tran 10p 20n 0 10p uic")
+        time = session.scale()
+        assert time[-1] == pytest.approx(20e-9)
+        assert session.vector("v(t1p)").size == time.size
+
+
+def test_one_session_at_a_time(cases):
+    with Session(cases / "rlc_tank.sp"):
+        with pytest.raises(SpiceError, match="another Session"):
+            Session(cases / "rlc_tank.sp")
+
+
+def test_kit_osdi_missing_kit():
+    with pytest.raises(SpiceError, match="not found"):
+        kit_osdi(pdk="nokit")
+
+
+def test_session_log_sweep(cases):
+    with Session(cases / "rlc_tank.sp") as session:
+        session.run("ac dec 10 1g 3g")
+        assert session.scale() == pytest.approx(1e9 * 10.0 ** (np.arange(5) / 10.0))

@@ -1,0 +1,33 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {type=subcircuit
+format="@name @pinlist @symname"
+template="name=x1"
+}
+V {}
+S {}
+E {}
+P 4 5 -80 -50 80 -50 80 50 -80 50 -80 -50 {}
+L 4 100 -30 80 -30 {}
+L 4 100 -10 80 -10 {}
+L 4 -100 -30 -80 -30 {}
+L 4 -100 -10 -80 -10 {}
+L 4 -100 10 -80 10 {}
+L 4 100 10 80 10 {}
+L 4 100 30 80 30 {}
+B 5 97.5 -32.5 102.5 -27.5 {name=P dir=inout}
+B 5 97.5 -12.5 102.5 -7.5 {name=N dir=inout}
+B 5 -102.5 -32.5 -97.5 -27.5 {name=B0 dir=in}
+B 5 -102.5 -12.5 -97.5 -7.5 {name=B1 dir=in}
+B 5 -102.5 7.5 -97.5 12.5 {name=B2 dir=in}
+B 5 97.5 7.5 102.5 12.5 {name=VDDA dir=inout}
+B 5 97.5 27.5 102.5 32.5 {name=VSS dir=inout}
+T {P} 75 -36 0 1 0.2 0.2 {}
+T {N} 75 -16 0 1 0.2 0.2 {}
+T {B0} -75 -36 0 0 0.2 0.2 {}
+T {B1} -75 -16 0 0 0.2 0.2 {}
+T {B2} -75 4 0 0 0.2 0.2 {}
+T {VDDA} 75 4 0 1 0.2 0.2 {}
+T {VSS} 75 24 0 1 0.2 0.2 {}
+T {@symname} -80 -80 0 0 0.3 0.3 {}
+T {@name} -80 55 0 0 0.25 0.25 {}

@@ -1,0 +1,24 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {type=subcircuit
+format="@name @pinlist @symname"
+template="name=x1"
+}
+V {}
+S {}
+E {}
+P 4 5 -80 -40 80 -40 80 40 -80 40 -80 -40 {}
+L 4 100 -20 80 -20 {}
+L 4 100 0 80 0 {}
+L 4 -100 -20 -80 -20 {}
+L 4 100 20 80 20 {}
+B 5 97.5 -22.5 102.5 -17.5 {name=P dir=inout}
+B 5 97.5 -2.5 102.5 2.5 {name=N dir=inout}
+B 5 -102.5 -22.5 -97.5 -17.5 {name=VTUNE dir=in}
+B 5 97.5 17.5 102.5 22.5 {name=VSS dir=inout}
+T {P} 75 -26 0 1 0.2 0.2 {}
+T {N} 75 -6 0 1 0.2 0.2 {}
+T {VTUNE} -75 -26 0 0 0.2 0.2 {}
+T {VSS} 75 14 0 1 0.2 0.2 {}
+T {@symname} -80 -70 0 0 0.3 0.3 {}
+T {@name} -80 45 0 0 0.25 0.25 {}
