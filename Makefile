@@ -1,0 +1,60 @@
+# Wiltune build, main job and tests
+
+PYTHON ?= python3
+CORNER ?= tt
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+CELLS := wt_gm wt_ngm wt_var wt_bank wt_dac wt_buf
+NETLISTS := $(CELLS:%=build/xschem/%.spice)
+COSIM := build/seq/wt_seq_cosim.vvp
+
+.PHONY: all build netlist seq-build main test unit seq seq-cosim seq-synth signoff lock clean
+
+all: build main
+
+build: netlist seq-build
+
+# Leaf cells from xschem
+netlist: $(NETLISTS)
+
+$(NETLISTS) &: $(CELLS:%=xschem/%.sch) $(CELLS:%=xschem/%.sym) scripts/netlist_xschem.sh
+	bash scripts/netlist_xschem.sh
+
+# Sequencer for d_cosim
+seq-build: $(COSIM)
+
+$(COSIM): rtl/wt_seq.sv rtl/wt_seq_cosim.sv
+	mkdir -p build/seq
+	iverilog -g2012 -Wall -s wt_seq_cosim -o $@ rtl/wt_seq.sv rtl/wt_seq_cosim.sv
+
+# Trimmed filter at one corner
+main: build
+	WILTUNE_CORNER=$(CORNER) $(PYTHON) benches/trim.py
+
+# Product-code tests, sequencer test and the sign-off
+test: build unit seq seq-synth signoff
+
+unit:
+	$(PYTHON) -m pytest -q tests
+
+seq:
+	bash tests/seq/run.sh
+
+seq-cosim: $(COSIM)
+	cd build/seq && ngspice -b ../../tests/cases/seq_cosim.sp
+
+seq-synth:
+	yosys -q -p 'read_slang rtl/wt_seq.sv; synth -top wt_seq; stat; select -assert-none t:$$_DLATCH*'
+
+signoff: build
+	@test -n "$(CONFIGS)" || { echo "no configuration in signoff/"; exit 1; }
+	@echo "pending rows:"; cat signoff/pending
+	@for config in $(CONFIGS); do \
+	    echo "signoff run $$config"; \
+	    signoff run $$config || exit 1; \
+	done
+
+lock:
+	signoff lock
+
+clean:
+	rm -rf build

@@ -1,0 +1,95 @@
+"""Main bench: the whole macro woken by its sequencer selects 2.44 GHz"""
+
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "python"))
+
+import numpy as np
+
+from wiltune.bench import Bench, BenchError, Transient
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from trim import trimmed  # noqa: E402
+
+T_EN = 20e-9
+CLOCK = 25e-9
+SETTLE = 80e-9
+WINDOW = 100e-9
+CENTRE = 2.44e9
+NEIGHBOURS = (2.34e9, 2.54e9)
+TONE_DBM = -52.0
+SOURCE_OHM = 100.0
+
+
+def emf(dbm):
+    """Differential EMF amplitude of a tone of this available power."""
+    return np.sqrt(8.0 * SOURCE_OHM * 1e-3 * 10 ** (dbm / 10))
+
+
+def tone(time, value, frequency, start):
+    """Amplitude of one tone over the window by a direct Fourier sum."""
+    inside = (time >= start) & (time <= start + WINDOW)
+    if inside.sum() < 20 * frequency * WINDOW:
+        raise BenchError(f"too few points for {frequency / 1e9:.3f} GHz in the window")
+    t = time[inside]
+    v = value[inside]
+    phase = np.exp(-2j * np.pi * frequency * t)
+    return 2.0 * abs(np.trapezoid(v * phase, t)) / (t[-1] - t[0])
+
+
+def two_tones(bench, result, neighbour):
+    t_ready = T_EN + (2 + 16 + result.code + 1) * CLOCK
+    t_rf = t_ready + 20e-9
+    start = t_rf + SETTLE
+    stop = start + WINDOW + 1e-9
+    amplitude = emf(TONE_DBM)
+    params = dict(bank=result.bank, vtune=result.vtune, trim=result.code,
+                  t_en=T_EN, t_off=1.0, t_rf=t_rf, a1=amplitude, a2=amplitude,
+                  f1=CENTRE, f2=neighbour)
+    name = f"main_{neighbour / 1e6:.0f}"
+
+    # Cap the step at 10 ps, 41 points a cycle at 2.44 GHz. A 6 ps cap stops with
+    # "timestep too small" at the sequencer's first code step, where the event
+    # from d_cosim lands between two analog points.
+    control = [
+        "save v(outp) v(outn) v(inp) v(inn) v(ready)",
+        f"tran 10p {stop:.5g} 0 10p",
+        f"wrdata {name}.txt v(outp)-v(outn) v(inp)-v(inn) v(ready)",
+    ]
+    run = Transient(bench, name, params, control)
+    run.run()
+    time, (out, inp, ready) = run.data(f"{name}.txt")
+    high = np.nonzero(ready > 0.5 * bench.vdd)[0]
+    if high.size == 0 or time[high[0]] > t_rf:
+        raise BenchError(f"{name}: READY is not high before the tones start")
+    gain = {}
+    for frequency in (CENTRE, neighbour):
+        vin = tone(time, inp, frequency, start)
+        vout = tone(time, out, frequency, start)
+        gain[frequency] = 20 * np.log10(vout / vin)
+        bench.progress(f"{name}: {frequency / 1e9:.2f} GHz in {vin * 1e3:.4f} mV "
+                       f"out {vout * 1e3:.4f} mV gain {gain[frequency]:.3f} dB")
+    return gain[CENTRE], gain[CENTRE] - gain[neighbour]
+
+
+def main():
+    bench = Bench("main")
+    session, search, result = trimmed(bench)
+    session.close()
+    gains = []
+    rejects = []
+    for neighbour in NEIGHBOURS:
+        gain, reject = two_tones(bench, result, neighbour)
+        gains.append(gain)
+        rejects.append(reject)
+    bench.figure("gain_db", min(gains))
+    bench.figure("reject_db", min(rejects))
+    bench.figure("reject_low_db", rejects[0])
+    bench.figure("reject_high_db", rejects[1])
+    bench.figure("tone_dbm", TONE_DBM)
+    bench.figure("code", result.code)
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,166 @@
+Wiltune design review
+=====================
+
+The plan was reviewed before design work and again after the first schematic ran at the
+three corners. Each finding is kept below with its failing case, how serious it is, what
+was done about it, and the test or run that covers it. A covering run named as pending is
+not built yet and stands in signoff/pending.
+
+Before the first schematic
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 30 29
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run that covers it
+   * - 1
+     - Near critical coupling the -3 dB width is 1.41 k f0 and moves about 0.15 MHz per
+       DAC step, so trimming for the nearest 80 MHz drives b = kQ to 0.58 at ff_hot (gain
+       under 6 dB) and to 2.4 at ss_cold (two bands at 2.50 GHz).
+     - high
+     - The trim bisects the DAC code for the highest code whose mid-band dip is at most
+       0.1 dB with both tanks stable (python/wiltune/trim.py). Cc (66 fF) sets the width.
+     - tests/test_trim.py on two coupled RLC tanks with Cc at 0.9 and 1.1 of nominal; the
+       trim bench at every corner; the tune bench at ss_cold.
+   * - 2
+     - The tuning span had no margin once switch off-capacitance and the MIM share were
+       counted: 2.40 GHz missed at ff_hot and 2.50 GHz at ss_cold.
+     - high
+     - LSB of 112 fF drawn (90 fF net of the switch), varactor swing at least 0.20 pF,
+       fixed cap_cmim listed in wt_core. Junction areas come from the kit's model, which
+       computes them from w, l and ng when none are given.
+     - tune bench at every corner. The crossings (make crossings) are not built yet.
+   * - 3
+     - A bench current source into an opened IREF pin cannot be stopped, so ipd reads
+       20 uA or a signed sum hides it.
+     - high
+     - The bench reference is a kit PMOS mirror with a PMOS enable switch that follows EN
+       (benches/macro_tran.inc). The DAC holds its mirror gate line at VSS in power-down.
+     - pd bench at every corner, printing VDDA current, IREF current and IREF pin voltage
+       apart.
+   * - 4
+     - Three equally spaced tones put third-order products on every measured bin and move
+       the gain by +1.6 to -2.0 dB.
+     - medium
+     - Two runs, 2.44 GHz with 2.34 GHz and 2.44 GHz with 2.54 GHz, each tone at -52 dBm,
+       more than 20 dB under the -30 dBm IIP3 row, read over a 100 ns window that holds a
+       whole number of cycles of each tone (benches/main.py).
+     - main bench at every corner. The run at two levels 10 dB apart with shifted phases
+       is not built yet.
+   * - 5
+     - RAMP ended on equality, so TRIM lowered from 40 to 34 at CODE 35 ran the code to 63
+       and wrapped.
+     - medium
+     - CODE steps one LSB toward a registered TRIM in RAMP and ON and saturates at 0 and
+       63 (rtl/wt_seq.sv).
+     - tests/seq/tb_wt_seq.sv cases 1 to 6, run by make test.
+   * - 6
+     - A one-code-at-a-time trim with a fresh ngspice per run puts CI at 20 to 36 minutes
+       on 8 workers.
+     - medium
+     - Bisection of the code, one shared-library ngspice session per search with the
+       models loaded once (python/wiltune/spice.py).
+     - One trim search at tt and one main transient at ss_cold timed with signoff sim;
+       the whole CI run timed (README, Performance).
+   * - 7
+     - A pulse into one tank of a coupled pair beats at the mode spacing, so one tank's
+       ring ratio passes a growing response and fails a decaying one.
+     - medium
+     - The ringing is taken from both tanks together, the root of the mean of v1 squared
+       plus v2 squared, over windows at least two beat periods long
+       (wiltune.measure.ring_ratio).
+     - tests/test_ring.py: growing and decaying coupled tanks with the windows shifted in
+       2 ns steps over a beat period; the stab bench.
+   * - 8
+     - Tank 1 carries the transconductor's output conductance and tank 2 the follower's
+       slightly negative input conductance, so one code leaves them unequal.
+     - medium
+     - The DAC's two outputs have different fixed parts (46 um and 30 um mirror devices),
+       set so that the net conductances agree within 0.1 mS at tt. Superseded by
+       finding 9.
+     - trim and stab benches print both tanks' net conductances at every corner.
+
+After the first schematic
+-------------------------
+
+The first schematic showed that several of the fixes above hold at tt only. These findings
+are answered by the revised plan and are open in the design as it stands. Each is listed in
+signoff/pending through the rows that it makes miss.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 30 29
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run that covers it
+   * - 9
+     - A fixed current offset balances the tanks at tt only. At ss_cold the net
+       conductances at the trim code are 0.12 and 0.32 mS per side.
+     - high
+     - Open. Planned: cascoded transconductor, identical DAC outputs, an rppd load
+       cancelling the follower's input conductance, and a project row for at least
+       0.4 mS per side two codes above the trim.
+     - trim and stab at every corner and over 20 seeds (pending).
+   * - 10
+     - The flatness test looks only inside the -3 dB band, so a second hump more than
+       3 dB down is missed. ss_cold read a 6 MHz band one code short of oscillation, and 8
+       of 20 seeds at tt end the same way.
+     - high
+     - Open. Planned: every local maximum within 20 dB of the peak counts.
+     - bw_mc row (pending); a product-code test with humps 10 dB apart (not built yet).
+   * - 11
+     - The in-phase mode is less damped than the antiphase mode by about 0.2 mS per side,
+       so the passband tilts and a probe of each tank alone overstates the damping.
+     - medium
+     - Open. Planned: an in-phase probe two codes higher, and gain read at 2.44 GHz.
+     - stab's pulse ringing sees both modes.
+   * - 12
+     - The last re-centre can undo the code search (ff_hot: dip from 0 to 1.43 dB).
+     - medium
+     - Open. Planned: re-check after the re-centre and repeat from the last code, at most
+       three rounds.
+     - trim at ff_hot (pending); a product-code test with a centre that moves with the
+       code (not built yet).
+   * - 13
+     - Code steps kick the tails' shared gate line by up to 3%.
+     - medium
+     - Open. Planned: a gate line of their own for the transconductor and buffer tails.
+     - wake bench (2% settling now); a TRIM step while ON (not built yet).
+   * - 14
+     - Capacitance-only extraction hides tank wiring resistance; 1 ohm per side costs
+       about 31 codes.
+     - high
+     - Not built yet (no layout). The layout script must report each tank side's series
+       resistance and every extracted bench must add it; budget 0.25 ohm per side.
+     - Extracted benches (pending with the drawn core).
+   * - 15
+     - A 0.1 mS equality rule fails good filters, since the cascode and follower leave
+       0.07 mS of imbalance before layout.
+     - high
+     - Open. Planned: margin of 0.4 mS per side at trim plus two, not equality.
+     - A trim-search test with 0.15 mS of imbalance (not built yet).
+   * - 16
+     - The wiring budget bounds each side, not the difference.
+     - high
+     - Not built yet (no layout). Tanks to be drawn as mirror images, difference budgeted
+       at 0.05 ohm.
+     - Pending with the drawn core.
+   * - 17
+     - Steering the DAC to VDDA in power-down leaks 7.8 uA at ff_hot.
+     - high
+     - Not taken: the DAC branches are switched and open in power-down, and the mirror gate
+       line is pulled to VSS.
+     - pd bench at ff_hot.
+   * - 18
+     - Re-checks raise a search to about 47 runs.
+     - medium
+     - Open with finding 10. The present search takes 48 AC runs at tt.
+     - The trim bench prints its sweep count.

@@ -1,0 +1,103 @@
+# Wiltune
+
+Wiltune is a hard-macro channel-select bandpass filter for a 2.4 GHz receiver on IHP SG13G2.
+It sits between the LNA and a double-balanced passive mixer, and its passband is trimmed to
+80 MHz and tuned across 2.40 to 2.50 GHz. A differential transconductor drives the first of two
+LC tanks, a small capacitor couples it to the second, and a source follower reads the second
+tank into the mixer. Each tank inductor has a Q of only 10, so a cross-coupled NMOS pair across
+each tank cancels most of its loss. A 6-bit current DAC sets that negative conductance and brings
+the tanks to critical coupling, where the passband is flat and the coupling capacitor sets its
+width. A 3-bit capacitor bank and a MOS varactor set the centre frequency. A small sequencer
+brings the filter up in a fixed order so that the radio can duty-cycle it.
+
+The circuit uses sg13_lv MOS, cap_cmim and rppd at 1.2 V (1.08 to 1.32 V, -40 to 85 C). Leaf
+cells are xschem schematics, everything above them is hand-written SPICE, and the sequencer is
+synthesisable SystemVerilog.
+
+```
+               VDDA         L1 2 x 1.5 nH, Q 10            L2 2 x 1.5 nH, Q 10
+                 |            centre tap to VDDA             centre tap to VDDA
+  INP  --||--+--[wt_gm]-----T1P/T1N----Cc 66 fF----T2P/T2N-----[wt_buf]--||-- OUTP  mixer,
+  INN  --||--+   tail          |                     |          mute    --||-- OUTN  100 ohm || 0.3 pF
+                 |        [wt_core: wt_ngm, wt_var, wt_bank per tank, fixed MIM, Cc]
+                 |             CS1 |   VTUNE  BANK[2:0]  | CS2
+                 +------------[wt_dac: IREF diode, 6-bit binary mirror, two outputs]
+                                    ^ CODE[5:0], BIASEN
+  EN, CLK 40 MHz, TRIM[5:0] ---> [wt_seq] ---> MUTE, READY
+```
+
+## Pins
+
+| Pin | Direction | Level | Function |
+|---|---|---|---|
+| VDDA, VSS | supply | 1.2 V | analog supply and ground; the inductor centre taps go to VDDA |
+| VDDD | supply | 1.2 V | sequencer supply, kept apart from VDDA |
+| INP, INN | input | AC-coupled | RF input from the LNA, no on-chip termination |
+| OUTP, OUTN | output | AC-coupled | to the mixer, 100 ohm in parallel with 0.3 pF on each side |
+| VTUNE | input | 0.1 to 1.1 V | varactor tuning voltage |
+| IREF | input | 20 uA sink | reference current, switched off with EN |
+| BANK[2:0] | input | CMOS | capacitor bank code |
+| TRIM[5:0] | input | CMOS | negative-gm trim code, may change while enabled |
+| EN | input | CMOS, asynchronous | enable; low is power-down |
+| CLK | input | 40 MHz | sequencer clock |
+| READY | output | CMOS | high once the output is unmuted |
+
+## Results
+
+Every figure below comes from `signoff run signoff/wiltune.toml` on the schematic (leaf cells
+from xschem with estimated wire loads, upper levels in SPICE, the sequencer as RTL under
+ngspice's d_cosim with kit output buffers). No layout is drawn yet, so there are no extracted
+figures, and the model is not built yet. The run is the last one of `make test`; its report is
+build/signoff/wiltune/report.json and its table build/signoff/wiltune/spec/table.md.
+
+| Row | Limit | tt | ss_cold | ff_hot | Source | Run |
+|---|---|---|---|---|---|---|
+| main_gain_tt, main_gain | at least 6 dB | 10.44 dB | not run yet | not run yet | schematic | `signoff sim signoff/wiltune.toml main --corner tt` |
+| main_reject_tt, main_reject | at least 10 dB | 16.77 dB | not run yet | not run yet | schematic | same |
+| bw | 60 to 100 MHz | 73.5 MHz | not run yet | not run yet | schematic | `signoff sim signoff/wiltune.toml trim --corner tt` |
+| bw_mc, 20 seeds | 60 to 100 MHz | 0.77 to 73.6 MHz, 8 of 20 outside | | | schematic | same |
+| gain | at least 6 dB | 11.75 dB | not run yet | not run yet | schematic | same |
+
+A row that is not met stands in signoff/pending with its reason. `signoff run` ends with
+SIGNOFF OPEN while any row is pending; only SIGNOFF PASS is signed off.
+
+## Using it
+
+You need the tools below on PATH, and `PDK_ROOT` pointing at a folder that holds ihp-sg13g2.
+
+| Tool | Used for |
+|---|---|
+| signoff | the project's sign-off: runs every bench at every corner and holds each figure to its limit |
+| xschem | netlists the leaf cells |
+| ngspice 45 with libngspice and XSPICE d_cosim | every simulation |
+| Icarus Verilog 13 | the sequencer test and the co-simulated RTL |
+| Yosys with read_slang | a synthesis check of the sequencer |
+| Python 3 with NumPy, and pytest | benches and product-code tests |
+
+| Command | What it does |
+|---|---|
+| `make` | netlists the cells, compiles the sequencer, and trims the filter at tt (`CORNER=ss_cold` or `ff_hot` for the others), printing its figures |
+| `make test` | the product-code tests, the sequencer test and synthesis, then `signoff run` on each configuration in signoff/ (the CI test command) |
+| `signoff sim signoff/wiltune.toml BENCH --corner tt` | one bench at one corner |
+| `.ci/run` | installs what the build uses and runs `make test` |
+
+`signoff run` prints one line per row and ends with its verdict. SIGNOFF OPEN means that all
+that failed is listed in signoff/pending. Only SIGNOFF PASS is signed off.
+
+## Performance
+
+One trim search at tt takes 48 AC sweeps. One main run at tt (a trim and two 1.4 us
+transients) took 5.8 CPU minutes (`signoff sim signoff/wiltune.toml main --corner tt`).
+
+## Files
+
+| Path | Contents |
+|---|---|
+| xschem/ | leaf cells wt_gm, wt_ngm, wt_var, wt_bank, wt_dac, wt_buf |
+| spice/ | wt_ind, wt_core, wt_rf, wiltune, and wt_seq_io (the sequencer under d_cosim with kit buffers) |
+| rtl/ | the sequencer wt_seq and its co-simulation wrapper |
+| python/wiltune/ | product code: the ngspice session, the trim search and the measurements |
+| benches/ | one bench per row group: trim, tune, stab, pd, wake, main, noise |
+| tests/ | product-code tests and the sequencer testbench; tests/cases/ holds their decks |
+| signoff/ | the configuration, the locked limits and the pending list |
+| doc/ | the design review, the sequencer notes and notes on design failures |
