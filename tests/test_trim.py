@@ -177,6 +177,162 @@ def test_tune_search_flags_unstable(cases):
     assert not any(row.stable for row in rows)
 
 
+# Tune search on variants of the coupled deck
+TUNE_CODE = 20
+TUNE_NET = G_LOSS - TUNE_CODE * STEP
+TUNE_SWEEP = "ac lin 1401 2.1g 2.8g"
+
+
+def tune_deck(tmp_path, cases, **parameters):
+    """Coupled deck with some parameters replaced by expressions."""
+    text = (cases / "coupled_tanks.sp").read_text()
+    for name, expression in parameters.items():
+        default = {"gloss1": "gloss1=2.9m", "gloss2": "gloss2=2.9m",
+                   "ctank": "ctank={cfix + (7 - bank)*85f + 0.2p*(1.1 - vtune)}"}[name]
+        assert default in text
+        text = text.replace(default, f"{name}={{{expression}}}")
+    path = tmp_path / "tune_case.sp"
+    path.write_text(text)
+    return path
+
+
+def reference_centre(capacitance, g_first=TUNE_NET, g_second=TUNE_NET):
+    freq = np.linspace(2.1e9, 2.8e9, 70001)
+    low, high = reference_band(freq, reference_gain_db(freq, C_NOMINAL, g_first, g_second, capacitance))
+    return 0.5 * (low + high)
+
+
+def counted_vtunes(row):
+    return [point.vtune for point in row.points if point.covered]
+
+
+def test_tune_search_known_ranges(cases):
+    with coupled(cases) as session:
+        start = session.sweeps
+        rows = Trim(session).tune_search(TUNE_CODE, sweep=TUNE_SWEEP)
+        sweeps = session.sweeps - start
+    for row in rows:
+        low = reference_centre(deck_capacitance(row.bank, 0.1))
+        high = reference_centre(deck_capacitance(row.bank, 1.1))
+        print(f"bank {row.bank}: {row.centre_low / 1e9:.5f} to {row.centre_high / 1e9:.5f} GHz, "
+              f"reference {low / 1e9:.5f} to {high / 1e9:.5f} GHz, {len(row.points)} points")
+        assert row.centre_low == pytest.approx(low, abs=0.5e6)
+        assert row.centre_high == pytest.approx(high, abs=0.5e6)
+        assert row.spans == ((row.centre_low, row.centre_high),)
+        assert row.stable and row.monotonic
+        assert all(point.covered and not point.split for point in row.points)
+        assert all(point.gnet1 == pytest.approx(TUNE_NET / 2.0, rel=1e-4) for point in row.points)
+        vtunes = [point.vtune for point in row.points]
+        assert vtunes[0] == 0.1 and vtunes[-1] == 1.1 and vtunes == sorted(vtunes)
+        assert np.all(np.abs(np.diff([point.centre for point in row.points])) <= 8e6)
+    assert sweeps == 3 * sum(len(row.points) for row in rows)
+    gap = coverage_gap([span for row in rows for span in row.spans], 2.40e9, 2.50e9)
+    assert gap.width == 0.0
+
+
+# A tank unstable between the VTUNE ends, either tank
+@pytest.mark.parametrize("weak", [1, 2])
+def test_tune_search_unstable_inside(tmp_path, cases, weak):
+    deck = tune_deck(tmp_path, cases, **{f"gloss{weak}": "vtune > 0.45 ? (vtune < 0.75 ? 0.6m : 2.9m) : 2.9m"})
+    with Session(deck) as session:
+        rows = Trim(session).tune_search(TUNE_CODE, sweep=TUNE_SWEEP)
+    for row in rows:
+        ends = (row.points[0], row.points[-1])
+        below = max(vtune for vtune in counted_vtunes(row) if vtune < 0.6)
+        above = min(vtune for vtune in counted_vtunes(row) if vtune > 0.6)
+        print(f"bank {row.bank}: counted up to {below:.4f} V and from {above:.4f} V, spans {row.spans}")
+        assert all(point.covered for point in ends)
+        assert not row.stable
+        assert 0.45 - 0.25 / 2**5 <= below < 0.45
+        assert 0.75 < above <= 0.75 + 0.25 / 2**5
+        for point in row.points:
+            if 0.45 < point.vtune < 0.75:
+                weak_gnet, other_gnet = (point.gnet1, point.gnet2) if weak == 1 else (point.gnet2, point.gnet1)
+                assert weak_gnet == pytest.approx((0.6e-3 - TUNE_CODE * STEP) / 2.0, rel=1e-4)
+                assert other_gnet == pytest.approx(TUNE_NET / 2.0, rel=1e-4)
+                assert not point.covered
+        assert len(row.spans) == 2
+        assert row.spans[0] == pytest.approx(
+            (reference_centre(deck_capacitance(row.bank, 0.1)), reference_centre(deck_capacitance(row.bank, below))),
+            abs=0.5e6,
+        )
+        assert row.spans[1] == pytest.approx(
+            (reference_centre(deck_capacitance(row.bank, above)), reference_centre(deck_capacitance(row.bank, 1.1))),
+            abs=0.5e6,
+        )
+
+
+def test_tune_search_centre_not_monotonic(tmp_path, cases):
+    deck = tune_deck(tmp_path, cases, ctank="cfix + (7 - bank)*85f + 0.4p*abs(vtune - 0.6)")
+    with Session(deck) as session:
+        rows = Trim(session).tune_search(TUNE_CODE, sweep=TUNE_SWEEP)
+    for row in rows:
+        top = reference_centre(2.37e-12 + (7 - row.bank) * 85e-15)
+        bottom = reference_centre(2.37e-12 + (7 - row.bank) * 85e-15 + 0.2e-12)
+        print(f"bank {row.bank}: {row.centre_low / 1e9:.5f} to {row.centre_high / 1e9:.5f} GHz, "
+              f"reference {bottom / 1e9:.5f} to {top / 1e9:.5f} GHz")
+        assert not row.monotonic
+        assert row.centre_high == pytest.approx(top, abs=0.5e6)
+        assert row.centre_low == pytest.approx(bottom, abs=0.5e6)
+        assert row.points[0].centre == pytest.approx(row.points[-1].centre, abs=0.5e6)
+
+
+# A step of the centre splits the span
+def test_tune_search_centre_jump(tmp_path, cases):
+    deck = tune_deck(tmp_path, cases, ctank="cfix + (7 - bank)*85f + 0.1p*(1.1 - vtune) + (vtune < 0.6 ? 0.1p : 0)")
+    with Session(deck) as session:
+        rows = Trim(session).tune_search(TUNE_CODE, sweep=TUNE_SWEEP)
+    for row in rows:
+        fixed = 2.37e-12 + (7 - row.bank) * 85e-15
+        below = max(vtune for vtune in counted_vtunes(row) if vtune < 0.6)
+        expected = (
+            (reference_centre(fixed + 0.2e-12), reference_centre(fixed + 0.1e-12 * (1.1 - below) + 0.1e-12)),
+            (reference_centre(fixed + 0.05e-12), reference_centre(fixed)),
+        )
+        print(f"bank {row.bank}: spans {row.spans}, last point below the step {below:.4f} V")
+        assert below == pytest.approx(0.6 - 0.25 / 2**5)
+        assert row.stable and row.monotonic
+        assert len(row.spans) == 2
+        assert row.spans[0] == pytest.approx(expected[0], abs=0.5e6)
+        assert row.spans[1] == pytest.approx(expected[1], abs=0.5e6)
+
+
+# Two separate bands do not count
+def test_tune_search_split_banks(tmp_path, cases):
+    low_loss = "bank > 2.5 && bank < 4.5 ? 1.5m : 2.9m"
+    deck = tune_deck(tmp_path, cases, gloss1=low_loss, gloss2=low_loss)
+    with Session(deck) as session:
+        rows = Trim(session).tune_search(TUNE_CODE, sweep=TUNE_SWEEP)
+    for row in rows[3:5]:
+        assert row.spans == () and row.centre_low is None and row.centre_high is None
+        assert row.stable
+        assert all(point.split and not point.covered for point in row.points)
+    gap = coverage_gap([span for row in rows for span in row.spans], 2.40e9, 2.50e9)
+    start = reference_centre(deck_capacitance(2, 1.1))
+    end = reference_centre(deck_capacitance(5, 0.1))
+    print(f"gap {gap.start / 1e9:.5f} to {gap.end / 1e9:.5f} GHz, reference {start / 1e9:.5f} to {end / 1e9:.5f} GHz")
+    assert gap.start == pytest.approx(start, abs=0.5e6)
+    assert gap.end == pytest.approx(end, abs=0.5e6)
+    assert gap.width == pytest.approx(end - start, abs=1e6)
+
+
+def test_tune_search_bad_input(cases):
+    with coupled(cases) as session:
+        search = Trim(session)
+        with pytest.raises(TrimError, match="outside"):
+            search.tune_search(64)
+        with pytest.raises(TrimError, match="outside"):
+            search.tune_search("20")
+        with pytest.raises(TrimError, match="two VTUNE points"):
+            search.tune_search(TUNE_CODE, points=1)
+        with pytest.raises(TrimError, match="halvings"):
+            search.tune_search(TUNE_CODE, refine=-1)
+        with pytest.raises(TrimError, match="jump"):
+            search.tune_search(TUNE_CODE, jump=0.0)
+        with pytest.raises(TrimError, match="edge"):
+            search.tune_search(TUNE_CODE, sweep="ac lin 101 2.40g 2.45g")
+
+
 # Session failures
 def test_session_missing_deck(cases):
     with pytest.raises(SpiceError, match="not found"):

@@ -1,7 +1,7 @@
 """Filter trim search"""
 
 from dataclasses import dataclass
-from typing import NamedTuple
+from typing import NamedTuple, Optional
 
 import numpy as np
 
@@ -20,6 +20,9 @@ TOLERANCE = 2e6
 DIP_LIMIT = 0.1
 TUNE_STEPS = 12
 MIN_VTUNE_STEP = 0.005
+TUNE_POINTS = 5
+TUNE_REFINE = 5
+TUNE_JUMP = 8e6
 
 
 class TrimError(RuntimeError):
@@ -61,11 +64,32 @@ class Evaluation:
         return bandwidth(self.freq, self.h)
 
 
+class TunePoint(NamedTuple):
+    vtune: float
+    centre: Optional[float]
+    bw: Optional[float]
+    dip_db: Optional[float]
+    gnet1: float
+    gnet2: float
+    split: bool
+
+    @property
+    def stable(self):
+        return self.gnet1 > 0.0 and self.gnet2 > 0.0
+
+    @property
+    def covered(self):
+        return self.stable and not self.split and self.centre is not None
+
+
 class TuneRow(NamedTuple):
     bank: int
-    centre_low: float
-    centre_high: float
+    centre_low: Optional[float]
+    centre_high: Optional[float]
     stable: bool
+    spans: tuple = ()
+    points: tuple = ()
+    monotonic: bool = True
 
 
 def _ghz(value):
@@ -314,21 +338,106 @@ class Trim:
             point = trial_point
             move *= 2.0
 
-    def tune_search(self, code, sweep=None):
-        """Centre at both VTUNE ends of every bank, and whether both tanks are stable there."""
+    def tune_search(self, code, sweep=None, points=TUNE_POINTS, refine=TUNE_REFINE, jump=TUNE_JUMP):
+        """Centres that each bank reaches over VTUNE at one code.
+
+        A state counts when both tanks are stable and the response is one
+        band. Each bank is read at `points` evenly spaced VTUNE values, and
+        an interval between two readings is halved, at most `refine` times,
+        while one end counts and the other does not, or while both count
+        and their centres are more than `jump` apart. The two VTUNE ends
+        alone are not enough: the centre need not be monotonic in VTUNE, a
+        bank can lose stability between its ends, and the centre jumps
+        where the band splits. Neighbouring counted states whose centres
+        lie within `jump` are taken to reach every centre between them,
+        and each run of them gives one span.
+        """
+        if not (isinstance(points, (int, np.integer)) and points >= 2):
+            raise TrimError(f"tune search needs at least two VTUNE points, got {points!r}")
+        if not (isinstance(refine, (int, np.integer)) and refine >= 0):
+            raise TrimError(f"refine must be a count of halvings, got {refine!r}")
+        if not jump > 0.0:
+            raise TrimError(f"centre jump limit must be positive, got {jump!r}")
+        sweep = sweep or self.wide_sweep
         rows = []
         for bank in BANKS:
-            centres = []
-            stable = True
-            for vtune in (VTUNE_MIN, VTUNE_MAX):
-                first = self.admittance(bank, vtune, code, 1).conductance
-                second = self.admittance(bank, vtune, code, 2).conductance
-                stable = stable and first > 0.0 and second > 0.0
-                centres.append(self._band(bank, vtune, code, sweep or self.wide_sweep).centre)
-            row = TuneRow(bank=bank, centre_low=centres[0], centre_high=centres[1], stable=stable)
+            found = [self._tune_point(bank, float(vtune), code, sweep)
+                     for vtune in np.linspace(VTUNE_MIN, VTUNE_MAX, points)]
+
+            # Halve intervals across a change of state or a jump of centre
+            intervals = [(left, right, 0) for left, right in zip(found, found[1:])]
+            while intervals:
+                left, right, depth = intervals.pop(0)
+                if depth >= refine or not (left.covered or right.covered):
+                    continue
+                if left.covered and right.covered and abs(right.centre - left.centre) <= jump:
+                    continue
+                middle = self._tune_point(bank, 0.5 * (left.vtune + right.vtune), code, sweep)
+                found.append(middle)
+                intervals += [(left, middle, depth + 1), (middle, right, depth + 1)]
+            found.sort(key=lambda point: point.vtune)
+
+            # Join counted neighbours into spans
+            spans = []
+            run = []
+            for point in found:
+                if run and not (point.covered and abs(point.centre - run[-1]) <= jump):
+                    spans.append((min(run), max(run)))
+                    run = []
+                if point.covered:
+                    run.append(point.centre)
+            if run:
+                spans.append((min(run), max(run)))
+
+            centres = [point.centre for point in found if point.covered]
+            steps = np.diff(centres)
+            row = TuneRow(
+                bank=bank,
+                centre_low=min(low for low, _ in spans) if spans else None,
+                centre_high=max(high for _, high in spans) if spans else None,
+                stable=all(point.stable for point in found),
+                spans=tuple(spans),
+                points=tuple(found),
+                monotonic=bool(np.all(steps > 0.0) or np.all(steps < 0.0)),
+            )
+            reach = ", ".join(f"{_ghz(low)} to {_ghz(high)}" for low, high in spans) or "no counted state"
             self.log(
-                f"tune: code {code} bank {bank} centre {_ghz(row.centre_low)} to {_ghz(row.centre_high)}"
-                f" {'stable' if stable else 'unstable'}"
+                f"tune: code {code} bank {bank} centre {reach}"
+                + ("" if row.stable else ", unstable in part")
+                + ("" if row.monotonic else ", centre not monotonic in VTUNE")
             )
             rows.append(row)
         return rows
+
+    def _tune_point(self, bank, vtune, code, sweep):
+        first = self.admittance(bank, vtune, code, 1).conductance
+        second = self.admittance(bank, vtune, code, 2).conductance
+        stable = first > 0.0 and second > 0.0
+        band = None
+        split = False
+        try:
+            band = self.measure(bank, vtune, code, sweep)
+            detail = f"centre {_ghz(band.centre)} bw {band.bw / 1e6:.2f} MHz dip {band.dip_db:.3f} dB"
+        except SplitBandError as error:
+            split = True
+            detail = f"two separate bands ({error})"
+        except MeasureError as error:
+            # An unstable state's response means nothing, so only a stable one must have a band
+            if stable:
+                raise TrimError(f"bank {bank} VTUNE {vtune:.4f} V code {code}: {error}") from error
+            detail = f"no band ({error})"
+        point = TunePoint(
+            vtune=vtune,
+            centre=band.centre if band else None,
+            bw=band.bw if band else None,
+            dip_db=band.dip_db if band else None,
+            gnet1=first,
+            gnet2=second,
+            split=split,
+        )
+        state = "counted" if point.covered else "unstable" if not stable else "not counted"
+        self.log(
+            f"tune: bank {bank} VTUNE {vtune:.4f} V {detail}, gnet1 {first * 1e3:.4f} mS "
+            f"gnet2 {second * 1e3:.4f} mS, {state}"
+        )
+        return point
