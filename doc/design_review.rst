@@ -135,8 +135,10 @@ signoff/pending through the rows that it makes miss.
      - Open. Planned: a gate line of their own for the transconductor and buffer tails.
      - wake bench (2% settling now); a TRIM step while ON (not built yet).
    * - 14
-     - Capacitance-only extraction hides tank wiring resistance; 1 ohm per side costs
-       about 31 codes.
+     - Found in a second review of the plan. Capacitance-only extraction hides tank wiring
+       resistance. At 2.44 GHz omega C is 43.5 mS per side, so 1 ohm adds 1.9 mS, about 31
+       codes, against a net conductance near 1 mS, and every extracted row can pass while
+       silicon runs out of codes.
      - high
      - Not built yet (no layout). The layout script must report each tank side's series
        resistance and every extracted bench must add it; budget 0.25 ohm per side.
@@ -157,8 +159,9 @@ signoff/pending through the rows that it makes miss.
      - Steering the DAC to VDDA in power-down leaks 7.8 uA at ff_hot.
      - high
      - Not taken: the DAC branches are switched and open in power-down, and the mirror gate
-       line is pulled to VSS.
-     - pd bench at ff_hot.
+       line is pulled to VSS. The pd bench shows a different leak at ff_hot, 10.9 uA through
+       the wide tails at zero VGS (doc/failures.md), which is open.
+     - pd bench at ff_hot (ipd pending).
    * - 18
      - Re-checks raise a search to about 47 runs.
      - medium

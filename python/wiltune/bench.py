@@ -71,6 +71,7 @@ class Bench:
             f".lib {models}/cornerMOSlv.lib mos_{process}\n"
             f".lib {models}/cornerRES.lib res_{passive}\n"
             f".lib {models}/cornerCAP.lib cap_{passive}\n"
+            f".option reltol=1e-4\n"
             f".temp {temp}\n.param vdd={vdd}\n"
         )
         self.netlist = self.folder / "cells.spice"

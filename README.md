@@ -44,19 +44,35 @@ synthesisable SystemVerilog.
 
 ## Results
 
-Every figure below comes from `signoff run signoff/wiltune.toml` on the schematic (leaf cells
-from xschem with estimated wire loads, upper levels in SPICE, the sequencer as RTL under
-ngspice's d_cosim with kit output buffers). No layout is drawn yet, so there are no extracted
-figures, and the model is not built yet. The run is the last one of `make test`; its report is
-build/signoff/wiltune/report.json and its table build/signoff/wiltune/spec/table.md.
+The figures below come from the schematic: leaf cells from xschem with estimated wire loads,
+upper levels in SPICE, and the sequencer as RTL under ngspice's d_cosim with kit output buffers.
+No layout is drawn yet, so there are no extracted figures, and the model is not built yet. The
+run leaves its report in build/signoff/wiltune/report.json and its table in
+build/signoff/wiltune/spec/table.md. The corners are tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C,
+worst-case passives) and ff_hot (1.32 V, 85 C, best-case passives).
 
-| Row | Limit | tt | ss_cold | ff_hot | Source | Run |
-|---|---|---|---|---|---|---|
-| main_gain_tt, main_gain | at least 6 dB | 10.44 dB | not run yet | not run yet | schematic | `signoff sim signoff/wiltune.toml main --corner tt` |
-| main_reject_tt, main_reject | at least 10 dB | 16.77 dB | not run yet | not run yet | schematic | same |
-| bw | 60 to 100 MHz | 73.5 MHz | not run yet | not run yet | schematic | `signoff sim signoff/wiltune.toml trim --corner tt` |
-| bw_mc, 20 seeds | 60 to 100 MHz | 0.77 to 73.6 MHz, 8 of 20 outside | | | schematic | same |
-| gain | at least 6 dB | 11.75 dB | not run yet | not run yet | schematic | same |
+| Row | Limit | tt | ss_cold | ff_hot | Status |
+|---|---|---|---|---|---|
+| main_gain_tt, main_gain | at least 6 dB | 10.44 dB | 15.28 dB | 11.46 dB | met |
+| main_reject_tt, main_reject | at least 10 dB | 16.77 dB | 16.00 dB | 19.00 dB | met |
+| tune_low | at most 2.40 GHz | 2.266 GHz | 2.175 GHz | 2.366 GHz | met |
+| tune_high | at least 2.50 GHz | 2.672 GHz | 2.480 GHz | 2.622 GHz | missed at ss_cold |
+| tune_gap | at most 0 MHz | 23.5 MHz | 19.9 MHz | 14.5 MHz | missed |
+| bw | 60 to 100 MHz | 73.5 MHz | 5.85 MHz | 67.3 MHz | missed at ss_cold |
+| bw_mc, 20 seeds at tt | 60 to 100 MHz | 0.77 to 73.6 MHz, 8 of 20 outside | | | missed |
+| stab_gnet, trim + 2 | above 0 mS | 0.645 mS | 0.032 mS | 0.476 mS | met |
+| stab_decay, trim + 2 | at most 1 | 0.014 | 0.171 | 0.017 | met |
+| gain (AC, peak) | at least 6 dB | 11.75 dB | 25.44 dB | 12.43 dB | met |
+| pon | at most 14 mW at tt | 10.32 mW | | | met |
+| ipd | at most 5 uA | 0.36 uA | 0.15 uA | 10.93 uA | missed at ff_hot |
+| wake | at most 2.5 us | 1.161 us | 1.287 us | 1.336 us | met |
+| nf (stretch) | at most 15 dB | 8.56 dB | 10.40 dB | 9.66 dB | met |
+| iip3, model_gain | | | | | model not built |
+| seq_bench, seq_reset, seq_drc, seq_setup, seq_hold | | | | | benches not built |
+
+Every figure comes from the schematic, in the run `signoff run signoff/wiltune.toml` of
+`make test`. The trim at ss_cold lands one code short of oscillation, which is why its gain is
+high, its band narrow and its stability margin thin; doc/failures.md gives the cause.
 
 A row that is not met stands in signoff/pending with its reason. `signoff run` ends with
 SIGNOFF OPEN while any row is pending; only SIGNOFF PASS is signed off.
