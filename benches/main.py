@@ -7,13 +7,11 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "python"))
 
 import numpy as np
 
-from wiltune.bench import Bench, BenchError, Transient
+from wiltune.bench import Bench, BenchError, Transient, macro_params, ready_time
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from trim import trimmed  # noqa: E402
 
-T_EN = 20e-9
-CLOCK = 25e-9
 SETTLE = 80e-9
 WINDOW = 100e-9
 CENTRE = 2.44e9
@@ -39,14 +37,12 @@ def tone(time, value, frequency, start):
 
 
 def two_tones(bench, result, neighbour):
-    t_ready = T_EN + (2 + 16 + result.code + 1) * CLOCK
+    t_ready = ready_time(result.code)
     t_rf = t_ready + 20e-9
     start = t_rf + SETTLE
     stop = start + WINDOW + 1e-9
     amplitude = emf(TONE_DBM)
-    params = dict(bank=result.bank, vtune=result.vtune, trim=result.code,
-                  t_en=T_EN, t_off=1.0, t_rf=t_rf, a1=amplitude, a2=amplitude,
-                  f1=CENTRE, f2=neighbour)
+    params = macro_params(result, t_rf=t_rf, a1=amplitude, a2=amplitude, f1=CENTRE, f2=neighbour)
     name = f"main_{neighbour / 1e6:.0f}"
 
     # Cap the step at 10 ps, 41 points a cycle at 2.44 GHz. A 6 ps cap stops with

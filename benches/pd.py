@@ -7,27 +7,17 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "python"))
 
 import numpy as np
 
-from wiltune.bench import Bench, BenchError, Transient
+from wiltune.bench import TAILS, Bench, BenchError, Transient, macro_params, ready_time, tail_vectors
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from trim import trimmed  # noqa: E402
 
-T_EN = 20e-9
-CLOCK = 25e-9
 AWAKE = 400e-9
 ON_WINDOW = 100e-9
 OFF_TIME = 4e-6
 OFF_WINDOW = 1e-6
 STEP = 100e-12
 TAIL_OFF = 0.01
-DEVICE = "@n.xwt.xrf.{}.nsg13_lv_nmos[ids]"
-TAILS = {
-    "gm_tail": ["xgm.xm3"],
-    "buf_tail_p": ["xbuf.xm3"],
-    "buf_tail_n": ["xbuf.xm4"],
-    "pair1": ["xcore.xn1.xm1", "xcore.xn1.xm2"],
-    "pair2": ["xcore.xn2.xm1", "xcore.xn2.xm2"],
-}
 LEVELS = ["v(en)", "v(xwt.biasen)", "v(xwt.mute)", "v(ready)", "v(xwt.xrf.nb)", "v(iref)"]
 SUPPLIES = ["i(vdda)", "i(vddd)", "i(viref)"]
 
@@ -39,12 +29,11 @@ def average(time, value, inside):
 
 
 def power_down(bench, result):
-    t_ready = T_EN + (2 + 16 + result.code + 1) * CLOCK
+    t_ready = ready_time(result.code)
     t_off = t_ready + AWAKE
     stop = t_off + OFF_TIME
-    params = dict(bank=result.bank, vtune=result.vtune, trim=result.code,
-                  t_en=T_EN, t_off=t_off, t_rf=1.0, a1=0.0, a2=0.0, f1=2.44e9, f2=2.34e9)
-    devices = [DEVICE.format(name) for names in TAILS.values() for name in names]
+    params = macro_params(result, t_off=t_off)
+    devices = tail_vectors()
     vectors = SUPPLIES + LEVELS + devices
 
     # Run wake-up, then power-down

@@ -7,40 +7,30 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "python"))
 
 import numpy as np
 
-from wiltune.bench import Bench, BenchError, Transient
-from wiltune.trim import Trim
-from wiltune.spice import Session
+from wiltune.bench import (CLOCK, T_EN, TAILS, Bench, BenchError, Transient, macro_params,
+                           ready_time, tail_vectors)
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from trim import trimmed  # noqa: E402
 
-T_EN = 20e-9
-CLOCK = 25e-9
 SETTLE = 0.02
 TAIL = 50e-9
-DEVICE = "@n.xwt.xrf.{}.nsg13_lv_nmos[ids]"
-TAILS = {
-    "gm_tail": ["xgm.xm3"],
-    "buf_tail_p": ["xbuf.xm3"],
-    "buf_tail_n": ["xbuf.xm4"],
-    "pair1": ["xcore.xn1.xm1", "xcore.xn1.xm2"],
-    "pair2": ["xcore.xn2.xm1", "xcore.xn2.xm2"],
-}
 
 
 def last_outside(time, value, final, share):
-    """Last time the value lies outside share of its final value."""
+    """Time from which the value stays within share of its final value, or None."""
     outside = np.abs(value - final) > share * abs(final)
+    if outside[-1]:
+        return None
     if not outside.any():
         return time[0]
-    return time[np.nonzero(outside)[0][-1] + 1] if outside[-1] == False else None  # noqa: E712
+    return time[np.nonzero(outside)[0][-1] + 1]
 
 
 def wake(bench, result):
-    stop = T_EN + (2 + 16 + result.code + 1) * CLOCK + 400e-9
-    params = dict(bank=result.bank, vtune=result.vtune, trim=result.code,
-                  t_en=T_EN, t_off=1.0, t_rf=1.0, a1=0.0, a2=0.0, f1=2.44e9, f2=2.34e9)
-    devices = [DEVICE.format(name) for names in TAILS.values() for name in names]
+    stop = ready_time(result.code) + 400e-9
+    params = macro_params(result)
+    devices = tail_vectors()
     vectors = ["i(vdda)", "i(vddd)", "i(viref)", "v(ready)", "v(xwt.mute)"] + devices
     control = [
         "save " + " ".join(vectors),

@@ -115,6 +115,40 @@ class Bench:
 
 
 SEQUENCER = "build/seq/wt_seq_cosim.vvp"
+
+# Wake-up timing of the macro benches: EN rises at T_EN, the 40 MHz clock runs from 5 ns
+T_EN = 20e-9
+CLOCK = 25e-9
+
+# Bias tails, as device currents inside the macro
+TAIL_CURRENT = "@n.xwt.xrf.{}.nsg13_lv_nmos[ids]"
+TAILS = {
+    "gm_tail": ["xgm.xm3"],
+    "buf_tail_p": ["xbuf.xm3"],
+    "buf_tail_n": ["xbuf.xm4"],
+    "pair1": ["xcore.xn1.xm1", "xcore.xn1.xm2"],
+    "pair2": ["xcore.xn2.xm1", "xcore.xn2.xm2"],
+}
+
+
+def ready_time(code):
+    """READY edge after EN for a wake-up to this code: 2 sync, 16 bias, the ramp, 1 unmute."""
+    return T_EN + (2 + 16 + code + 1) * CLOCK
+
+
+def tail_vectors():
+    return [TAIL_CURRENT.format(name) for names in TAILS.values() for name in names]
+
+
+def macro_params(result, **changes):
+    """Parameters of benches/macro_tran.inc for a trimmed setting, no RF and EN held high."""
+    params = dict(bank=result.bank, vtune=result.vtune, trim=result.code, t_en=T_EN, t_off=1.0,
+                  t_rf=1.0, a1=0.0, a2=0.0, f1=2.44e9, f2=2.34e9)
+    unknown = set(changes) - set(params)
+    if unknown:
+        raise BenchError(f"unknown macro parameters {sorted(unknown)}")
+    params.update(changes)
+    return params
 STDCELL = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 MACRO = ("spice/wt_seq_io.spice", "spice/wiltune.spice")
 
