@@ -55,9 +55,9 @@ CREADY READY 0 20f
 
 * two tones from a 100 ohm differential source, from t_rf on
 VSP1 SP SP2 dc 0 sin(0 {a1/2} {f1} {t_rf})
-VSP2 SP2 0 dc 0 sin(0 {a2/2} {f2} {t_rf})
+VSP2 SP2 0 dc 0 sin(0 {a2/2} {f2} {t_rf} 0 {phase2})
 VSN1 SN SN2 dc 0 sin(0 {-a1/2} {f1} {t_rf})
-VSN2 SN2 0 dc 0 sin(0 {-a2/2} {f2} {t_rf})
+VSN2 SN2 0 dc 0 sin(0 {-a2/2} {f2} {t_rf} 0 {phase2})
 RSP SP INP 50
 RSN SN INN 50
 

@@ -36,14 +36,17 @@ def tone(time, value, frequency, start):
     return 2.0 * abs(np.trapezoid(v * phase, t)) / (t[-1] - t[0])
 
 
-def two_tones(bench, result, neighbour):
+def two_tones(bench, result, neighbour, level=TONE_DBM, phase=0.0):
     t_ready = ready_time(result.code)
     t_rf = t_ready + 20e-9
     start = t_rf + SETTLE
     stop = start + WINDOW + 1e-9
-    amplitude = emf(TONE_DBM)
-    params = macro_params(result, t_rf=t_rf, a1=amplitude, a2=amplitude, f1=CENTRE, f2=neighbour)
+    amplitude = emf(level)
+    params = macro_params(result, t_rf=t_rf, a1=amplitude, a2=amplitude, f1=CENTRE, f2=neighbour,
+                          phase2=phase)
     name = f"main_{neighbour / 1e6:.0f}"
+    if level != TONE_DBM or phase:
+        name += f"_{-level:.0f}dbm_{phase:.0f}deg"
 
     # Cap the step at 10 ps, 41 points a cycle at 2.44 GHz. A 6 ps cap stops with
     # "timestep too small" at the sequencer's first code step, where the event

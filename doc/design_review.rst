@@ -50,8 +50,9 @@ Before the first schematic
      - Two runs, 2.44 GHz with 2.34 GHz and 2.44 GHz with 2.54 GHz, each tone at -52 dBm,
        more than 20 dB under the -30 dBm IIP3 row, read over a 100 ns window that holds a
        whole number of cycles of each tone (benches/main.py).
-     - main bench at every corner. The run at two levels 10 dB apart with shifted phases
-       is not built yet.
+     - main bench at every corner. `make main-levels` at tt (doc/main_levels.md): the
+       neighbour's phase moves the gain by at most 0.002 dB; the levels -62 to -42 dBm
+       spread it by 0.252 dB through compression at -42 dBm, a listed miss.
    * - 5
      - RAMP ended on equality, so TRIM lowered from 40 to 34 at CODE 35 ran the code to 63
        and wrapped.

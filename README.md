@@ -51,28 +51,28 @@ run leaves its report in build/signoff/wiltune/report.json and its table in
 build/signoff/wiltune/spec/table.md. The corners are tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C,
 worst-case passives) and ff_hot (1.32 V, 85 C, best-case passives).
 
-| Row | Limit | tt | ss_cold | ff_hot | Status |
-|---|---|---|---|---|---|
-| main_gain_tt, main_gain | at least 6 dB | 10.44 dB | 15.28 dB | 11.46 dB | met |
-| main_reject_tt, main_reject | at least 10 dB | 16.77 dB | 16.00 dB | 19.00 dB | met |
-| tune_low | at most 2.40 GHz | 2.266 GHz | 2.175 GHz | 2.366 GHz | met |
-| tune_high | at least 2.50 GHz | 2.672 GHz | 2.480 GHz | 2.622 GHz | missed at ss_cold |
-| tune_gap | at most 0 MHz | 23.5 MHz | 19.9 MHz | 14.5 MHz | missed |
-| bw | 60 to 100 MHz | 73.5 MHz | 5.85 MHz | 67.3 MHz | missed at ss_cold |
-| bw_mc, 20 seeds at tt | 60 to 100 MHz | 0.77 to 73.6 MHz, 8 of 20 outside | | | missed |
-| stab_gnet, trim + 2 | above 0 mS | 0.645 mS | 0.032 mS | 0.476 mS | met |
-| stab_decay, trim + 2 | at most 1 | 0.014 | 0.171 | 0.017 | met |
-| gain (AC, peak) | at least 6 dB | 11.75 dB | 25.44 dB | 12.43 dB | met |
-| pon | at most 14 mW at tt | 10.32 mW | | | met |
-| ipd | at most 5 uA | 0.36 uA | 0.15 uA | 10.93 uA | missed at ff_hot |
-| wake | at most 2.5 us | 1.161 us | 1.287 us | 1.336 us | met |
-| nf (stretch) | at most 15 dB | 8.56 dB | 10.40 dB | 9.66 dB | met |
-| iip3, model_gain | | | | | model not built |
-| seq_bench, seq_reset, seq_drc, seq_setup, seq_hold | | | | | benches not built |
+| Row | Limit | tt | ss_cold | ff_hot | Status | Source | Run |
+|---|---|---|---|---|---|---|---|
+| main_gain_tt, main_gain | at least 6 dB | 10.44 dB | 15.28 dB | 11.46 dB | met | schematic | signoff run |
+| main_reject_tt, main_reject | at least 10 dB | 16.77 dB | 16.00 dB | 19.00 dB | met | schematic | signoff run |
+| tune_low | at most 2.40 GHz | 2.266 GHz | 2.175 GHz | 2.366 GHz | met | schematic | signoff run |
+| tune_high | at least 2.50 GHz | 2.672 GHz | 2.480 GHz | 2.622 GHz | missed at ss_cold | schematic | signoff run |
+| tune_gap | at most 0 MHz | 23.5 MHz | 19.9 MHz | 14.5 MHz | missed | schematic | signoff run |
+| bw | 60 to 100 MHz | 73.5 MHz | 5.85 MHz | 67.3 MHz | missed at ss_cold | schematic | signoff run |
+| bw_mc, 20 seeds at tt | 60 to 100 MHz | 0.77 to 73.6 MHz, 8 of 20 outside | | | missed | schematic | signoff run |
+| stab_gnet, trim + 2 | above 0 mS | 0.645 mS | 0.032 mS | 0.476 mS | met | schematic | signoff run |
+| stab_decay, trim + 2 | at most 1 | 0.014 | 0.171 | 0.017 | met | schematic | signoff run |
+| gain (AC, peak) | at least 6 dB | 11.75 dB | 25.44 dB | 12.43 dB | met | schematic | signoff run |
+| pon | at most 14 mW at tt | 10.32 mW | | | met | schematic | signoff run |
+| ipd | at most 5 uA | 0.36 uA | 0.15 uA | 10.93 uA | missed at ff_hot | schematic | signoff run |
+| wake | at most 2.5 us | 1.161 us | 1.287 us | 1.336 us | met | schematic | signoff run |
+| nf (stretch) | at most 15 dB | 8.56 dB | 10.40 dB | 9.66 dB | met | schematic, estimated from .noise | signoff run |
+| iip3, model_gain | | | | | model not built | | |
+| seq_bench, seq_reset, seq_drc, seq_setup, seq_hold | | | | | benches not built | | |
 
-Every figure comes from the schematic, in the run `signoff run signoff/wiltune.toml` of
-`make test`. The trim at ss_cold lands one code short of oscillation, which is why its gain is
-high, its band narrow and its stability margin thin; doc/failures.md gives the cause.
+"signoff run" is `signoff run signoff/wiltune.toml`, run by `make test` in a clean clone. The
+trim at ss_cold lands one code short of oscillation, which is why its gain is high, its band
+narrow and its stability margin thin. doc/failures.md gives the cause of each miss.
 
 A row that is not met stands in signoff/pending with its reason. `signoff run` ends with
 SIGNOFF OPEN while any row is pending; only SIGNOFF PASS is signed off.
@@ -95,6 +95,7 @@ You need the tools below on PATH, and `PDK_ROOT` pointing at a folder that holds
 | `make` | netlists the cells, compiles the sequencer, and trims the filter at tt (`CORNER=ss_cold` or `ff_hot` for the others), printing its figures |
 | `make test` | the product-code tests, the sequencer test and synthesis, then `signoff run` on each configuration in signoff/ (the CI test command) |
 | `signoff sim signoff/wiltune.toml BENCH --corner tt` | one bench at one corner |
+| `make main-levels` | the main transient at two tone levels 10 dB apart and two neighbour phases, outside CI (doc/main_levels.md) |
 | `.ci/run` | installs what the build uses and runs `make test` |
 
 `signoff run` prints one line per row and ends with its verdict. SIGNOFF OPEN means that all
@@ -123,4 +124,4 @@ beat period taken from the width sets 480 ns windows. The main transients come n
 | benches/ | one bench per row group: trim, tune, stab, pd, wake, main, noise |
 | tests/ | product-code tests and the sequencer testbench; tests/cases/ holds their decks |
 | signoff/ | the configuration, the locked limits and the pending list |
-| doc/ | the design review, the sequencer notes and notes on design failures |
+| doc/ | the design review (design_review.rst), design failures (failures.md), the sequencer notes and recorded runs outside CI |
