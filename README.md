@@ -107,7 +107,7 @@ that failed is listed in signoff/pending. Only SIGNOFF PASS is signed off.
 |---|---|
 | One trim search at tt, 48 AC sweeps in one ngspice session (`signoff sim signoff/wiltune.toml trim --corner tt --samples 0`) | 8.7 s CPU |
 | The main bench at ss_cold, a trim and two 1.5 us transients of the whole macro with its sequencer (`signoff sim signoff/wiltune.toml main --corner ss_cold`) | 6.2 min CPU, about 3 min a transient |
-| The whole of `.ci/run` in a clean clone with an empty HOME, `signoff run` taking 8 min of it | 8.6 min wall, 40 min CPU, on 8 cores |
+| The whole of `.ci/run` in a clean clone with an empty HOME, `signoff run` taking 7.6 min of it | 7.9 min wall (476 s), 38 min CPU, on 8 cores |
 
 CI aims at 30 minutes on 8 cores. The longest single job is the stab bench at ss_cold (about
 6 min), because the trim there is one code short of oscillation: its band is 5.9 MHz wide, so the
