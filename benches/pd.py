@@ -7,7 +7,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "python"))
 
 import numpy as np
 
-from wiltune.bench import TAILS, Bench, BenchError, Transient, macro_params, ready_time, tail_vectors
+from wiltune.bench import (TAILS, Bench, BenchError, Transient, macro_params, ready_time, recorded,
+                           tail_vectors)
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from trim import trimmed  # noqa: E402
@@ -39,11 +40,7 @@ def power_down(bench, result):
     # Run wake-up, then power-down
     # The step is held at 100 ps only. No RF is applied, so the tanks ring just briefly at
     # each code step and need no finer step.
-    control = [
-        "save " + " ".join(vectors),
-        f"tran {STEP:.3g} {stop:.5g} 0 {STEP:.3g}",
-        "wrdata pd_tran.txt " + " ".join(vectors),
-    ]
+    control = recorded(vectors, f"tran {STEP:.3g} {stop:.5g} 0 {STEP:.3g}", "pd_tran.txt")
     run = Transient(bench, "pd_tran", params, control)
     run.run()
 

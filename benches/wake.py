@@ -8,7 +8,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "python"))
 import numpy as np
 
 from wiltune.bench import (CLOCK, T_EN, TAILS, Bench, BenchError, Transient, macro_params,
-                           ready_time, tail_vectors)
+                           ready_time, recorded, tail_vectors)
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from trim import trimmed  # noqa: E402
@@ -32,11 +32,7 @@ def wake(bench, result):
     params = macro_params(result)
     devices = tail_vectors()
     vectors = ["i(vdda)", "i(vddd)", "i(viref)", "v(ready)", "v(xwt.mute)"] + devices
-    control = [
-        "save " + " ".join(vectors),
-        f"tran 20p {stop:.4g} 0 40p",
-        "wrdata wake.txt " + " ".join(vectors),
-    ]
+    control = recorded(vectors, f"tran 20p {stop:.4g} 0 40p", "wake.txt")
     run = Transient(bench, "wake", params, control)
     run.run()
     time, columns = run.data("wake.txt")

@@ -31,7 +31,7 @@ Before the first schematic
      - The tuning span had no margin once switch off-capacitance and the MIM share were
        counted: 2.40 GHz missed at ff_hot and 2.50 GHz at ss_cold.
      - high
-     - LSB of 112 fF drawn (90 fF net of the switch), varactor swing at least 0.20 pF,
+     - wt_bank's LSB sized at 112 fF (90 fF net of the switch), varactor swing at least 0.20 pF,
        fixed cap_cmim listed in wt_core. Junction areas come from the kit's model, which
        computes them from w, l and ng when none are given.
      - tune bench at every corner. The crossings (make crossings) are not built yet.
@@ -128,8 +128,8 @@ signoff/pending through the rows that it makes miss.
      - medium
      - Open. Planned: re-check after the re-centre and repeat from the last code, at most
        three rounds.
-     - trim at ff_hot (pending); a product-code test with a centre that moves with the
-       code (not built yet).
+     - trim at ff_hot prints the final dip, 1.43 dB in the last run; a product-code test
+       with a centre that moves with the code (not built yet).
    * - 13
      - Code steps kick the tails' shared gate line by up to 3%.
      - medium

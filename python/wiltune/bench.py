@@ -140,6 +140,12 @@ def tail_vectors():
     return [TAIL_CURRENT.format(name) for names in TAILS.values() for name in names]
 
 
+def recorded(vectors, tran, filename):
+    """Control lines that save these vectors, run the transient and write them."""
+    names = " ".join(vectors)
+    return [f"save {names}", tran, f"wrdata {filename} {names}"]
+
+
 def macro_params(result, **changes):
     """Parameters of benches/macro_tran.inc for a trimmed setting, no RF and EN held high."""
     params = dict(bank=result.bank, vtune=result.vtune, trim=result.code, t_en=T_EN, t_off=1.0,

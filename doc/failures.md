@@ -1,12 +1,15 @@
 # Design failures
 
 Each failure met while building the first schematic is kept here with its cause and its fix.
-A failure without a fix yet is also listed in signoff/pending.
+A failure without a fix yet is also listed in signoff/pending. Every figure below is from the
+schematic. Unless a section names another command, it comes from `signoff run
+signoff/wiltune.toml` (run by `make test`).
 
 ## Main transient stopped at the first code step
 
-The main bench stopped with "timestep too small" (trouble at the IREF reference branch) at
-480.27 ns, the instant that the sequencer's first code step leaves d_cosim, with the step capped
+The main bench (`signoff sim signoff/wiltune.toml main --corner tt`, then its deck run by hand
+in ngspice with each change below) stopped with "timestep too small" (trouble at the IREF
+reference branch) at 480.27 ns, the instant that the sequencer's first code step leaves d_cosim, with the step capped
 at 6 ps. The same deck with gear integration, and with 0.2 pF added on the IREF pin, stopped at
 the same instant. With a 10 ps or 40 ps cap it ran through. The cause is the simulator's handling
 of an XSPICE event that falls between two closely spaced analog points, not the circuit, because
