@@ -19,8 +19,13 @@ OFF_TIME = 4e-6
 OFF_WINDOW = 1e-6
 STEP = 100e-12
 TAIL_OFF = 0.01
-LEVELS = ["v(en)", "v(xwt.biasen)", "v(xwt.mute)", "v(ready)", "v(xwt.xrf.nb)", "v(iref)"]
+LEVELS = ["v(en)", "v(xwt.biasen)", "v(xwt.mute)", "v(ready)", "v(xwt.xrf.nt)", "v(iref)"]
 SUPPLIES = ["i(vdda)", "i(vddd)", "i(viref)"]
+DEVICE = "@n.xwt.xrf.{}.nsg13_lv_{}[ids]"
+BLOCK_SUPPLY = {
+    "dac": [("xdac.xmp0", "pmos"), ("xdac.xmh", "pmos")],
+    "buf": [("xbuf.xm1", "nmos"), ("xbuf.xm2", "nmos")],
+}
 
 
 def average(time, value, inside):
@@ -35,7 +40,8 @@ def power_down(bench, result):
     stop = t_off + OFF_TIME
     params = macro_params(result, t_off=t_off)
     devices = tail_vectors()
-    vectors = SUPPLIES + LEVELS + devices
+    blocks = [DEVICE.format(name, kind) for parts in BLOCK_SUPPLY.values() for name, kind in parts]
+    vectors = SUPPLIES + LEVELS + devices + blocks
 
     # Run wake-up, then power-down
     # The step is held at 100 ps only. No RF is applied, so the tanks ring just briefly at
@@ -49,12 +55,16 @@ def power_down(bench, result):
     if time[-1] < stop * (1 - 1e-6):
         raise BenchError(f"transient stopped at {time[-1] * 1e6:.4f} us, short of {stop * 1e6:.4f} us")
     i_vdda, i_vddd, i_iref = columns[:3]
-    en, biasen, mute, ready, nb, v_iref = columns[3:9]
+    en, biasen, mute, ready, nt, v_iref = columns[3:9]
     tails = {}
     index = 9
     for name, names in TAILS.items():
         tails[name] = sum(columns[index + k] for k in range(len(names)))
         index += len(names)
+    supplies = {}
+    for name, parts in BLOCK_SUPPLY.items():
+        supplies[name] = sum(np.abs(columns[index + k]) for k in range(len(parts)))
+        index += len(parts)
 
     # Check the macro woke before EN falls
     enabled = (time >= t_off - ON_WINDOW - 5e-9) & (time <= t_off - 5e-9)
@@ -71,7 +81,7 @@ def power_down(bench, result):
 
     # Check the macro is really off
     low = 0.1 * bench.vdd
-    for name, level in (("EN", en), ("BIASEN", biasen), ("NB", nb)):
+    for name, level in (("EN", en), ("BIASEN", biasen), ("NT", nt)):
         if np.max(level[off]) > low:
             raise BenchError(f"{name} reaches {np.max(level[off]):.4f} V in the power-down window")
     if np.min(mute[off]) < bench.vdd - low:
@@ -100,7 +110,12 @@ def power_down(bench, result):
     bench.progress(f"tail and pair devices leak {leakage * 1e6:.4f} uA of the "
                    f"{-average(time, i_vdda, off) * 1e6:.4f} uA from VDDA")
 
+    for name, current in supplies.items():
+        bench.progress(f"{name} draws {average(time, current, off) * 1e9:.3f} nA from VDDA with EN low")
+
     return {
+        "ivdda_dac_ua": average(time, supplies["dac"], off) * 1e6,
+        "ivdda_buf_ua": average(time, supplies["buf"], off) * 1e6,
         "ivdda_ua": -average(time, i_vdda, off) * 1e6,
         "iiref_ua": average(time, i_iref, off) * 1e6,
         "viref_v": average(time, v_iref, off),

@@ -21,8 +21,8 @@ XF2P T2P VSS cap_cmim w=36.4u l=36.4u
 XF2N T2N VSS cap_cmim w=36.4u l=36.4u
 
 * coupling, two units a side
-XCC1 T1P T2P cap_cmim w=4.7u l=4.7u
-XCC2 T1P T2P cap_cmim w=4.7u l=4.7u
-XCC3 T1N T2N cap_cmim w=4.7u l=4.7u
-XCC4 T1N T2N cap_cmim w=4.7u l=4.7u
+XCC1 T1P T2P cap_cmim w=5.0u l=5.0u
+XCC2 T1P T2P cap_cmim w=5.0u l=5.0u
+XCC3 T1N T2N cap_cmim w=5.0u l=5.0u
+XCC4 T1N T2N cap_cmim w=5.0u l=5.0u
 .ends wt_core
