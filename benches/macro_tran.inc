@@ -6,6 +6,9 @@
 .param trim0v={vdd*(trim-2*floor(trim/2))} trim1v={vdd*(floor(trim/2)-2*floor(trim/4))}
 .param trim2v={vdd*(floor(trim/4)-2*floor(trim/8))} trim3v={vdd*(floor(trim/8)-2*floor(trim/16))}
 .param trim4v={vdd*(floor(trim/16)-2*floor(trim/32))} trim5v={vdd*floor(trim/32)}
+.param next0v={vdd*(trim_next-2*floor(trim_next/2))} next1v={vdd*(floor(trim_next/2)-2*floor(trim_next/4))}
+.param next2v={vdd*(floor(trim_next/4)-2*floor(trim_next/8))} next3v={vdd*(floor(trim_next/8)-2*floor(trim_next/16))}
+.param next4v={vdd*(floor(trim_next/16)-2*floor(trim_next/32))} next5v={vdd*floor(trim_next/32)}
 
 XWT INP INN OUTP OUTN VTUNE IREF BANK0 BANK1 BANK2 TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5
 + EN CLK READY VDDA VDDD 0 wiltune
@@ -30,7 +33,7 @@ XMRS IREFM ENBR REFO REFS sg13_lv_pmos w=2u l=0.13u ng=1
 VIREF IREFM IREF 0
 RENB ENBS ENBR 50
 
-* static controls through source resistance
+* static controls through source resistance, TRIM moving to trim_next at t_step
 VVTUNE VTS 0 {vtune}
 RVTUNE VTS VTUNE 1k
 VBANK0 BK0 0 {bank0v}
@@ -39,17 +42,17 @@ VBANK1 BK1 0 {bank1v}
 RBANK1 BK1 BANK1 1k
 VBANK2 BK2 0 {bank2v}
 RBANK2 BK2 BANK2 1k
-VTRIM0 TR0 0 {trim0v}
+VTRIM0 TR0 0 pwl(0 {trim0v} {t_step} {trim0v} {t_step+100p} {next0v})
 RTRIM0 TR0 TRIM0 1k
-VTRIM1 TR1 0 {trim1v}
+VTRIM1 TR1 0 pwl(0 {trim1v} {t_step} {trim1v} {t_step+100p} {next1v})
 RTRIM1 TR1 TRIM1 1k
-VTRIM2 TR2 0 {trim2v}
+VTRIM2 TR2 0 pwl(0 {trim2v} {t_step} {trim2v} {t_step+100p} {next2v})
 RTRIM2 TR2 TRIM2 1k
-VTRIM3 TR3 0 {trim3v}
+VTRIM3 TR3 0 pwl(0 {trim3v} {t_step} {trim3v} {t_step+100p} {next3v})
 RTRIM3 TR3 TRIM3 1k
-VTRIM4 TR4 0 {trim4v}
+VTRIM4 TR4 0 pwl(0 {trim4v} {t_step} {trim4v} {t_step+100p} {next4v})
 RTRIM4 TR4 TRIM4 1k
-VTRIM5 TR5 0 {trim5v}
+VTRIM5 TR5 0 pwl(0 {trim5v} {t_step} {trim5v} {t_step+100p} {next5v})
 RTRIM5 TR5 TRIM5 1k
 CREADY READY 0 20f
 

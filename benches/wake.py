@@ -14,7 +14,10 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 from trim import trimmed  # noqa: E402
 
 SETTLE = 0.02
+QUIET = 0.01
 TAIL = 50e-9
+STEP_WINDOW = 400e-9
+BIAS_TAILS = ("gm_tail", "buf_tail_p", "buf_tail_n")
 
 
 def last_outside(time, value, final, share):
@@ -28,32 +31,66 @@ def last_outside(time, value, final, share):
 
 
 def wake(bench, result):
-    stop = ready_time(result.code) + 400e-9
-    params = macro_params(result)
+    t_step = ready_time(result.code) + 400e-9
+    stop = t_step + STEP_WINDOW
+    params = macro_params(result, t_step=t_step, trim_next=max(result.code - 1, 0) if result.code else 1)
     devices = tail_vectors()
-    vectors = ["i(vdda)", "i(vddd)", "i(viref)", "v(ready)", "v(xwt.mute)"] + devices
+    vectors = ["i(vdda)", "i(vddd)", "i(viref)", "v(ready)", "v(xwt.mute)", "v(outp)", "v(outn)"] + devices
     control = recorded(vectors, f"tran 20p {stop:.4g} 0 40p", "wake.txt")
     run = Transient(bench, "wake", params, control)
     run.run()
     time, columns = run.data("wake.txt")
-    i_vdda, i_vddd, i_iref, ready, mute = columns[:5]
+    if time[-1] < stop * (1 - 1e-6):
+        raise BenchError(f"transient stopped at {time[-1] * 1e6:.4f} us, short of {stop * 1e6:.4f} us")
+    i_vdda, i_vddd, i_iref, ready, mute, outp, outn = columns[:7]
     currents = {}
-    index = 5
+    index = 7
     for name, names in TAILS.items():
         currents[name] = sum(columns[index + k] for k in range(len(names)))
         index += len(names)
 
-    late = time >= time[-1] - TAIL
+    # Settle every bias current before the TRIM step
+    before = time < t_step
+    late = before & (time >= t_step - TAIL)
     settled = {}
+    finals = {}
     for name, current in currents.items():
         final = current[late].mean()
         if final < 10e-6:
             raise BenchError(f"{name} carries only {final * 1e6:.3f} uA when enabled")
-        moment = last_outside(time, current, final, SETTLE)
+        moment = last_outside(time[before], current[before], final, SETTLE)
         if moment is None:
-            raise BenchError(f"{name} is not within 2% of its final value at the end")
+            raise BenchError(f"{name} is not within 2% of its final value before the TRIM step")
         settled[name] = moment
+        finals[name] = final
         bench.progress(f"{name} {final * 1e3:.4f} mA, within 2% from {moment * 1e6:.4f} us")
+
+    # Check the tails against code steps, in the ramp and at the TRIM step
+    # The ramp window opens once a tail is within half the 1% bound, so the slow settling of
+    # the low-pass gate line is not read as a kick.
+    ramp_worst = 0.0
+    step_worst = 0.0
+    for name in BIAS_TAILS:
+        current, final = currents[name], finals[name]
+        error = np.abs(current - final) / final
+        inside = np.nonzero(before & (error <= QUIET / 2))[0]
+        if inside.size == 0:
+            raise BenchError(f"{name} never comes within 0.5% of its final value")
+        ramp = before & (time >= time[inside[0]])
+        after = time >= t_step
+        ramp_worst = max(ramp_worst, float(error[ramp].max()))
+        step_worst = max(step_worst, float(error[after].max()))
+        bench.progress(f"{name} within 0.5% from {time[inside[0]] * 1e6:.4f} us, then at most "
+                       f"{100 * error[ramp].max():.3f}% off in the ramp and {100 * error[after].max():.3f}% "
+                       f"after the TRIM step")
+
+    # Check the output at the TRIM step
+    differential = outp - outn
+    quiet = before & (time >= t_step - STEP_WINDOW / 2)
+    out_before = float(np.abs(differential[quiet]).max())
+    out_after = float(np.abs(differential[time >= t_step]).max())
+    bench.progress(f"differential output at most {out_before * 1e3:.4f} mV before the TRIM step and "
+                   f"{out_after * 1e3:.4f} mV after it")
 
     muted = np.nonzero((mute > 0.5 * bench.vdd) & (time > T_EN))[0]
     if muted.size == 0 or time[muted[0]] > T_EN + CLOCK:
@@ -70,17 +107,23 @@ def wake(bench, result):
         raise BenchError("MUTE rises again after its release")
     done = max([t_unmute, t_ready] + list(settled.values()))
     power = bench.vdd * (-i_vdda[late].mean() - i_vddd[late].mean()) + bench.vdd * i_iref[late].mean()
-    return done - T_EN, t_ready - T_EN, power, currents, time
+    kicks = dict(ramp_pct=100 * ramp_worst, step_pct=100 * step_worst, out_step_mv=1e3 * out_after,
+                 out_quiet_mv=1e3 * out_before)
+    return done - T_EN, t_ready - T_EN, power, kicks
 
 
 def main():
     bench = Bench("wake")
     session, search, result = trimmed(bench)
     session.close()
-    t_wake, t_ready, power, currents, time = wake(bench, result)
+    t_wake, t_ready, power, kicks = wake(bench, result)
     bench.figure("t_us", t_wake * 1e6)
     bench.figure("ready_us", t_ready * 1e6)
     bench.figure("pon_mw", power * 1e3)
+    bench.figure("tail_ramp_pct", kicks["ramp_pct"])
+    bench.figure("tail_step_pct", kicks["step_pct"])
+    bench.figure("out_step_mv", kicks["out_step_mv"])
+    bench.figure("out_quiet_mv", kicks["out_quiet_mv"])
     bench.figure("code", result.code)
 
 
