@@ -7,7 +7,7 @@ CELLS := wt_gm wt_ngm wt_var wt_bank wt_dac wt_buf
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 COSIM := build/seq/wt_seq_cosim.vvp
 
-.PHONY: all build netlist seq-build main main-levels test unit seq seq-cosim seq-synth signoff lock clean
+.PHONY: all build netlist seq-build main main-levels crossings test unit seq seq-cosim seq-synth signoff lock clean
 
 all: build main
 
@@ -33,6 +33,10 @@ main: build
 # Main transient at two tone levels and phases, outside CI
 main-levels: build
 	WILTUNE_CORNER=$(CORNER) $(PYTHON) benches/main_levels.py
+
+# Each bench once at the crossings of the ranges, outside CI
+crossings: build
+	$(PYTHON) benches/crossings.py
 
 # Product-code tests, sequencer test and the sign-off
 test: build unit seq seq-synth signoff

@@ -18,6 +18,14 @@ CORNERS = {
     "ff_hot": ("ff", 1.32, 85, "bcs"),
 }
 
+# Crossings of the specification's ranges, run once outside CI
+CROSSINGS = {
+    "ss_cold_bcs": ("ss", 1.08, -40, "bcs"),
+    "ff_hot_low_wcs": ("ff", 1.08, 85, "wcs"),
+    "ff_hot_high": ("ff", 1.32, 85, "typ"),
+    "ss_hot_high": ("ss", 1.32, 85, "typ"),
+}
+
 
 class BenchError(RuntimeError):
     pass
@@ -56,9 +64,10 @@ class Bench:
         return value
 
     def _local_files(self):
-        if self.corner not in CORNERS:
+        corners = {**CORNERS, **CROSSINGS}
+        if self.corner not in corners:
             raise BenchError(f"unknown corner {self.corner}")
-        process, vdd, temp, passive = CORNERS[self.corner]
+        process, vdd, temp, passive = corners[self.corner]
         pdk = os.environ.get("PDK_ROOT")
         if not pdk:
             raise BenchError("PDK_ROOT is not set")
