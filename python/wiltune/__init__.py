@@ -3,6 +3,7 @@
 from .measure import (
     Bandwidth,
     Gap,
+    Humps,
     MeasureError,
     NoEdgeError,
     Resonance,
@@ -11,6 +12,7 @@ from .measure import (
     beat_period,
     coverage_gap,
     gnet,
+    humps,
     ring_ratio,
 )
 from .spice import Session, SpiceError, kit_osdi
@@ -20,6 +22,7 @@ __all__ = [
     "Bandwidth",
     "Evaluation",
     "Gap",
+    "Humps",
     "MeasureError",
     "NoEdgeError",
     "Resonance",
@@ -34,6 +37,7 @@ __all__ = [
     "beat_period",
     "coverage_gap",
     "gnet",
+    "humps",
     "kit_osdi",
     "ring_ratio",
 ]

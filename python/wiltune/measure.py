@@ -6,6 +6,7 @@ from typing import NamedTuple, Optional
 import numpy as np
 
 HALF_POWER_DB = 10.0 * np.log10(2.0)
+HUMP_WINDOW_DB = 20.0
 MIN_POINTS = 5
 MIN_WINDOW_SAMPLES = 16
 
@@ -22,6 +23,21 @@ class SplitBandError(MeasureError):
     pass
 
 
+class Humps(NamedTuple):
+    freq: tuple
+    gain_db: tuple
+    peak_db: float
+    dip_db: float
+
+    @property
+    def count(self):
+        return len(self.freq)
+
+    def describe(self):
+        listed = ", ".join(f"{freq / 1e9:.4f} GHz {gain:.2f} dB" for freq, gain in zip(self.freq, self.gain_db))
+        return f"{self.count} hump{'s' if self.count != 1 else ''} ({listed}), dip {self.dip_db:.3f} dB"
+
+
 @dataclass(frozen=True)
 class Bandwidth:
     f_low: float
@@ -32,6 +48,7 @@ class Bandwidth:
     peak_freq: float
     centre_db: float
     dip_db: float
+    humps: Humps
 
 
 class Resonance(NamedTuple):
@@ -80,9 +97,9 @@ def bandwidth(freq, h):
     """Half-power band of a response.
 
     The edges are found by linear interpolation of the gain in dB between
-    sweep points, referred to the highest point of the sweep. The dip is the
-    peak gain minus the lowest gain between the two highest local maxima
-    inside the band, and zero for a single-peaked response.
+    sweep points, referred to the highest point of the sweep. The humps and
+    the dip are those of humps(), over the whole sweep and not only inside
+    the band.
     """
     freq = _real_axis("freq", freq)
     gain = np.abs(_samples("response", h, freq.size)).astype(float)
@@ -120,17 +137,8 @@ def bandwidth(freq, h):
     centre = 0.5 * (f_low + f_high)
     centre_db = float(np.interp(centre, freq, gain_db))
 
-    # Measure the dip between the two highest maxima
-    maxima = [
-        index
-        for index in range(first, last + 1)
-        if gain_db[index] > gain_db[index - 1] and gain_db[index] >= gain_db[index + 1]
-    ]
-    dip_db = 0.0
-    if len(maxima) >= 2:
-        highest = sorted(maxima, key=lambda index: gain_db[index], reverse=True)[:2]
-        left, right = min(highest), max(highest)
-        dip_db = float(peak_db - gain_db[left : right + 1].min())
+    # Count the humps of the whole sweep
+    found = humps(freq, h)
 
     return Bandwidth(
         f_low=float(f_low),
@@ -140,6 +148,49 @@ def bandwidth(freq, h):
         peak_db=peak_db,
         peak_freq=float(freq[peak_index]),
         centre_db=centre_db,
+        dip_db=found.dip_db,
+        humps=found,
+    )
+
+
+def humps(freq, h, window_db=HUMP_WINDOW_DB):
+    """Local maxima of the gain within window_db of its peak, and the dip.
+
+    A maximum counts however far below the -3 dB level it sits, because
+    past critical coupling the lower hump of two coupled tanks falls away
+    while the upper one grows, and the band then holds the upper hump
+    alone. The dip is the peak gain minus the lowest gain between the
+    outermost counted maxima, and zero for one maximum. Maxima are read at
+    sweep points.
+    """
+    freq = _real_axis("freq", freq)
+    gain = np.abs(_samples("response", h, freq.size)).astype(float)
+    if not (np.isfinite(window_db) and window_db > 0.0):
+        raise MeasureError(f"hump window must be a positive number of dB, got {window_db!r}")
+    peak = gain.max()
+    if peak <= 0.0:
+        raise MeasureError("response is zero at every point")
+    gain_db = 20.0 * np.log10(np.maximum(gain, peak * 1e-15))
+    peak_index = int(np.argmax(gain_db))
+    peak_db = float(gain_db[peak_index])
+    if peak_index in (0, freq.size - 1):
+        raise NoEdgeError(f"the response peaks at the end of the sweep ({freq[peak_index]:.6g} Hz)")
+
+    # Keep interior maxima near the peak
+    inner = gain_db[1:-1]
+    rising = inner > gain_db[:-2]
+    falling = inner >= gain_db[2:]
+    near = inner >= peak_db - window_db
+    maxima = np.flatnonzero(rising & falling & near) + 1
+
+    # Measure the dip between the outer maxima
+    dip_db = 0.0
+    if maxima.size >= 2:
+        dip_db = float(peak_db - gain_db[maxima[0] : maxima[-1] + 1].min())
+    return Humps(
+        freq=tuple(float(value) for value in freq[maxima]),
+        gain_db=tuple(float(value) for value in gain_db[maxima]),
+        peak_db=peak_db,
         dip_db=dip_db,
     )
 
