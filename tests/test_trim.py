@@ -4,6 +4,7 @@ import numpy as np
 import pytest
 
 from wiltune import Session, SpiceError, Trim, TrimError, bandwidth, coverage_gap, kit_osdi
+from wiltune.trim import CODE_TOP
 
 TARGET = 2.44e9
 L_SIDE = 1.5e-9
@@ -107,7 +108,7 @@ def test_trim_dip_limited(cases, dense, scale):
     assert result.sweeps > 20
 
 
-# Stability-limited trim with either tank weaker
+# Margin-limited trim with either tank weaker
 @pytest.mark.parametrize("weak", [1, 2])
 def test_trim_stability_limited(cases, weak):
     losses = {1: 8e-3, 2: 8e-3}
@@ -115,9 +116,16 @@ def test_trim_stability_limited(cases, weak):
     with coupled(cases, gloss1=losses[1], gloss2=losses[2]) as session:
         result = Trim(session).run()
     print(f"tank {weak} weaker: code {result.code}, gnet1 {result.gnet1 * 1e3:.4f} mS, gnet2 {result.gnet2 * 1e3:.4f} mS")
-    assert result.code == 25
-    assert result.gnet1 == pytest.approx((losses[1] - 25 * STEP) / 2.0, rel=1e-4)
-    assert result.gnet2 == pytest.approx((losses[2] - 25 * STEP) / 2.0, rel=1e-4)
+
+    # The weak tank keeps 0.4 mS per side two codes up: 1.53 - 18 x 0.06 = 0.45 mS, and 0.39 mS at code 17
+    assert result.code == 16
+    assert result.gnet1 == pytest.approx((losses[1] - 16 * STEP) / 2.0, rel=1e-4)
+    assert result.gnet2 == pytest.approx((losses[2] - 16 * STEP) / 2.0, rel=1e-4)
+    assert result.plus_two.code == 18
+    assert result.plus_two.gnet1 == pytest.approx((losses[1] - 18 * STEP) / 2.0, rel=1e-4)
+    assert result.plus_two.gnet2 == pytest.approx((losses[2] - 18 * STEP) / 2.0, rel=1e-4)
+    assert result.code0.gnet1 == pytest.approx(losses[1] / 2.0, rel=1e-4)
+    assert result.code0.gnet2 == pytest.approx(losses[2] / 2.0, rel=1e-4)
     assert result.dip_db <= DIP_LIMIT_DB
     assert abs(result.centre - TARGET) <= 2e6
 
@@ -125,7 +133,8 @@ def test_trim_stability_limited(cases, weak):
 def test_trim_saturates(cases):
     with coupled(cases, gloss1=8e-3, gloss2=8e-3) as session:
         result = Trim(session).run()
-    assert result.code == 63
+    assert result.code == CODE_TOP == 61
+    assert result.plus_two.code == 63
     assert result.saturated
 
 
@@ -134,8 +143,14 @@ def test_trim_unstable_at_code_zero(cases, unstable):
     losses = {1: 4e-3, 2: 4e-3}
     losses[unstable] = -0.2e-3
     with coupled(cases, gloss1=losses[1], gloss2=losses[2]) as session:
-        with pytest.raises(TrimError, match="unstable at every code"):
+        with pytest.raises(TrimError, match=f"no code passes .* tank {unstable} unstable at code 0") as caught:
             Trim(session).run()
+    message = str(caught.value)
+    print(message)
+    assert f"tank {unstable} -0.2000 mS" in message
+    assert f"tank {3 - unstable} 4.0000 mS" in message
+    assert "Code 0 fails" in message and "1 hump (" in message
+    assert f"tank {unstable} -0.3200 mS" in message
 
 
 def test_trim_no_bank(cases):

@@ -5,19 +5,26 @@ from typing import NamedTuple, Optional
 
 import numpy as np
 
-from .measure import MeasureError, SplitBandError, bandwidth, gnet
+from .measure import Humps, MeasureError, NoEdgeError, SplitBandError, bandwidth, gnet, humps
 
 TARGET = 2.44e9
 SWEEP = "ac lin 501 2.15g 2.75g"
 WIDE_SWEEP = "ac lin 301 1.6g 3.4g"
 RESPONSE = "v(outp)-v(outn)"
 ADMITTANCES = ("1/(v(t1p)-v(t1n))", "1/(v(t2p)-v(t2n))")
+IN_PHASE = "2/((v(t1p)-v(t1n))+(v(t2p)-v(t2n)))"
+IN_PHASE_PROBE = 3
 BANKS = tuple(range(8))
 CODE_MAX = 63
+MARGIN_CODES = 2
+CODE_TOP = CODE_MAX - MARGIN_CODES
+GNET_MARGIN = 0.4e-3
 VTUNE_MIN = 0.1
 VTUNE_MAX = 1.1
 TOLERANCE = 2e6
 DIP_LIMIT = 0.1
+ROUNDS = 3
+WIDTH_MOVE = 0.02
 TUNE_STEPS = 12
 MIN_VTUNE_STEP = 0.005
 TUNE_POINTS = 5
@@ -29,6 +36,55 @@ class TrimError(RuntimeError):
     pass
 
 
+def per_side(conductance):
+    """Differential conductance of a tank as conductance per side."""
+    return 2.0 * conductance
+
+
+class Damping(NamedTuple):
+    """Net conductances at one code, differential, each read at its own frequency."""
+
+    code: int
+    gnet1: float
+    gnet2: float
+    in_phase: float
+    freq: tuple
+
+    @property
+    def lesser(self):
+        return min(self.gnet1, self.gnet2)
+
+    def describe(self):
+        return (
+            f"code {self.code}: tank 1 {per_side(self.gnet1) * 1e3:.4f} mS, "
+            f"tank 2 {per_side(self.gnet2) * 1e3:.4f} mS, "
+            f"in phase {per_side(self.in_phase) * 1e3:.4f} mS per side"
+        )
+
+
+class Check(NamedTuple):
+    """Verdict on one code at one bank and VTUNE."""
+
+    code: int
+    vtune: float
+    passed: bool
+    reason: str
+    humps: Optional[Humps]
+    band: Optional[object]
+    gain_db: Optional[float]
+    damping: Optional[Damping]
+
+    def describe(self):
+        parts = [self.reason]
+        if self.humps is not None:
+            parts.append(self.humps.describe())
+        if self.band is not None:
+            parts.append(f"centre {_ghz(self.band.centre)} bw {self.band.bw / 1e6:.2f} MHz")
+        if self.damping is not None:
+            parts.append(self.damping.describe())
+        return "; ".join(parts)
+
+
 @dataclass(frozen=True)
 class TrimResult:
     bank: int
@@ -36,10 +92,15 @@ class TrimResult:
     code: int
     bw: float
     centre: float
+    gain_db: float
     peak_db: float
     dip_db: float
+    humps: Humps
     gnet1: float
     gnet2: float
+    code0: Damping
+    plus_two: Damping
+    rounds: int
     sweeps: int
     saturated: bool
 
@@ -96,20 +157,25 @@ def _ghz(value):
     return f"{value / 1e9:.4f} GHz"
 
 
+def _ms(conductance):
+    return f"{per_side(conductance) * 1e3:.4f} mS"
+
+
 class Trim:
     """Trim search of the coupled-tank filter on one Session.
 
     The deck holds `.param bank vtune code probe`. With probe=0 the filter
     is driven and the response expression is read. With probe=1 or 2 the
-    other tank is shorted, 1 A is driven into the probed tank and the
-    admittance expression is read.
+    other tank is shorted, 1 A is driven across the probed tank and its
+    admittance expression is read. With probe=3 both tanks are driven in
+    phase, nothing is shorted, and the in-phase expression is read.
 
     The centre is the midpoint of the -3 dB edges. At code 0 the band is
     wide and its edges can fall outside the narrow sweep, so the bank
-    choice and the first VTUNE search use the wide sweep. The peak of the
-    wide code 0 response is flat, so it is not used to centre. The code
-    search and the final centring use the narrow sweep. The search assumes
-    that the dip and the loss of stability both grow with the code.
+    choice and the first VTUNE search use the wide sweep. The code search
+    and the final centring use the narrow sweep. A code passes when its
+    response is flat and both modes are damped two codes higher, and the
+    search assumes that this test only grows stricter with the code.
     """
 
     def __init__(
@@ -120,22 +186,32 @@ class Trim:
         wide_sweep=WIDE_SWEEP,
         response=RESPONSE,
         admittances=ADMITTANCES,
+        in_phase=IN_PHASE,
         tolerance=TOLERANCE,
         dip_limit=DIP_LIMIT,
+        margin=GNET_MARGIN,
         log=print,
     ):
         if len(admittances) != 2:
             raise TrimError("two admittance expressions are needed, one per tank")
+        if not (isinstance(in_phase, str) and in_phase.strip()):
+            raise TrimError("an in-phase admittance expression is needed")
         self.session = session
         self.target = float(target)
         self.sweep = sweep
         self.wide_sweep = wide_sweep
         self.response_expression = response
         self.admittances = tuple(admittances)
+        self.in_phase = in_phase
         self.tolerance = float(tolerance)
         self.dip_limit = float(dip_limit)
+        self.margin = float(margin)
         self.log = log
         self._state = None
+        self._responses = None
+        self._checks = {}
+        self._probes = None
+        self._probes_damping = None
 
     def _apply(self, bank, vtune, code, probe):
         if not (isinstance(bank, (int, np.integer)) and BANKS[0] <= bank <= BANKS[-1]):
@@ -152,22 +228,49 @@ class Trim:
 
     def response(self, bank, vtune, code, sweep=None):
         """Frequency and complex response at one setting."""
+        sweep = sweep or self.sweep
+        key = (int(bank), float(vtune), int(code), sweep)
+        if self._responses is not None and key in self._responses:
+            return self._responses[key]
         self._apply(bank, vtune, code, 0)
-        self.session.run(sweep or self.sweep)
-        return self.session.scale(), self.session.vector(self.response_expression)
+        self.session.run(sweep)
+        result = self.session.scale(), self.session.vector(self.response_expression)
+        if self._responses is not None:
+            self._responses[key] = result
+        return result
+
+    def _expression(self, probe):
+        if probe == IN_PHASE_PROBE:
+            return self.in_phase
+        return self.admittances[probe - 1]
 
     def admittance(self, bank, vtune, code, tank):
-        """Resonance of one tank (1 or 2) with the other one shorted."""
-        if tank not in (1, 2):
-            raise TrimError(f"tank {tank!r} is not 1 or 2")
+        """Resonance of one tank (1 or 2) with the other one shorted, or of both in phase (3)."""
+        if tank not in (1, 2, IN_PHASE_PROBE):
+            raise TrimError(f"tank {tank!r} is not 1, 2 or {IN_PHASE_PROBE}")
         self._apply(bank, vtune, code, tank)
         self.session.run(self.sweep)
         freq = self.session.scale()
-        admittance = self.session.vector(self.admittances[tank - 1])
+        admittance = self.session.vector(self._expression(tank))
+        name = "in-phase probe" if tank == IN_PHASE_PROBE else f"tank {tank}"
         try:
             return gnet(freq, admittance)
         except MeasureError as error:
-            raise TrimError(f"tank {tank} at bank {bank} VTUNE {vtune:.4f} V code {code}: {error}") from error
+            raise TrimError(f"{name} at bank {bank} VTUNE {vtune:.4f} V code {code}: {error}") from error
+
+    def admittance_at(self, bank, vtune, code, probe, frequency):
+        """Complex admittance of one probe at one frequency."""
+        if probe not in (1, 2, IN_PHASE_PROBE):
+            raise TrimError(f"probe {probe!r} is not 1, 2 or {IN_PHASE_PROBE}")
+        if not (np.isfinite(frequency) and frequency > 0.0):
+            raise TrimError(f"probe frequency {frequency!r} is not a positive number")
+        self._apply(bank, vtune, code, probe)
+        point = f"{frequency:.9g}"
+        self.session.run(f"ac lin 1 {point} {point}")
+        value = self.session.vector(self._expression(probe))
+        if value.size != 1:
+            raise TrimError(f"probe {probe} returned {value.size} points at one frequency")
+        return complex(value[0])
 
     def measure(self, bank, vtune, code, sweep=None):
         """Bandwidth at one setting (MeasureError passes through)."""
@@ -199,10 +302,144 @@ class Trim:
             h=h,
         )
 
+    def damping(self, bank, vtune, code, centre):
+        """Both tanks and the in-phase probe at one frequency each.
+
+        The frequencies are those found at code 0, moved with the passband
+        centre. A few MHz of error are harmless, because the inductor's
+        parallel loss moves only about 3.5 uS per side per MHz.
+        """
+        if self._probes is None:
+            raise TrimError("the probe frequencies are not known before the code 0 probes have run")
+        reference, frequencies = self._probes
+        scaled = tuple(freq * centre / reference for freq in frequencies)
+        values = [self.admittance_at(bank, vtune, code, probe, freq).real
+                  for probe, freq in zip((1, 2, IN_PHASE_PROBE), scaled)]
+        return Damping(code=code, gnet1=values[0], gnet2=values[1], in_phase=values[2], freq=scaled)
+
+    def check(self, bank, vtune, code):
+        """Flatness at code and damping at code + 2, the test of one code."""
+        key = (int(bank), float(vtune), int(code))
+        if key in self._checks:
+            return self._checks[key]
+        if not (isinstance(code, (int, np.integer)) and 0 <= code <= CODE_TOP):
+            raise TrimError(f"code {code!r} is outside 0..{CODE_TOP}, the codes with two above them")
+        freq, h = self.response(bank, vtune, code)
+        verdict = dict(code=int(code), vtune=float(vtune), humps=None, band=None, gain_db=None, damping=None)
+
+        # Count the humps
+        try:
+            found = humps(freq, h)
+        except NoEdgeError as error:
+            result = Check(passed=False, reason=f"no band inside the sweep ({error})", **verdict)
+            self._checks[key] = result
+            return result
+        except MeasureError as error:
+            raise TrimError(f"bank {bank} VTUNE {vtune:.4f} V code {code}: {error}") from error
+        verdict["humps"] = found
+        gain_db = 20.0 * np.log10(np.maximum(np.abs(h), 1e-300))
+        verdict["gain_db"] = float(np.interp(self.target, freq, gain_db))
+
+        # Find the band
+        try:
+            verdict["band"] = bandwidth(freq, h)
+        except SplitBandError:
+            reason = "two separate bands"
+        except NoEdgeError as error:
+            reason = f"no band inside the sweep ({error})"
+        except MeasureError as error:
+            raise TrimError(f"bank {bank} VTUNE {vtune:.4f} V code {code}: {error}") from error
+        else:
+            reason = None
+        if reason is None and found.count > 1 and found.dip_db > self.dip_limit:
+            reason = f"not flat, dip {found.dip_db:.3f} dB over {self.dip_limit} dB"
+        if reason is not None:
+            result = Check(passed=False, reason=reason, **verdict)
+            self._checks[key] = result
+            return result
+
+        # Read the damping two codes higher
+        above = self.damping(bank, vtune, code + MARGIN_CODES, verdict["band"].centre)
+        verdict["damping"] = above
+        weak = 1 if above.gnet1 <= above.gnet2 else 2
+        passed = False
+        if per_side(above.lesser) < self.margin:
+            reason = (f"tank {weak} keeps {_ms(above.lesser)} per side at code {above.code}, "
+                      f"under {self.margin * 1e3:.2f} mS")
+        elif above.in_phase <= 0.0:
+            reason = f"in-phase probe not damped at code {above.code} ({_ms(above.in_phase)} per side)"
+        else:
+            passed = True
+            reason = f"flat, damped at code {above.code}"
+        result = Check(passed=passed, reason=reason, **verdict)
+        self._checks[key] = result
+        return result
+
+    def _logged_check(self, bank, vtune, code):
+        known = (int(bank), float(vtune), int(code)) in self._checks
+        result = self.check(bank, vtune, code)
+        if not known:
+            self.log(f"trim: code {code} {'passes' if result.passed else 'fails'} at VTUNE {vtune:.4f} V: "
+                     f"{result.describe()}")
+        return result
+
+    def _search(self, bank, vtune, start=None):
+        """Highest passing code, bisected, or bracketed outward from start first."""
+        passing, failing = -1, CODE_TOP + 1
+        if start is not None:
+            step = 1
+            if self._logged_check(bank, vtune, start).passed:
+                passing = start
+                while failing - passing > 1:
+                    trial = min(passing + step, failing - 1)
+                    if not self._logged_check(bank, vtune, trial).passed:
+                        failing = trial
+                        break
+                    passing = trial
+                    step *= 2
+            else:
+                failing = start
+                while failing - passing > 1:
+                    trial = max(failing - step, passing + 1)
+                    if self._logged_check(bank, vtune, trial).passed:
+                        passing = trial
+                        break
+                    failing = trial
+                    step *= 2
+        while failing - passing > 1:
+            trial = (passing + failing) // 2
+            if self._logged_check(bank, vtune, trial).passed:
+                passing = trial
+            else:
+                failing = trial
+        return passing
+
+    def _no_code(self, bank, vtune):
+        code0 = self._probes_damping
+        seen = sorted((check for (at_bank, at_vtune, _), check in self._checks.items()
+                       if at_bank == bank and at_vtune == vtune), key=lambda check: check.code)
+        unstable = [str(tank) for tank, value in ((1, code0.gnet1), (2, code0.gnet2)) if value <= 0.0]
+        text = f"no code passes at bank {bank} VTUNE {vtune:.4f} V"
+        if unstable:
+            text += f", tank {' and '.join(unstable)} unstable at code 0"
+        text += f". Conductances at {code0.describe()}."
+        if seen:
+            text += f" Code {seen[0].code} fails: {seen[0].describe()}"
+        return TrimError(text)
+
     def run(self):
         """Choose bank, VTUNE and code, and return the trimmed filter."""
         start = self.session.sweeps
+        self._responses = {}
+        self._checks = {}
+        self._probes = None
+        self._probes_damping = None
+        try:
+            return self._run(start)
+        finally:
+            self._responses = None
 
+    def _run(self, start):
         # Choose the bank at code 0
         self.log(f"trim: centre at code 0 on {_ghz(self.target)}")
         ranges = {}
@@ -230,61 +467,73 @@ class Trim:
         vtune, band = self._solve_vtune(bank, 0, self.wide_sweep, (VTUNE_MIN, low), (VTUNE_MAX, high))
         self.log(f"trim: VTUNE {vtune:.4f} V centres code 0 at {_ghz(band.centre)}")
 
-        # Search the highest passing code
-        passed, detail = self._passes(bank, vtune, 0)
-        if not passed:
-            if detail.startswith("unstable"):
-                raise TrimError(f"unstable at every code ({detail} at code 0)")
-            raise TrimError(f"code 0 already fails ({detail})")
-        lowest_fail = CODE_MAX + 1
-        code = 0
-        while lowest_fail - code > 1:
-            trial = (code + lowest_fail) // 2
-            passed, detail = self._passes(bank, vtune, trial)
-            self.log(f"trim: code {trial} {'passes' if passed else 'fails'} ({detail})")
-            if passed:
-                code = trial
-            else:
-                lowest_fail = trial
-        saturated = code == CODE_MAX
-        self.log(f"trim: code {code}" + (" (saturated, every code passes)" if saturated else ""))
+        # Find the probe frequencies at code 0
+        resonances = [self.admittance(bank, vtune, 0, probe) for probe in (1, 2, IN_PHASE_PROBE)]
+        self._probes = (band.centre, tuple(found.frequency for found in resonances))
+        self._probes_damping = Damping(
+            code=0,
+            gnet1=resonances[0].conductance,
+            gnet2=resonances[1].conductance,
+            in_phase=resonances[2].conductance,
+            freq=self._probes[1],
+        )
+        self.log(
+            f"trim: {self._probes_damping.describe()}, at "
+            + ", ".join(_ghz(freq) for freq in self._probes[1])
+        )
 
-        # Centre again at the trim code
-        vtune, band = self._recentre(bank, vtune, code, slope)
+        # Search the code, centre again and check the final setting
+        code = None
+        for rounds in range(1, ROUNDS + 1):
+            code = self._search(bank, vtune, code)
+            if code < 0:
+                raise self._no_code(bank, vtune)
+            searched = self.check(bank, vtune, code)
+            self.log(f"trim: round {rounds} code {code}" + (" (the top code passes)" if code == CODE_TOP else ""))
+            vtune, _ = self._recentre(bank, vtune, code, slope)
+            final = self._logged_check(bank, vtune, code)
+            moved = not final.passed or abs(final.band.bw - searched.band.bw) > WIDTH_MOVE * searched.band.bw
+            if not moved:
+                break
+            self.log(f"trim: the re-centre moved the test of code {code}")
+        else:
+            if not final.passed:
+                raise TrimError(
+                    f"no setting passes after {ROUNDS} rounds: bank {bank} VTUNE {vtune:.4f} V "
+                    f"code {code}: {final.describe()}. At {self._probes_damping.describe()}"
+                )
+            self.log(f"trim: code {code} kept after {ROUNDS} rounds, width still moving")
+
+        # Read both tanks at the trim code
         first = self.admittance(bank, vtune, code, 1)
         second = self.admittance(bank, vtune, code, 2)
+        band = final.band
         result = TrimResult(
             bank=bank,
             vtune=vtune,
             code=code,
             bw=band.bw,
             centre=band.centre,
+            gain_db=final.gain_db,
             peak_db=band.peak_db,
             dip_db=band.dip_db,
+            humps=final.humps,
             gnet1=first.conductance,
             gnet2=second.conductance,
+            code0=self._probes_damping,
+            plus_two=final.damping,
+            rounds=rounds,
             sweeps=self.session.sweeps - start,
-            saturated=saturated,
+            saturated=code == CODE_TOP,
         )
         self.log(
             f"trim: bank {bank} VTUNE {vtune:.4f} V code {code} centre {_ghz(band.centre)} "
-            f"bw {band.bw / 1e6:.2f} MHz dip {band.dip_db:.3f} dB gnet1 {first.conductance * 1e3:.4f} mS "
-            f"gnet2 {second.conductance * 1e3:.4f} mS in {result.sweeps} sweeps"
+            f"bw {band.bw / 1e6:.2f} MHz dip {band.dip_db:.3f} dB gain {final.gain_db:.2f} dB at "
+            f"{_ghz(self.target)} (peak {band.peak_db:.2f} dB), tank 1 {_ms(first.conductance)} "
+            f"tank 2 {_ms(second.conductance)} per side, {rounds} round{'s' if rounds > 1 else ''}, "
+            f"{result.sweeps} sweeps"
         )
         return result
-
-    def _passes(self, bank, vtune, code):
-        first = self.admittance(bank, vtune, code, 1).conductance
-        second = self.admittance(bank, vtune, code, 2).conductance
-        conductances = f"gnet1 {first * 1e3:.4f} mS gnet2 {second * 1e3:.4f} mS"
-        if first <= 0.0 or second <= 0.0:
-            return False, f"unstable, {conductances}"
-        try:
-            band = self._band(bank, vtune, code)
-        except SplitBandError:
-            return False, f"two separate bands, {conductances}"
-        passed = band.dip_db <= self.dip_limit
-        return passed, f"dip {band.dip_db:.3f} dB, {conductances}"
 
     def _solve_vtune(self, bank, code, sweep, lower, upper, steps=0):
         """Interpolate VTUNE inside a bracket until the centre is on target."""

@@ -4,10 +4,10 @@ coupled lc tanks with ideal elements
 .param ctank={cfix + (7 - bank)*85f + 0.2p*(1.1 - vtune)}
 .param gneg={-code*0.06m}
 
-* Drive and probes
+* Drive and probes, probe 3 driving both tanks in phase
 Iin t1n t1p dc 0 ac {probe == 0 ? 1 : 0}
-Iprobe1 t1n t1p dc 0 ac {probe == 1 ? 1 : 0}
-Iprobe2 t2n t2p dc 0 ac {probe == 2 ? 1 : 0}
+Iprobe1 t1n t1p dc 0 ac {probe == 1 || probe == 3 ? 1 : 0}
+Iprobe2 t2n t2p dc 0 ac {probe == 2 || probe == 3 ? 1 : 0}
 Rshort1 t1p t1n {probe == 2 ? 1u : 1t}
 Rshort2 t2p t2n {probe == 1 ? 1u : 1t}
 
