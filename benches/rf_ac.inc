@@ -41,5 +41,10 @@ CLN OUTN 0 0.3p
 * tank probes: the other tank shorted, so Cc adds only capacitance to the probed one
 CSH2 XRF.T2P XRF.T2N {probe==1 ? 1n : 1e-21}
 CSH1 XRF.T1P XRF.T1N {probe==2 ? 1n : 1e-21}
-IPR1 XRF.T1N XRF.T1P dc 0 ac {probe==1 ? 1 : 0}
-IPR2 XRF.T2N XRF.T2P dc 0 ac {probe==2 ? 1 : 0}
+IPR1 XRF.T1N XRF.T1P dc 0 ac {probe==1 || probe==3 ? 1 : 0}
+IPR2 XRF.T2N XRF.T2P dc 0 ac {probe==2 || probe==3 ? 1 : 0}
+
+* in-phase probe (probe 3): both tanks driven with 1 A in phase and neither shorted
+* Its admittance is 2 A over the sum of the two tank voltages, 2/(V1 + V2). Matched tanks
+* then carry no current in Cc, so this is one tank's admittance at the upper mode. Its real
+* part has the sign of the power that both tanks absorb, and goes negative as that mode grows.

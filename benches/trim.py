@@ -1,42 +1,70 @@
-"""Trim bench: centre at 2.44 GHz, then the code for a flat passband"""
+"""Trim bench: centre at 2.44 GHz, then the code for a flat, damped passband"""
 
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "python"))
 
+import time
+
 from wiltune.bench import Bench
 from wiltune.spice import Session
-from wiltune.trim import Trim
+from wiltune.trim import Trim, TrimError, per_side
 
 RESPONSE = "(v(outp)-v(outn))/(v(inp)-v(inn))"
 ADMITTANCES = ("1/(v(xrf.t1p)-v(xrf.t1n))", "1/(v(xrf.t2p)-v(xrf.t2n))")
+IN_PHASE = "2/((v(xrf.t1p)-v(xrf.t1n))+(v(xrf.t2p)-v(xrf.t2n)))"
 
 
 def trimmed(bench):
     """Load the AC bench and run the trim search on it."""
     deck = bench.deck(["benches/rf_ac.inc"])
     session = Session(deck, osdi=bench.osdi)
-    search = Trim(session, response=RESPONSE, admittances=ADMITTANCES,
+    search = Trim(session, response=RESPONSE, admittances=ADMITTANCES, in_phase=IN_PHASE,
                   log=bench.progress)
-    return session, search, search.run()
+    try:
+        return session, search, search.run()
+    except BaseException:
+        session.close()
+        raise
 
 
 def main():
     bench = Bench("trim")
+    start = time.process_time()
     session, search, result = trimmed(bench)
     session.close()
+    bench.progress(f"one search took {result.sweeps} AC runs and {time.process_time() - start:.1f} s CPU "
+                   "with the deck load")
+
+    # Passband
     bench.figure("bw_mhz", result.bw / 1e6)
-    bench.figure("gain_db", result.peak_db)
+    bench.figure("gain_db", result.gain_db)
+    bench.figure("peak_db", result.peak_db)
     bench.figure("centre_ghz", result.centre / 1e9)
     bench.figure("dip_db", result.dip_db)
+    bench.figure("humps", result.humps.count)
     bench.figure("code", result.code)
     bench.figure("bank", result.bank)
     bench.figure("vtune_v", result.vtune)
-    bench.figure("gnet1_ms", 2e3 * result.gnet1)
-    bench.figure("gnet2_ms", 2e3 * result.gnet2)
+
+    # Net conductances per side
+    bench.figure("gnet1_code0_ms", 1e3 * per_side(result.code0.gnet1))
+    bench.figure("gnet2_code0_ms", 1e3 * per_side(result.code0.gnet2))
+    bench.figure("gnet1_trim_ms", 1e3 * per_side(result.gnet1))
+    bench.figure("gnet2_trim_ms", 1e3 * per_side(result.gnet2))
+    bench.figure("gnet1_plus2_ms", 1e3 * per_side(result.plus_two.gnet1))
+    bench.figure("gnet2_plus2_ms", 1e3 * per_side(result.plus_two.gnet2))
+    bench.figure("gnet_min_plus2_ms", 1e3 * per_side(result.plus_two.lesser))
+    bench.figure("inphase_plus2_ms", 1e3 * per_side(result.plus_two.in_phase))
+
+    # Search effort
+    bench.figure("rounds", result.rounds)
     bench.figure("sweeps", result.sweeps)
 
 
 if __name__ == "__main__":
-    main()
+    try:
+        main()
+    except TrimError as error:
+        sys.exit(f"trim: {error}")

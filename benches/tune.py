@@ -7,10 +7,10 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "python"))
 
 from wiltune.bench import Bench, BenchError
 from wiltune.measure import coverage_gap
-from wiltune.trim import Trim
+from wiltune.trim import Trim, TrimError
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from trim import ADMITTANCES, RESPONSE, trimmed  # noqa: E402
+from trim import ADMITTANCES, IN_PHASE, RESPONSE, trimmed  # noqa: E402
 
 BAND = (2.40e9, 2.50e9)
 
@@ -26,7 +26,7 @@ def main():
         # Walk every bank at the trim code
         bench.progress(f"walk the banks at code {result.code}")
         walk = Trim(session, sweep=SWEEP, wide_sweep=SWEEP, response=RESPONSE,
-                    admittances=ADMITTANCES, log=bench.progress)
+                    admittances=ADMITTANCES, in_phase=IN_PHASE, log=bench.progress)
         rows = walk.tune_search(result.code)
         sweeps = session.sweeps
     finally:
@@ -72,4 +72,7 @@ def main():
 
 
 if __name__ == "__main__":
-    main()
+    try:
+        main()
+    except (BenchError, TrimError) as error:
+        sys.exit(f"tune: {error}")
