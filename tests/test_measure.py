@@ -12,6 +12,7 @@ from wiltune import (
     beat_period,
     coverage_gap,
     gnet,
+    humps,
 )
 
 L_TANK = 1.5e-9
@@ -220,3 +221,96 @@ def test_beat_period():
         beat_period(2.44e9, 0.0)
     with pytest.raises(MeasureError):
         beat_period(np.nan, 0.02)
+
+
+# Humps of a known gain profile
+def bump_response(levels, base_db, freq=None, width=30e6):
+    """Raised-cosine humps (in dB) at 2.40 and 2.48 GHz on a flat floor.
+
+    The magnitudes are real, so that the floor rounds to one value and shows no maxima.
+    """
+    if freq is None:
+        freq = np.linspace(2.2e9, 2.7e9, 5001)
+    gain_db = np.full(freq.size, float(base_db))
+    for centre, level in zip((2.40e9, 2.48e9), levels):
+        inside = np.abs(freq - centre) <= width
+        gain_db[inside] += (level - base_db) * np.cos(0.5 * np.pi * (freq[inside] - centre) / width) ** 2
+    return freq, 10.0 ** (gain_db / 20.0)
+
+
+@pytest.mark.parametrize("levels", [(0.0, -10.0), (-10.0, 0.0)])
+def test_humps_both_orders(levels):
+    freq, h = bump_response(levels, -12.0)
+    found = humps(freq, h)
+    print(f"levels {levels}: {found.describe()}")
+    assert found.count == 2
+    assert found.freq == pytest.approx((2.40e9, 2.48e9), abs=1.0)
+    assert found.gain_db == pytest.approx(levels, abs=1e-9)
+    assert found.peak_db == pytest.approx(0.0, abs=1e-9)
+    assert found.dip_db == pytest.approx(12.0, abs=1e-9)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_humps_window(order):
+    inside = humps(*bump_response((0.0, -19.5)[::order], -25.0))
+    outside = humps(*bump_response((0.0, -20.5)[::order], -25.0))
+    assert inside.count == 2
+    assert inside.gain_db == pytest.approx((0.0, -19.5)[::order], abs=1e-9)
+    assert inside.dip_db == pytest.approx(25.0, abs=1e-9)
+    assert outside.count == 1
+    assert outside.freq == pytest.approx((2.40e9, 2.48e9)[::order][:1], abs=1.0)
+    assert outside.dip_db == 0.0
+
+
+def test_humps_offset_and_scale():
+    freq, h = bump_response((0.0, -10.0), -12.0)
+    found = humps(freq, 3.0 * h)
+    assert found.peak_db == pytest.approx(20.0 * np.log10(3.0), abs=1e-9)
+    assert found.gain_db[1] - found.gain_db[0] == pytest.approx(-10.0, abs=1e-9)
+    assert found.dip_db == pytest.approx(12.0, abs=1e-9)
+
+
+# A lower hump outside the -3 dB band still counts
+def test_band_holds_upper_hump_alone():
+    freq, h = bump_response((-10.0, 0.0), -12.0, width=10e6)
+    band = bandwidth(freq, h)
+    print(f"band {band.f_low / 1e9:.4f} to {band.f_high / 1e9:.4f} GHz, {band.humps.describe()}")
+    assert band.f_low > 2.46e9 and band.f_high < 2.50e9
+    assert band.humps.count == 2
+    assert band.dip_db == pytest.approx(12.0, abs=1e-9)
+
+
+@pytest.mark.parametrize("b", [1.2, 2.0])
+def test_humps_of_coupled_tanks(b):
+    freq = np.linspace(2.2e9, 2.7e9, 20001)
+    found = humps(freq, coupled_response(freq, b))
+    assert humps(freq, np.abs(coupled_response(freq, b))) == found
+    offset = 2.44e9 * np.sqrt(b * b - 1.0) / (2.0 * 40.0)
+    assert found.count == 2
+    assert found.freq == pytest.approx((2.44e9 - offset, 2.44e9 + offset), abs=50e3)
+    assert found.gain_db[0] == pytest.approx(found.gain_db[1], abs=1e-6)
+    assert found.dip_db == pytest.approx(20.0 * np.log10((1.0 + b * b) / (2.0 * b)), abs=0.002)
+
+
+def test_humps_rejects_bad_input():
+    freq, h = bump_response((0.0, -10.0), -12.0)
+    with pytest.raises(MeasureError, match="expected"):
+        humps(freq, h[:-1])
+    with pytest.raises(MeasureError, match="strictly increasing"):
+        humps(freq[::-1], h)
+    broken = h.copy()
+    broken[100] = np.nan
+    with pytest.raises(MeasureError, match="NaN"):
+        humps(freq, broken)
+    with pytest.raises(MeasureError, match="at least"):
+        humps([], [])
+    with pytest.raises(MeasureError, match="zero"):
+        humps(freq, np.zeros_like(h))
+    with pytest.raises(MeasureError, match="one-dimensional"):
+        humps(freq, np.stack([h, h]))
+    with pytest.raises(MeasureError, match="window"):
+        humps(freq, h, window_db=0.0)
+    with pytest.raises(MeasureError, match="window"):
+        humps(freq, h, window_db=np.nan)
+    with pytest.raises(NoEdgeError, match="end of the sweep"):
+        humps(freq[freq < 2.40e9], h[freq < 2.40e9])
