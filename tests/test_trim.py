@@ -106,6 +106,7 @@ def test_trim_dip_limited(cases, dense, scale):
     assert result.gnet1 == pytest.approx(conductance / 2.0, rel=1e-4)
     assert result.gnet2 == pytest.approx(conductance / 2.0, rel=1e-4)
     assert result.sweeps > 20
+    assert result.rounds == 1
 
 
 # Margin-limited trim with either tank weaker
@@ -147,7 +148,7 @@ def test_trim_unstable_at_code_zero(cases, unstable):
             Trim(session).run()
     message = str(caught.value)
     print(message)
-    assert f"tank {unstable} -0.2000 mS" in message
+    assert "code 0 per side" in message and f"tank {unstable} -0.2000 mS" in message
     assert f"tank {3 - unstable} 4.0000 mS" in message
     assert "Code 0 fails" in message and "1 hump (" in message
     assert f"tank {unstable} -0.3200 mS" in message

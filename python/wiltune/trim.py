@@ -6,6 +6,7 @@ from typing import NamedTuple, Optional
 import numpy as np
 
 from .measure import Humps, MeasureError, NoEdgeError, SplitBandError, bandwidth, gnet, humps
+from .spice import spice_number
 
 TARGET = 2.44e9
 SWEEP = "ac lin 501 2.15g 2.75g"
@@ -25,6 +26,8 @@ TOLERANCE = 2e6
 DIP_LIMIT = 0.1
 ROUNDS = 3
 WIDTH_MOVE = 0.02
+PROBE_SHIFT = 10e6
+PROBE_READS = 3
 TUNE_STEPS = 12
 MIN_VTUNE_STEP = 0.005
 TUNE_POINTS = 5
@@ -42,24 +45,41 @@ def per_side(conductance):
 
 
 class Damping(NamedTuple):
-    """Net conductances at one code, differential, each read at its own frequency."""
+    """Net conductances at one code, differential, each at its own resonance.
+
+    A probe that found no resonance, or was not read, holds None.
+    """
 
     code: int
-    gnet1: float
-    gnet2: float
-    in_phase: float
+    gnet1: Optional[float]
+    gnet2: Optional[float]
+    in_phase: Optional[float]
     freq: tuple
 
     @property
     def lesser(self):
+        if self.gnet1 is None or self.gnet2 is None:
+            return None
         return min(self.gnet1, self.gnet2)
 
     def describe(self):
+        def text(value, missing):
+            return missing if value is None else f"{per_side(value) * 1e3:.4f} mS"
+
         return (
-            f"code {self.code}: tank 1 {per_side(self.gnet1) * 1e3:.4f} mS, "
-            f"tank 2 {per_side(self.gnet2) * 1e3:.4f} mS, "
-            f"in phase {per_side(self.in_phase) * 1e3:.4f} mS per side"
+            f"code {self.code} per side: tank 1 {text(self.gnet1, 'no resonance')}, "
+            f"tank 2 {text(self.gnet2, 'no resonance')}, "
+            f"in phase {text(self.in_phase, 'not read')}"
         )
+
+
+class ProbeLine(NamedTuple):
+    """Resonance of one probe at code 0 and the slopes of its admittance there."""
+
+    frequency: float
+    conductance: float
+    susceptance_slope: float
+    conductance_slope: float
 
 
 class Check(NamedTuple):
@@ -207,6 +227,10 @@ class Trim:
         self.dip_limit = float(dip_limit)
         self.margin = float(margin)
         self.log = log
+        words = sweep.split()
+        if len(words) != 5:
+            raise TrimError(f"sweep {sweep!r} must read: ac lin|dec|oct points start stop")
+        self._sweep_limits = (spice_number(words[3]), spice_number(words[4]))
         self._state = None
         self._responses = None
         self._checks = {}
@@ -246,6 +270,10 @@ class Trim:
 
     def admittance(self, bank, vtune, code, tank):
         """Resonance of one tank (1 or 2) with the other one shorted, or of both in phase (3)."""
+        return self.probe_line(bank, vtune, code, tank)[0]
+
+    def probe_line(self, bank, vtune, code, tank):
+        """Resonance of one probe from a sweep, with the admittance slopes at it."""
         if tank not in (1, 2, IN_PHASE_PROBE):
             raise TrimError(f"tank {tank!r} is not 1, 2 or {IN_PHASE_PROBE}")
         self._apply(bank, vtune, code, tank)
@@ -254,9 +282,20 @@ class Trim:
         admittance = self.session.vector(self._expression(tank))
         name = "in-phase probe" if tank == IN_PHASE_PROBE else f"tank {tank}"
         try:
-            return gnet(freq, admittance)
+            found = gnet(freq, admittance)
         except MeasureError as error:
             raise TrimError(f"{name} at bank {bank} VTUNE {vtune:.4f} V code {code}: {error}") from error
+
+        # Take the slopes across the crossing
+        index = int(np.clip(np.searchsorted(freq, found.frequency) - 1, 0, freq.size - 2))
+        span = freq[index + 1] - freq[index]
+        line = ProbeLine(
+            frequency=found.frequency,
+            conductance=found.conductance,
+            susceptance_slope=float((admittance[index + 1].imag - admittance[index].imag) / span),
+            conductance_slope=float((admittance[index + 1].real - admittance[index].real) / span),
+        )
+        return found, line
 
     def admittance_at(self, bank, vtune, code, probe, frequency):
         """Complex admittance of one probe at one frequency."""
@@ -302,20 +341,60 @@ class Trim:
             h=h,
         )
 
-    def damping(self, bank, vtune, code, centre):
-        """Both tanks and the in-phase probe at one frequency each.
+    def code0_probes(self, bank, vtune):
+        """Sweep the three probes at code 0 and keep their resonances for the one-point reads."""
+        lines = [self.probe_line(bank, vtune, 0, probe)[1] for probe in (1, 2, IN_PHASE_PROBE)]
+        self._probes = tuple(lines)
+        self._probes_damping = Damping(
+            code=0,
+            gnet1=lines[0].conductance,
+            gnet2=lines[1].conductance,
+            in_phase=lines[2].conductance,
+            freq=tuple(line.frequency for line in lines),
+        )
+        self.log(f"trim: {self._probes_damping.describe()}, at " + ", ".join(_ghz(line.frequency) for line in lines))
+        return self._probes_damping
 
-        The frequencies are those found at code 0, moved with the passband
-        centre. A few MHz of error are harmless, because the inductor's
-        parallel loss moves only about 3.5 uS per side per MHz.
+    def damping(self, bank, vtune, code, margin=None):
+        """Both tanks and the in-phase probe, each read at one frequency.
+
+        Each probe is read at its code 0 resonance, and its conductance is
+        carried to the resonance at this code along the admittance slopes
+        found at code 0. Reading at a fixed frequency instead would be
+        optimistic, because the parallel loss of the inductor rises as the
+        frequency falls (about 3.5 uS per side per MHz). A shift past
+        PROBE_SHIFT is read again at the estimated resonance, and a probe
+        that is still further off holds None. With a margin given, the
+        in-phase probe is not read once a tank is below it.
         """
         if self._probes is None:
             raise TrimError("the probe frequencies are not known before the code 0 probes have run")
-        reference, frequencies = self._probes
-        scaled = tuple(freq * centre / reference for freq in frequencies)
-        values = [self.admittance_at(bank, vtune, code, probe, freq).real
-                  for probe, freq in zip((1, 2, IN_PHASE_PROBE), scaled)]
-        return Damping(code=code, gnet1=values[0], gnet2=values[1], in_phase=values[2], freq=scaled)
+        values = []
+        frequencies = []
+        for probe, line in zip((1, 2, IN_PHASE_PROBE), self._probes):
+            if probe == IN_PHASE_PROBE and margin is not None:
+                tanks = [value for value in values if value is not None]
+                if len(tanks) < 2 or per_side(min(tanks)) < margin:
+                    values.append(None)
+                    frequencies.append(None)
+                    continue
+            value, frequency = self._read_resonance(bank, vtune, code, probe, line)
+            values.append(value)
+            frequencies.append(frequency)
+        return Damping(code=code, gnet1=values[0], gnet2=values[1], in_phase=values[2], freq=tuple(frequencies))
+
+    def _read_resonance(self, bank, vtune, code, probe, line):
+        frequency = line.frequency
+        for _ in range(PROBE_READS):
+            value = self.admittance_at(bank, vtune, code, probe, frequency)
+            shift = -value.imag / line.susceptance_slope
+            if abs(shift) <= PROBE_SHIFT:
+                return value.real + line.conductance_slope * shift, frequency + shift
+            frequency += shift
+            if not (self._sweep_limits[0] <= frequency <= self._sweep_limits[1]):
+                break
+        self.log(f"trim: probe {probe} finds no resonance near {_ghz(line.frequency)} at code {code}")
+        return None, None
 
     def check(self, bank, vtune, code):
         """Flatness at code and damping at code + 2, the test of one code."""
@@ -359,13 +438,19 @@ class Trim:
             return result
 
         # Read the damping two codes higher
-        above = self.damping(bank, vtune, code + MARGIN_CODES, verdict["band"].centre)
+        above = self.damping(bank, vtune, code + MARGIN_CODES, margin=self.margin)
         verdict["damping"] = above
-        weak = 1 if above.gnet1 <= above.gnet2 else 2
         passed = False
-        if per_side(above.lesser) < self.margin:
+        missing = [str(tank) for tank, value in ((1, above.gnet1), (2, above.gnet2)) if value is None]
+        if missing:
+            names = "tanks 1 and 2 show" if len(missing) == 2 else f"tank {missing[0]} shows"
+            reason = f"{names} no resonance at code {above.code}"
+        elif per_side(above.lesser) < self.margin:
+            weak = 1 if above.gnet1 <= above.gnet2 else 2
             reason = (f"tank {weak} keeps {_ms(above.lesser)} per side at code {above.code}, "
                       f"under {self.margin * 1e3:.2f} mS")
+        elif above.in_phase is None:
+            reason = f"the in-phase probe shows no resonance at code {above.code}"
         elif above.in_phase <= 0.0:
             reason = f"in-phase probe not damped at code {above.code} ({_ms(above.in_phase)} per side)"
         else:
@@ -421,7 +506,8 @@ class Trim:
         unstable = [str(tank) for tank, value in ((1, code0.gnet1), (2, code0.gnet2)) if value <= 0.0]
         text = f"no code passes at bank {bank} VTUNE {vtune:.4f} V"
         if unstable:
-            text += f", tank {' and '.join(unstable)} unstable at code 0"
+            text += ", tanks 1 and 2" if len(unstable) == 2 else f", tank {unstable[0]}"
+            text += " unstable at code 0"
         text += f". Conductances at {code0.describe()}."
         if seen:
             text += f" Code {seen[0].code} fails: {seen[0].describe()}"
@@ -467,20 +553,8 @@ class Trim:
         vtune, band = self._solve_vtune(bank, 0, self.wide_sweep, (VTUNE_MIN, low), (VTUNE_MAX, high))
         self.log(f"trim: VTUNE {vtune:.4f} V centres code 0 at {_ghz(band.centre)}")
 
-        # Find the probe frequencies at code 0
-        resonances = [self.admittance(bank, vtune, 0, probe) for probe in (1, 2, IN_PHASE_PROBE)]
-        self._probes = (band.centre, tuple(found.frequency for found in resonances))
-        self._probes_damping = Damping(
-            code=0,
-            gnet1=resonances[0].conductance,
-            gnet2=resonances[1].conductance,
-            in_phase=resonances[2].conductance,
-            freq=self._probes[1],
-        )
-        self.log(
-            f"trim: {self._probes_damping.describe()}, at "
-            + ", ".join(_ghz(freq) for freq in self._probes[1])
-        )
+        # Find the probe resonances at code 0
+        self.code0_probes(bank, vtune)
 
         # Search the code, centre again and check the final setting
         code = None
