@@ -90,8 +90,9 @@ After the first schematic
 -------------------------
 
 The first schematic showed that several of the fixes above hold at tt only. These findings
-are answered by the revised plan and are open in the design as it stands. Each is listed in
-signoff/pending through the rows that it makes miss.
+are answered by the revised plan. Findings 10 to 12, 15 and 18 concern the trim search and
+are fixed in python/wiltune/trim.py. The others are open in the design as it stands, and each
+is listed in signoff/pending through the rows that it makes miss.
 
 .. list-table::
    :header-rows: 1
@@ -115,21 +116,30 @@ signoff/pending through the rows that it makes miss.
        3 dB down is missed. ss_cold read a 6 MHz band one code short of oscillation, and 8
        of 20 seeds at tt end the same way.
      - high
-     - Open. Planned: every local maximum within 20 dB of the peak counts.
-     - bw_mc row (pending); a product-code test with humps 10 dB apart (not built yet).
+     - Every local maximum within 20 dB of the peak counts, and two or more humps must
+       dip by at most 0.1 dB (wiltune.measure.humps). At ss_cold the search now rejects
+       code 30 (humps 11.5 dB apart) and trims at code 19, 79.5 MHz.
+     - tests/test_measure.py on known humps in both orders; tests/test_trim_modes.py on
+       two coupled tanks with series inductor loss whose humps are 10 dB apart; bw_mc row
+       (pending).
    * - 11
      - The in-phase mode is less damped than the antiphase mode by about 0.2 mS per side,
        so the passband tilts and a probe of each tank alone overstates the damping.
      - medium
-     - Open. Planned: an in-phase probe two codes higher, and gain read at 2.44 GHz.
-     - stab's pulse ringing sees both modes.
+     - A code passes only when, two codes higher, both tanks keep 0.4 mS per side and the
+       in-phase probe (probe 3 of benches/rf_ac.inc) reads a positive conductance. The trim
+       bench prints gain at 2.44 GHz (gain_db) and at the peak (peak_db), 10.56 and
+       11.75 dB at tt.
+     - tests/test_trim_modes.py against a model of both modes; stab's pulse ringing.
    * - 12
      - The last re-centre can undo the code search (ff_hot: dip from 0 to 1.43 dB).
      - medium
-     - Open. Planned: re-check after the re-centre and repeat from the last code, at most
-       three rounds.
-     - trim at ff_hot prints the final dip, 1.43 dB in the last run; a product-code test
-       with a centre that moves with the code (not built yet).
+     - The final setting is checked again after the re-centre, and the search repeats from
+       the last code when it fails or its width moved by more than 2%, at most three
+       rounds. At ff_hot code 35 fails after the re-centre (dip 1.43 dB) and the second
+       round trims at code 34 with no dip.
+     - tests/test_trim_modes.py with a centre that moves with the code; trim at ff_hot
+       prints the rounds.
    * - 13
      - Code steps kick the tails' shared gate line by up to 3%.
      - medium
@@ -148,8 +158,8 @@ signoff/pending through the rows that it makes miss.
      - A 0.1 mS equality rule fails good filters, since the cascode and follower leave
        0.07 mS of imbalance before layout.
      - high
-     - Open. Planned: margin of 0.4 mS per side at trim plus two, not equality.
-     - A trim-search test with 0.15 mS of imbalance (not built yet).
+     - The trim asks for 0.4 mS per side at trim plus two in the lesser tank, not equality.
+     - tests/test_trim_modes.py with 0.15 mS of imbalance either way.
    * - 16
      - The wiring budget bounds each side, not the difference.
      - high
@@ -166,5 +176,8 @@ signoff/pending through the rows that it makes miss.
    * - 18
      - Re-checks raise a search to about 47 runs.
      - medium
-     - Open with finding 10. The present search takes 48 AC runs at tt.
-     - The trim bench prints its sweep count.
+     - Each damping check reads three probes at one frequency each, carried to the
+       resonance along the admittance slopes found at code 0. Later rounds start from the
+       last code. A search takes 50 AC runs at tt (35 sweeps and 15 one-point runs), 46 at
+       ss_cold and 49 at ff_hot, about 7 s of CPU each.
+     - The trim bench prints its run count (sweeps).

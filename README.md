@@ -105,7 +105,7 @@ that failed is listed in signoff/pending. Only SIGNOFF PASS is signed off.
 
 | Run | Time |
 |---|---|
-| One trim search at tt, 48 AC sweeps in one ngspice session (`signoff sim signoff/wiltune.toml trim --corner tt --samples 0`) | 8.7 s CPU |
+| One trim search at tt, 50 AC runs in one ngspice session, 15 of them at one frequency (`signoff sim signoff/wiltune.toml trim --corner tt --samples 0`) | 7.0 s CPU, 8.4 s with the sign-off tool |
 | The main bench at ss_cold, a trim and two 1.5 us transients of the whole macro with its sequencer (`signoff sim signoff/wiltune.toml main --corner ss_cold`) | 6.2 min CPU, about 3 min a transient |
 | The whole of `.ci/run` in a clean clone with an empty HOME, `signoff run` taking 7.6 min of it | 7.9 min wall (476 s), 38 min CPU, on 8 cores |
 
