@@ -24,6 +24,7 @@ VTUNE_MIN = 0.1
 VTUNE_MAX = 1.1
 TOLERANCE = 2e6
 DIP_LIMIT = 0.1
+SPLIT_STEP = 2
 ROUNDS = 3
 WIDTH_MOVE = 0.02
 PROBE_SHIFT = 10e6
@@ -564,7 +565,7 @@ class Trim:
                 raise self._no_code(bank, vtune)
             searched = self.check(bank, vtune, code)
             self.log(f"trim: round {rounds} code {code}" + (" (the top code passes)" if code == CODE_TOP else ""))
-            vtune, _ = self._recentre(bank, vtune, code, slope)
+            vtune, code = self._recentre_below_split(bank, vtune, code, slope)
             final = self._logged_check(bank, vtune, code)
             moved = not final.passed or abs(final.band.bw - searched.band.bw) > WIDTH_MOVE * searched.band.bw
             if not moved:
@@ -632,6 +633,19 @@ class Trim:
             else:
                 upper = (guess, band.centre)
         raise TrimError(f"VTUNE did not centre bank {bank} code {code} within {TUNE_STEPS} steps")
+
+    def _recentre_below_split(self, bank, vtune, code, slope):
+        """Re-centre, stepping the code down while the band splits on the way."""
+        # Moving the centre up raises the coupling, so a code found off centre can split there
+        while True:
+            try:
+                vtune, _ = self._recentre(bank, vtune, code, slope)
+                return vtune, code
+            except SplitBandError as error:
+                self.log(f"trim: code {code} splits while re-centring ({error}), trying code {code - SPLIT_STEP}")
+                code -= SPLIT_STEP
+                if code < 0:
+                    raise self._no_code(bank, vtune) from error
 
     def _recentre(self, bank, vtune, code, slope):
         band = self._band(bank, vtune, code)
