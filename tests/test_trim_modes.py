@@ -4,7 +4,8 @@ import numpy as np
 import pytest
 
 from wiltune import Session, SpiceError, Trim, TrimError, bandwidth, humps
-from wiltune.trim import CODE_TOP, SWEEP, per_side
+from wiltune.measure import SplitBandError
+from wiltune.trim import CODE_TOP, SWEEP, Damping, per_side
 
 TARGET = 2.44e9
 L_HALF = 1.5e-9
@@ -255,3 +256,40 @@ def test_probe_without_resonance_fails_code(tmp_path, cases):
     assert far.gnet1 is None and far.gnet2 is None and far.lesser is None
     assert not check.passed
     assert check.reason == "tanks 1 and 2 show no resonance at code 30"
+
+
+class _SplitAbove:
+    """Re-centre stand-in whose band splits above a given code."""
+
+    def __init__(self, highest):
+        self.highest = highest
+        self.codes = []
+
+    def __call__(self, bank, vtune, code, slope):
+        self.codes.append(code)
+        if code > self.highest:
+            raise SplitBandError(f"split at code {code}")
+        return vtune + 0.01, None
+
+
+def _bare_trim(recentre):
+    search = Trim(session=None, log=lambda text: None)
+    search._recentre = recentre
+    search._checks = {}
+    search._probes_damping = Damping(code=0, gnet1=2.0e-3, gnet2=2.1e-3, in_phase=None, freq=())
+    return search
+
+
+def test_split_while_recentring_steps_code_down():
+    print("re-centre splits above code 20: the code steps down by 2 until it centres")
+    recentre = _SplitAbove(20)
+    vtune, code = _bare_trim(recentre)._recentre_below_split(3, 0.5, 25, 1e8)
+    assert recentre.codes == [25, 23, 21, 19]
+    assert code == 19
+    assert vtune == pytest.approx(0.51)
+
+
+def test_split_at_every_code_fails():
+    print("re-centre splits at every code: the search fails without a figure")
+    with pytest.raises(TrimError, match="no code passes"):
+        _bare_trim(_SplitAbove(-1))._recentre_below_split(3, 0.5, 3, 1e8)
