@@ -15,9 +15,8 @@ the off tail does not leak when hot} -60 385 0 0 0.25 0.25 {}
 T {tail 2.5 mA} 320 385 0 0 0.25 0.25 {}
 T {tail switch} 700 385 0 0 0.25 0.25 {}
 T {tail 2.5 mA} 1080 385 0 0 0.25 0.25 {}
-T {load that cancels the follower's
+T {9.5 kohm load that cancels the follower's
 negative input conductance on tank 2} 1480 385 0 0 0.25 0.25 {}
-T {matched to R1} 1860 385 0 0 0.25 0.25 {}
 T {estimated wire load} -40 685 0 0 0.25 0.25 {}
 T {estimated wire load} 340 685 0 0 0.25 0.25 {}
 T {estimated wire load} 720 685 0 0 0.25 0.25 {}
@@ -61,9 +60,7 @@ N 1160 270 1160 240 {lab=TN}
 N 1160 330 1160 360 {lab=VSS}
 N 1160 300 1250 300 {lab=VSS}
 N 1520 270 1520 240 {lab=INP}
-N 1520 330 1520 360 {lab=INM}
-N 1900 270 1900 240 {lab=INM}
-N 1900 330 1900 360 {lab=INN}
+N 1520 330 1520 360 {lab=INN}
 N 0 570 0 540 {lab=INP}
 N 0 630 0 660 {lab=VSS}
 N 380 570 380 540 {lab=INN}
@@ -186,42 +183,32 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X}
 C {devices/lab_pin.sym} 1520 240 0 1 {name=l37 sig_type=std_logic lab=INP}
-C {devices/lab_pin.sym} 1520 360 0 1 {name=l38 sig_type=std_logic lab=INM}
+C {devices/lab_pin.sym} 1520 360 0 1 {name=l38 sig_type=std_logic lab=INN}
 C {sg13g2_pr/rppd.sym} 1520 300 0 0 {name=R1
 w=0.5u
-l=8u
+l=16u
 model=rppd
 body=VSS
 spiceprefix=X
 b=0
 m=1}
-C {devices/lab_pin.sym} 1900 240 0 1 {name=l39 sig_type=std_logic lab=INM}
-C {devices/lab_pin.sym} 1900 360 0 1 {name=l40 sig_type=std_logic lab=INN}
-C {sg13g2_pr/rppd.sym} 1900 300 0 0 {name=R2
-w=0.5u
-l=8u
-model=rppd
-body=VSS
-spiceprefix=X
-b=0
-m=1}
-C {devices/lab_pin.sym} 0 540 0 1 {name=l41 sig_type=std_logic lab=INP}
-C {devices/lab_pin.sym} 0 660 0 1 {name=l42 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 0 540 0 1 {name=l39 sig_type=std_logic lab=INP}
+C {devices/lab_pin.sym} 0 660 0 1 {name=l40 sig_type=std_logic lab=VSS}
 C {devices/capa.sym} 0 600 0 0 {name=Cwire1
 m=1
 value=5f}
-C {devices/lab_pin.sym} 380 540 0 1 {name=l43 sig_type=std_logic lab=INN}
-C {devices/lab_pin.sym} 380 660 0 1 {name=l44 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 380 540 0 1 {name=l41 sig_type=std_logic lab=INN}
+C {devices/lab_pin.sym} 380 660 0 1 {name=l42 sig_type=std_logic lab=VSS}
 C {devices/capa.sym} 380 600 0 0 {name=Cwire2
 m=1
 value=5f}
-C {devices/lab_pin.sym} 760 540 0 1 {name=l45 sig_type=std_logic lab=OUTP}
-C {devices/lab_pin.sym} 760 660 0 1 {name=l46 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 760 540 0 1 {name=l43 sig_type=std_logic lab=OUTP}
+C {devices/lab_pin.sym} 760 660 0 1 {name=l44 sig_type=std_logic lab=VSS}
 C {devices/capa.sym} 760 600 0 0 {name=Cwire3
 m=1
 value=20f}
-C {devices/lab_pin.sym} 1140 540 0 1 {name=l47 sig_type=std_logic lab=OUTN}
-C {devices/lab_pin.sym} 1140 660 0 1 {name=l48 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1140 540 0 1 {name=l45 sig_type=std_logic lab=OUTN}
+C {devices/lab_pin.sym} 1140 660 0 1 {name=l46 sig_type=std_logic lab=VSS}
 C {devices/capa.sym} 1140 600 0 0 {name=Cwire4
 m=1
 value=20f}
