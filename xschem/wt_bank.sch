@@ -28,8 +28,6 @@ T {52 kohm bias} 340 985 0 0 0.25 0.25 {}
 T {four times the LSB switch} 700 985 0 0 0.25 0.25 {}
 T {52 kohm bias} 1100 985 0 0 0.25 0.25 {}
 T {bit 2, other side} 1480 985 0 0 0.25 0.25 {}
-T {estimated wire load} -40 1285 0 0 0.25 0.25 {}
-T {estimated wire load} 340 1285 0 0 0.25 0.25 {}
 T {wt_bank three-bit switched capacitor bank} -460 -200 0 0 0.6 0.6 {}
 T {Pins in subcircuit order} -460 -110 0 0 0.3 0.3 {}
 N -20 0 -60 0 {lab=B0}
@@ -92,10 +90,6 @@ N 1140 870 1140 840 {lab=X2N}
 N 1140 930 1140 960 {lab=B2B}
 N 1520 870 1520 840 {lab=N}
 N 1520 930 1520 960 {lab=X2N}
-N 0 1170 0 1140 {lab=P}
-N 0 1230 0 1260 {lab=VSS}
-N 380 1170 380 1140 {lab=N}
-N 380 1230 380 1260 {lab=VSS}
 C {devices/iopin.sym} -420 -60 0 0 {name=p1 lab=P sim_pinnumber=1}
 C {devices/iopin.sym} -420 -20 0 0 {name=p2 lab=N sim_pinnumber=2}
 C {devices/ipin.sym} -420 20 0 0 {name=p3 lab=B0 sim_pinnumber=3}
@@ -310,13 +304,3 @@ w=17.2u
 l=17.2u
 m=1
 spiceprefix=X}
-C {devices/lab_pin.sym} 0 1140 0 1 {name=l61 sig_type=std_logic lab=P}
-C {devices/lab_pin.sym} 0 1260 0 1 {name=l62 sig_type=std_logic lab=VSS}
-C {devices/capa.sym} 0 1200 0 0 {name=Cwire1
-m=1
-value=5f}
-C {devices/lab_pin.sym} 380 1140 0 1 {name=l63 sig_type=std_logic lab=N}
-C {devices/lab_pin.sym} 380 1260 0 1 {name=l64 sig_type=std_logic lab=VSS}
-C {devices/capa.sym} 380 1200 0 0 {name=Cwire2
-m=1
-value=5f}

@@ -7,9 +7,6 @@ E {}
 T {about 4.5 mS at 0.375 mA, short L
 for low Cgs} -60 85 0 0 0.25 0.25 {}
 T {matched to XM1} 320 85 0 0 0.25 0.25 {}
-T {estimated wire load} -40 385 0 0 0.25 0.25 {}
-T {estimated wire load} 340 385 0 0 0.25 0.25 {}
-T {estimated wire load} 720 385 0 0 0.25 0.25 {}
 T {wt_ngm cross-coupled negative-gm pair} -460 -200 0 0 0.6 0.6 {}
 T {Pins in subcircuit order} -460 -110 0 0 0.3 0.3 {}
 N -20 0 -60 0 {lab=N}
@@ -20,12 +17,6 @@ N 360 0 320 0 {lab=P}
 N 400 -30 400 -60 {lab=N}
 N 400 30 400 60 {lab=CS}
 N 400 0 490 0 {lab=VSS}
-N 0 270 0 240 {lab=P}
-N 0 330 0 360 {lab=VSS}
-N 380 270 380 240 {lab=N}
-N 380 330 380 360 {lab=VSS}
-N 760 270 760 240 {lab=CS}
-N 760 330 760 360 {lab=VSS}
 C {devices/iopin.sym} -420 -60 0 0 {name=p1 lab=P sim_pinnumber=1}
 C {devices/iopin.sym} -420 -20 0 0 {name=p2 lab=N sim_pinnumber=2}
 C {devices/iopin.sym} -420 20 0 0 {name=p3 lab=CS sim_pinnumber=3}
@@ -52,18 +43,3 @@ ng=10
 m=1
 model=sg13_lv_nmos
 spiceprefix=X}
-C {devices/lab_pin.sym} 0 240 0 1 {name=l9 sig_type=std_logic lab=P}
-C {devices/lab_pin.sym} 0 360 0 1 {name=l10 sig_type=std_logic lab=VSS}
-C {devices/capa.sym} 0 300 0 0 {name=Cwire1
-m=1
-value=5f}
-C {devices/lab_pin.sym} 380 240 0 1 {name=l11 sig_type=std_logic lab=N}
-C {devices/lab_pin.sym} 380 360 0 1 {name=l12 sig_type=std_logic lab=VSS}
-C {devices/capa.sym} 380 300 0 0 {name=Cwire2
-m=1
-value=5f}
-C {devices/lab_pin.sym} 760 240 0 1 {name=l13 sig_type=std_logic lab=CS}
-C {devices/lab_pin.sym} 760 360 0 1 {name=l14 sig_type=std_logic lab=VSS}
-C {devices/capa.sym} 760 300 0 0 {name=Cwire3
-m=1
-value=5f}

@@ -8,8 +8,6 @@ T {inversion-mode varactor, about
 0.21 pF swing over VTUNE 0.1 to
 1.1 V} -60 85 0 0 0.25 0.25 {}
 T {matched to XM1} 320 85 0 0 0.25 0.25 {}
-T {estimated wire load} -40 385 0 0 0.25 0.25 {}
-T {estimated wire load} 340 385 0 0 0.25 0.25 {}
 T {wt_var inversion-mode varactor pair} -460 -200 0 0 0.6 0.6 {}
 T {Pins in subcircuit order} -460 -110 0 0 0.3 0.3 {}
 N -20 0 -60 0 {lab=P}
@@ -20,10 +18,6 @@ N 360 0 320 0 {lab=N}
 N 400 -30 400 -60 {lab=VTUNE}
 N 400 30 400 60 {lab=VTUNE}
 N 400 0 490 0 {lab=VSS}
-N 0 270 0 240 {lab=P}
-N 0 330 0 360 {lab=VSS}
-N 380 270 380 240 {lab=N}
-N 380 330 380 360 {lab=VSS}
 C {devices/iopin.sym} -420 -60 0 0 {name=p1 lab=P sim_pinnumber=1}
 C {devices/iopin.sym} -420 -20 0 0 {name=p2 lab=N sim_pinnumber=2}
 C {devices/ipin.sym} -420 20 0 0 {name=p3 lab=VTUNE sim_pinnumber=3}
@@ -50,13 +44,3 @@ ng=22
 m=1
 model=sg13_lv_nmos
 spiceprefix=X}
-C {devices/lab_pin.sym} 0 240 0 1 {name=l9 sig_type=std_logic lab=P}
-C {devices/lab_pin.sym} 0 360 0 1 {name=l10 sig_type=std_logic lab=VSS}
-C {devices/capa.sym} 0 300 0 0 {name=Cwire1
-m=1
-value=3f}
-C {devices/lab_pin.sym} 380 240 0 1 {name=l11 sig_type=std_logic lab=N}
-C {devices/lab_pin.sym} 380 360 0 1 {name=l12 sig_type=std_logic lab=VSS}
-C {devices/capa.sym} 380 300 0 0 {name=Cwire2
-m=1
-value=3f}
