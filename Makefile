@@ -7,17 +7,42 @@ CELLS := wt_gm wt_ngm wt_var wt_bank wt_dac wt_buf
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 COSIM := build/seq/wt_seq_cosim.vvp
 
-.PHONY: all build netlist seq-build main main-levels test unit seq seq-cosim seq-synth signoff lock clean
+.PHONY: all build netlist seq-build layout layout-png core main main-levels test unit seq seq-cosim seq-synth signoff lock clean
 
 all: build main
 
-build: netlist seq-build
+build: netlist seq-build layout core
 
 # Leaf cells from xschem
 netlist: $(NETLISTS)
 
 $(NETLISTS) &: $(CELLS:%=xschem/%.sch) $(CELLS:%=xschem/%.sym) scripts/netlist_xschem.sh
 	bash scripts/netlist_xschem.sh
+
+# Drawn resonator core and its wiring resistance
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+LAYOUT := build/layout/wt_core.gds build/layout/wt_core_wires.spice
+
+layout: $(LAYOUT)
+
+$(LAYOUT) &: layout/wt_core.tcl layout/add_extblock.py spice/wt_core.spice $(NETLISTS)
+	mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/wt_core.tcl </dev/null >magic.log 2>&1 \
+	    || { tail -20 magic.log; exit 1; }
+	grep -E '^(wt_core|rw_|wire)' build/layout/magic.log
+	$(PYTHON_EXE) layout/add_extblock.py build/layout/wt_core.gds
+	test -s build/layout/wt_core.gds
+
+# Picture of the drawn core, outside CI
+layout-png: build/layout/wt_core.gds
+	$(PYTHON_EXE) scripts/plot_layout.py build/layout/wt_core.gds doc/wt_core.png
+
+# Schematic of the drawn core for LVS
+core: build/core/wt_core.spice
+
+build/core/wt_core.spice: build/xschem/wt_ngm.spice build/xschem/wt_var.spice build/xschem/wt_bank.spice spice/wt_core.spice
+	mkdir -p build/core
+	cat $^ > $@
 
 # Sequencer for d_cosim
 seq-build: $(COSIM)
