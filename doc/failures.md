@@ -44,3 +44,23 @@ line is held at VSS, but the wide NMOS tails (wt_gm 200 um, wt_buf 2 x 210 um) a
 fixed outputs leak about 16 nA per um at zero VGS and 85 C with most of VDDA across them. Fix
 not made yet: a series off device in each tail, or longer tails, so that the leaking device
 sees a negative VGS or a lower DIBL. Pending: ipd.
+
+## Drawn core tunes low at ss_cold
+
+The extracted core holds about 95 fF of wiring on each tank side (36 fF to VSS, 17 fF to VTUNE,
+the rest to the pair sources, the control lines and the other tank) where the schematic had
+estimated 13 fF. With its lumped inductors and the code-0 bias, tank 1 then reaches at most
+2.447 GHz at ss_cold (bank 0, VTUNE 1.1 V), so core_tune_gap reads 52.6 MHz there and 0 MHz at tt
+and ff_hot. The layout also adds 6.3 fF between T1P and T2P, about 10% on top of Cc. Fix not made
+yet: about 6% less fixed MIM area per side (36.8 um to about 35.7 um), which moves every
+resonance up by about 2.2% and leaves ff_hot's lowest resonance near 2.39 GHz, or less wiring
+under the tank bars. Pending: core_tune_gap.
+
+## Magic layout slips found by the sign-off
+
+Magic writes the rppd resistors without EXTBlock, so LVS saw no resistors: layout/add_extblock.py
+copies the pSD of each resistor head to EXTBlock (111/0) after the GDS is written. The inverter
+sources reached VSS only through the substrate, which LVS refuses: a Metal4 strap now joins each
+inverter tap to the VSS bus on the top edge. The kit's pMOS generator with no gate via puts its
+gate contact 0.095 um from the drain Metal1, so the inverter input is joined at the pMOS gate
+height instead of the nMOS one.
