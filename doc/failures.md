@@ -61,6 +61,6 @@ under the tank bars. Pending: core_tune_gap.
 Magic writes the rppd resistors without EXTBlock, so LVS saw no resistors: layout/add_extblock.py
 copies the pSD of each resistor head to EXTBlock (111/0) after the GDS is written. The inverter
 sources reached VSS only through the substrate, which LVS refuses: a Metal4 strap now joins each
-inverter tap to the VSS bus on the top edge. The kit's pMOS generator with no gate via puts its
-gate contact 0.095 um from the drain Metal1, so the inverter input is joined at the pMOS gate
-height instead of the nMOS one.
+inverter tap to the VSS bus on the top edge. A straight gate line at the nMOS contact height
+passed 0.095 um from the pMOS drain Metal1 (M1.b), so the line now steps up to the pMOS contact
+height between the two devices.
