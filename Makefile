@@ -7,11 +7,11 @@ CELLS := wt_gm wt_ngm wt_var wt_bank wt_dac wt_buf
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 COSIM := build/seq/wt_seq_cosim.vvp
 
-.PHONY: all build netlist seq-build layout layout-png core main main-levels crossings test unit seq seq-cosim seq-synth signoff lock clean
+.PHONY: all build netlist seq-build layout layout-png core extract main main-levels crossings test unit seq seq-cosim seq-synth signoff lock clean
 
 all: build main
 
-build: netlist seq-build layout core
+build: netlist seq-build layout core extract
 
 # Leaf cells from xschem
 netlist: $(NETLISTS)
@@ -43,6 +43,12 @@ core: build/core/wt_core.spice
 build/core/wt_core.spice: build/xschem/wt_ngm.spice build/xschem/wt_var.spice build/xschem/wt_bank.spice spice/wt_core.spice
 	mkdir -p build/core
 	cat $^ > $@
+
+# Extracted core for benches run outside signoff
+extract: build/extracted/wt_core.spice
+
+build/extracted/wt_core.spice: $(LAYOUT) build/core/wt_core.spice signoff/wt_core.toml
+	signoff extract signoff/wt_core.toml wt_core
 
 # Sequencer for d_cosim
 seq-build: $(COSIM)

@@ -10,7 +10,7 @@ T {bit inverter} 700 85 0 0 0.25 0.25 {}
 T {bit inverter} 1080 85 0 0 0.25 0.25 {}
 T {bit inverter} 1460 85 0 0 0.25 0.25 {}
 T {bit inverter} 1840 85 0 0 0.25 0.25 {}
-T {LSB 112 fF, 90 fF net of the
+T {LSB 128 fF, 104 fF net of the
 switch off-capacitance} -40 385 0 0 0.25 0.25 {}
 T {52 kohm bias, reverse-biases the
 off switch} 340 385 0 0 0.25 0.25 {}
@@ -167,8 +167,8 @@ C {devices/lab_pin.sym} 0 240 0 1 {name=l25 sig_type=std_logic lab=P}
 C {devices/lab_pin.sym} 0 360 0 1 {name=l26 sig_type=std_logic lab=X0P}
 C {sg13g2_pr/cap_cmim.sym} 0 300 0 0 {name=C0P
 model=cap_cmim
-w=8.6u
-l=8.6u
+w=9.2u
+l=9.2u
 m=1
 spiceprefix=X}
 C {devices/lab_pin.sym} 380 240 0 1 {name=l27 sig_type=std_logic lab=X0P}
@@ -187,8 +187,8 @@ C {devices/lab_pin.sym} 780 360 0 1 {name=l31 sig_type=std_logic lab=X0N}
 C {devices/lab_pin.sym} 870 300 0 1 {name=l32 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 760 300 0 0 {name=M0
 l=0.13u
-w=36u
-ng=18
+w=40u
+ng=20
 m=1
 model=sg13_lv_nmos
 spiceprefix=X}
@@ -206,16 +206,16 @@ C {devices/lab_pin.sym} 1520 240 0 1 {name=l35 sig_type=std_logic lab=N}
 C {devices/lab_pin.sym} 1520 360 0 1 {name=l36 sig_type=std_logic lab=X0N}
 C {sg13g2_pr/cap_cmim.sym} 1520 300 0 0 {name=C0N
 model=cap_cmim
-w=8.6u
-l=8.6u
+w=9.2u
+l=9.2u
 m=1
 spiceprefix=X}
 C {devices/lab_pin.sym} 0 540 0 1 {name=l37 sig_type=std_logic lab=P}
 C {devices/lab_pin.sym} 0 660 0 1 {name=l38 sig_type=std_logic lab=X1P}
 C {sg13g2_pr/cap_cmim.sym} 0 600 0 0 {name=C1P
 model=cap_cmim
-w=12.2u
-l=12.2u
+w=13.1u
+l=13.1u
 m=1
 spiceprefix=X}
 C {devices/lab_pin.sym} 380 540 0 1 {name=l39 sig_type=std_logic lab=X1P}
@@ -234,8 +234,8 @@ C {devices/lab_pin.sym} 780 660 0 1 {name=l43 sig_type=std_logic lab=X1N}
 C {devices/lab_pin.sym} 870 600 0 1 {name=l44 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 760 600 0 0 {name=M1
 l=0.13u
-w=72u
-ng=36
+w=80u
+ng=40
 m=1
 model=sg13_lv_nmos
 spiceprefix=X}
@@ -253,16 +253,16 @@ C {devices/lab_pin.sym} 1520 540 0 1 {name=l47 sig_type=std_logic lab=N}
 C {devices/lab_pin.sym} 1520 660 0 1 {name=l48 sig_type=std_logic lab=X1N}
 C {sg13g2_pr/cap_cmim.sym} 1520 600 0 0 {name=C1N
 model=cap_cmim
-w=12.2u
-l=12.2u
+w=13.1u
+l=13.1u
 m=1
 spiceprefix=X}
 C {devices/lab_pin.sym} 0 840 0 1 {name=l49 sig_type=std_logic lab=P}
 C {devices/lab_pin.sym} 0 960 0 1 {name=l50 sig_type=std_logic lab=X2P}
 C {sg13g2_pr/cap_cmim.sym} 0 900 0 0 {name=C2P
 model=cap_cmim
-w=17.2u
-l=17.2u
+w=18.5u
+l=18.5u
 m=1
 spiceprefix=X}
 C {devices/lab_pin.sym} 380 840 0 1 {name=l51 sig_type=std_logic lab=X2P}
@@ -281,8 +281,8 @@ C {devices/lab_pin.sym} 780 960 0 1 {name=l55 sig_type=std_logic lab=X2N}
 C {devices/lab_pin.sym} 870 900 0 1 {name=l56 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 760 900 0 0 {name=M2
 l=0.13u
-w=144u
-ng=72
+w=160u
+ng=80
 m=1
 model=sg13_lv_nmos
 spiceprefix=X}
@@ -300,7 +300,7 @@ C {devices/lab_pin.sym} 1520 840 0 1 {name=l59 sig_type=std_logic lab=N}
 C {devices/lab_pin.sym} 1520 960 0 1 {name=l60 sig_type=std_logic lab=X2N}
 C {sg13g2_pr/cap_cmim.sym} 1520 900 0 0 {name=C2N
 model=cap_cmim
-w=17.2u
-l=17.2u
+w=18.5u
+l=18.5u
 m=1
 spiceprefix=X}

@@ -7,8 +7,11 @@ from pathlib import Path
 from .spice import kit_osdi
 
 ROOT = Path(__file__).resolve().parents[2]
-LEAVES = ("wt_gm", "wt_ngm", "wt_var", "wt_bank", "wt_dac", "wt_buf")
-LEVELS = ("spice/wt_ind.spice", "spice/wt_core.spice", "spice/wt_rf.spice")
+LEAVES = ("wt_gm", "wt_core", "wt_dac", "wt_buf")
+LEVELS = ("build/layout/wt_core_wires.spice", "spice/wt_ind.spice", "spice/wt_rf.spice")
+
+# Netlists of the leaves outside signoff: the drawn core as extracted, the rest from xschem
+LOCAL_NETLISTS = {"wt_core": "build/extracted/wt_core.spice"}
 MODELS = "ihp-sg13g2/libs.tech/ngspice/models"
 
 # Corners of the locked limits, for runs outside signoff
@@ -86,9 +89,9 @@ class Bench:
         self.netlist = self.folder / "cells.spice"
         parts = []
         for cell in LEAVES:
-            path = ROOT / "build" / "xschem" / f"{cell}.spice"
+            path = ROOT / LOCAL_NETLISTS.get(cell, f"build/xschem/{cell}.spice")
             if not path.is_file():
-                raise BenchError(f"{path} is missing: run make netlist")
+                raise BenchError(f"{path} is missing: run make")
             parts.append(path.read_text())
         self.netlist.write_text("\n".join(parts))
 

@@ -18,6 +18,9 @@ ERROR_TEXT = re.compile(
     r"error|interrupted|aborted|too small|singular|can't find|cannot|check your input line|fatal|failed",
     re.IGNORECASE,
 )
+# A singular matrix that gmin or source stepping then solves is a recovered operating point
+RECOVERED = re.compile(r"^stderr Warning: singular matrix", re.IGNORECASE)
+STEPPING_DONE = re.compile(r"^stderr Note: (dynamic gmin|true gmin|gmin|source) stepping completed", re.IGNORECASE)
 SPICE_NUMBER = re.compile(r"^([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)(meg|mil|[tgkmunpfa])?[a-z]*$", re.IGNORECASE)
 SCALE_FACTORS = {
     None: 1.0, "t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3,
@@ -25,6 +28,27 @@ SCALE_FACTORS = {
 }
 NAME = re.compile(r"^[A-Za-z_][A-Za-z0-9_]*$")
 VF_COMPLEX = 2
+
+
+def failures(lines):
+    """stderr lines that mark a failed command.
+
+    A singular-matrix warning counts only when no stepping run after it
+    reports completion, because ngspice then falls back to gmin or source
+    stepping and reaches a valid operating point.
+    """
+    found = []
+    pending = []
+    for line in lines:
+        if not line.startswith("stderr"):
+            continue
+        if RECOVERED.search(line):
+            pending.append(line)
+        elif STEPPING_DONE.search(line):
+            pending = []
+        elif ERROR_TEXT.search(line):
+            found.append(line)
+    return found + pending
 
 
 class SpiceError(RuntimeError):
@@ -240,7 +264,7 @@ class Session:
         self.log.extend(lines)
         if self._library.exit_status is not None:
             raise SpiceError(f"ngspice requested an exit (status {self._library.exit_status}) during {text!r}", lines)
-        errors = [line for line in lines if line.startswith("stderr") and ERROR_TEXT.search(line)]
+        errors = failures(lines)
         if result != 0 or errors:
             raise SpiceError(f"ngspice command {text!r} failed", lines)
         return lines
