@@ -7,9 +7,12 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "python"))
 
 import time
 
-from wiltune.bench import Bench
+from wiltune.bench import Bench, wiring_resistance
+from wiltune.measure import wiring_codes
 from wiltune.spice import Session
-from wiltune.trim import Trim, TrimError, per_side
+from wiltune.trim import CODE_MAX, TARGET, Trim, TrimError, per_side
+
+INDUCTANCE = 1.5e-9
 
 RESPONSE = "(v(outp)-v(outn))/(v(inp)-v(inn))"
 ADMITTANCES = ("1/(v(xrf.t1p)-v(xrf.t1n))", "1/(v(xrf.t2p)-v(xrf.t2n))")
@@ -57,6 +60,15 @@ def main():
     bench.figure("gnet2_plus2_ms", 1e3 * per_side(result.plus_two.gnet2))
     bench.figure("gnet_min_plus2_ms", 1e3 * per_side(result.plus_two.lesser))
     bench.figure("inphase_plus2_ms", 1e3 * per_side(result.plus_two.in_phase))
+
+    # Codes left above trim + 2 after paying for the tank wiring twice, once in the extracted
+    # bench and once more as margin for the estimate
+    lsb = (result.gnet1 + result.gnet2 - result.plus_two.gnet1 - result.plus_two.gnet2) / 4.0
+    resistance = max(wiring_resistance().values())
+    codes = wiring_codes(resistance, TARGET, INDUCTANCE, per_side(lsb))
+    bench.figure("wire_ohm", resistance)
+    bench.figure("wire_codes", codes)
+    bench.figure("code_spare", CODE_MAX - result.code - 2 - codes)
 
     # Search effort
     bench.figure("rounds", result.rounds)

@@ -34,6 +34,31 @@ class BenchError(RuntimeError):
     pass
 
 
+WIRING = "build/layout/wt_core_wires.spice"
+WIRING_NAMES = ("rw_t1p", "rw_t1n", "rw_t2p", "rw_t2n")
+
+
+def wiring_resistance(path=None):
+    """Tank wiring resistances of the drawn core, ohm, by parameter name."""
+    path = Path(path) if path else ROOT / WIRING
+    if not path.is_file():
+        raise BenchError(f"{path} is missing: run make layout")
+    values = {}
+    for line in path.read_text().splitlines():
+        if not line.startswith(".param"):
+            continue
+        for item in line.split()[1:]:
+            name, _, text = item.partition("=")
+            try:
+                values[name] = float(text)
+            except ValueError:
+                raise BenchError(f"{path}: cannot read {item!r}") from None
+    missing = [name for name in WIRING_NAMES if name not in values]
+    if missing:
+        raise BenchError(f"{path} does not give {', '.join(missing)}")
+    return {name: values[name] for name in WIRING_NAMES}
+
+
 class Bench:
     """Run folder, corner and deck of one command bench.
 

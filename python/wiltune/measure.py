@@ -312,3 +312,22 @@ def coverage_gap(intervals, lo, hi):
         if reach >= hi:
             break
     return widest
+
+
+def wiring_codes(resistance, frequency, inductance, lsb):
+    """DAC codes that a series tank resistance costs.
+
+    At resonance the tank capacitance carries the current of 1/(omega L),
+    so a series resistance R adds R/(omega L)^2 of parallel loss, which
+    the pair must cancel at `lsb` siemens per code.
+    """
+    for name, value in (("resistance", resistance), ("frequency", frequency),
+                        ("inductance", inductance), ("lsb", lsb)):
+        if not np.isfinite(value):
+            raise MeasureError(f"{name} is not finite")
+    if resistance < 0.0:
+        raise MeasureError(f"resistance must not be negative, got {resistance!r}")
+    if frequency <= 0.0 or inductance <= 0.0 or lsb <= 0.0:
+        raise MeasureError("frequency, inductance and the LSB conductance must be positive")
+    reactance = 2.0 * np.pi * frequency * inductance
+    return float(resistance / reactance**2 / lsb)
