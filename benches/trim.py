@@ -48,6 +48,8 @@ def main():
     bench.figure("dip_db", result.dip_db)
     bench.figure("humps", result.humps.count)
     bench.figure("code", result.code)
+    bench.figure("critical_code", result.critical)
+    bench.figure("edge_codes", result.edge_codes)
     bench.figure("bank", result.bank)
     bench.figure("vtune_v", result.vtune)
 

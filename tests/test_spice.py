@@ -24,3 +24,13 @@ def test_other_errors_still_fail():
     assert failures([SINGULAR, DONE, bad]) == [bad]
     assert failures(["stderr gmin stepping failed"]) == ["stderr gmin stepping failed"]
     assert failures(["stdout error in a stdout line is not screened"]) == []
+
+
+def test_failed_gmin_then_source_stepping_passes():
+    print("gmin stepping failed, source stepping completed: no failure")
+    lines = ["stderr Warning: True gmin stepping failed", "stderr Note: Starting source stepping",
+             "stderr Note: Source stepping completed"]
+    assert failures(lines) == []
+    assert failures(lines[:2]) == [lines[0]]
+    assert failures(lines[:2] + ["stderr Warning: source stepping failed"]) == [
+        "stderr Warning: source stepping failed", lines[0]]

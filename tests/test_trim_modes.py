@@ -117,7 +117,7 @@ def test_humps_ten_db_apart_rejected(cases):
 # A filter past critical coupling whose upper mode runs away
 def test_trim_below_humps(cases):
     with series(cases) as session:
-        result = Trim(session).run()
+        result = Trim(session, band_edge=None).run()
     expected = reference_code(result.bank, result.vtune)
     above = SeriesTanks(result.bank, result.vtune, result.code + 2)
     print(f"code {result.code}, reference {expected}, bw {result.bw / 1e6:.2f} MHz, {result.humps.describe()}, "
@@ -143,7 +143,7 @@ def test_trim_imbalance_passes(cases, lossier):
     fixed = {1: G_FIX, 2: G_FIX}
     fixed[lossier] = G_FIX - 0.15e-3
     with series(cases, gfix1=fixed[1], gfix2=fixed[2]) as session:
-        result = Trim(session).run()
+        result = Trim(session, band_edge=None).run()
     expected = reference_code(result.bank, result.vtune, fixed[1], fixed[2])
     above = result.plus_two
     print(f"tank {lossier} lossier: code {result.code}, reference {expected}, bw {result.bw / 1e6:.2f} MHz, "
@@ -173,7 +173,7 @@ def test_trim_recentre_recheck(tmp_path, cases):
     deck.write_text(text)
     lines = []
     with Session(deck) as session:
-        result = Trim(session, log=lines.append).run()
+        result = Trim(session, band_edge=None, log=lines.append).run()
     print("\n".join(line for line in lines if "round" in line or "moved" in line))
 
     # Reference at the final VTUNE
@@ -293,3 +293,25 @@ def test_split_at_every_code_fails():
     print("re-centre splits at every code: the search fails without a figure")
     with pytest.raises(TrimError, match="no code passes"):
         _bare_trim(_SplitAbove(-1))._recentre_below_split(3, 0.5, 3, 1e8)
+
+
+def series_loss_per_side(frequency):
+    """Parallel conductance of one inductor half with its series loss."""
+    reactance = 2.0 * np.pi * frequency * L_HALF
+    return R_HALF / (R_HALF**2 + reactance**2)
+
+
+# The trim backs off by the codes that the loss drop up to 2.50 GHz is worth
+def test_trim_backs_off_for_band_edge(cases):
+    with series(cases) as session:
+        result = Trim(session).run()
+    drop = series_loss_per_side(TARGET) - series_loss_per_side(2.50e9)
+    expected = int(round(drop / STEP))
+    print(f"flat code {result.critical}, backed off {result.edge_codes} codes (model {drop * 1e3:.4f} mS, "
+          f"{expected} codes), trim code {result.code}")
+    assert abs(result.critical - reference_code(result.bank, result.vtune)) <= 1
+    assert result.edge_codes == expected == 3
+    assert result.code == result.critical - result.edge_codes
+
+    _, _, dip = reference_humps(SWEEP_FREQ, SeriesTanks(result.bank, result.vtune, result.code).response(SWEEP_FREQ))
+    assert dip <= DIP_LIMIT_DB

@@ -19,7 +19,7 @@ ERROR_TEXT = re.compile(
     re.IGNORECASE,
 )
 # A singular matrix that gmin or source stepping then solves is a recovered operating point
-RECOVERED = re.compile(r"^stderr Warning: singular matrix", re.IGNORECASE)
+RECOVERED = re.compile(r"^stderr Warning: (singular matrix|(dynamic |true )?gmin stepping failed)", re.IGNORECASE)
 STEPPING_DONE = re.compile(r"^stderr Note: (dynamic gmin|true gmin|gmin|source) stepping completed", re.IGNORECASE)
 SPICE_NUMBER = re.compile(r"^([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)(meg|mil|[tgkmunpfa])?[a-z]*$", re.IGNORECASE)
 SCALE_FACTORS = {
@@ -33,9 +33,9 @@ VF_COMPLEX = 2
 def failures(lines):
     """stderr lines that mark a failed command.
 
-    A singular-matrix warning counts only when no stepping run after it
-    reports completion, because ngspice then falls back to gmin or source
-    stepping and reaches a valid operating point.
+    A singular-matrix warning, or a failed gmin stepping, counts only when
+    no stepping run after it reports completion, because ngspice then falls
+    back to gmin or source stepping and reaches a valid operating point.
     """
     found = []
     pending = []

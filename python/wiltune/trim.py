@@ -25,6 +25,7 @@ VTUNE_MAX = 1.1
 TOLERANCE = 2e6
 DIP_LIMIT = 0.1
 SPLIT_STEP = 2
+BAND_EDGE = 2.50e9
 ROUNDS = 3
 WIDTH_MOVE = 0.02
 PROBE_SHIFT = 10e6
@@ -124,6 +125,8 @@ class TrimResult:
     rounds: int
     sweeps: int
     saturated: bool
+    critical: int = None
+    edge_codes: int = 0
 
 
 @dataclass(frozen=True)
@@ -211,6 +214,7 @@ class Trim:
         tolerance=TOLERANCE,
         dip_limit=DIP_LIMIT,
         margin=GNET_MARGIN,
+        band_edge=BAND_EDGE,
         log=print,
     ):
         if len(admittances) != 2:
@@ -227,6 +231,7 @@ class Trim:
         self.tolerance = float(tolerance)
         self.dip_limit = float(dip_limit)
         self.margin = float(margin)
+        self.band_edge = None if band_edge is None else float(band_edge)
         self.log = log
         words = sweep.split()
         if len(words) != 5:
@@ -579,6 +584,17 @@ class Trim:
                 )
             self.log(f"trim: code {code} kept after {ROUNDS} rounds, width still moving")
 
+        # Back off for the top of the band
+        critical = code
+        allowance = self.edge_codes(bank, final)
+        if allowance:
+            code = max(code - allowance, 0)
+            self.log(f"trim: code {critical} less {allowance} for the loss drop up to {_ghz(self.band_edge)}")
+            vtune, code = self._recentre_below_split(bank, vtune, code, slope)
+            final = self._logged_check(bank, vtune, code)
+            if not final.passed:
+                raise TrimError(f"code {code}, {allowance} under the flat code {critical}, fails: {final.describe()}")
+
         # Read both tanks at the trim code
         first = self.admittance(bank, vtune, code, 1)
         second = self.admittance(bank, vtune, code, 2)
@@ -599,7 +615,9 @@ class Trim:
             plus_two=final.damping,
             rounds=rounds,
             sweeps=self.session.sweeps - start,
-            saturated=code == CODE_TOP,
+            saturated=critical == CODE_TOP,
+            critical=critical,
+            edge_codes=critical - code,
         )
         self.log(
             f"trim: bank {bank} VTUNE {vtune:.4f} V code {code} centre {_ghz(band.centre)} "
@@ -633,6 +651,36 @@ class Trim:
             else:
                 upper = (guess, band.centre)
         raise TrimError(f"VTUNE did not centre bank {bank} code {code} within {TUNE_STEPS} steps")
+
+    def edge_codes(self, bank, check):
+        """Codes that the tanks' loss drop from the target to the band edge is worth.
+
+        The flat code is critical coupling at the target. The inductor's parallel
+        loss falls toward the top of the band while the code stays, so there the
+        tanks run over-coupled and the band splits. The drop is read at code 0 from
+        the real part of each tank probe at the target and at the edge, which is the
+        tanks' loss whatever their tuning, and one code is worth the mean fall of the
+        tank conductances from code 0 to the checked code + 2.
+        """
+        if self.band_edge is None or self.band_edge <= self.target:
+            return 0
+        if self._probes is None or check.damping is None:
+            raise TrimError("the band-edge allowance needs the code 0 probes and a damping check")
+        drops = []
+        for probe in (1, 2):
+            at_target = self.admittance_at(bank, check.vtune, 0, probe, self.target).real
+            at_edge = self.admittance_at(bank, check.vtune, 0, probe, self.band_edge).real
+            drops.append(at_target - at_edge)
+        above = check.damping
+        steps = [(start - end) / above.code for start, end in
+                 ((self._probes_damping.gnet1, above.gnet1), (self._probes_damping.gnet2, above.gnet2))]
+        step = float(np.mean(steps))
+        if not step > 0.0:
+            raise TrimError(f"the tank conductance does not fall with the code (step {_ms(step)} per side)")
+        codes = int(round(max(max(drops), 0.0) / step))
+        self.log(f"trim: tank loss falls by {_ms(max(drops))} per side up to {_ghz(self.band_edge)}, "
+                 f"{_ms(step)} per side per code, {codes} codes")
+        return codes
 
     def _recentre_below_split(self, bank, vtune, code, slope):
         """Re-centre, stepping the code down while the band splits on the way."""

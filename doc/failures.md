@@ -19,15 +19,18 @@ measurement asks for.
 
 ## Trimmed band one code short of oscillation
 
-The trim at ss_cold ends at code 33 with a 5.9 MHz band, tank 1 at 0.06 mS per side, and code 34
-unstable. Over 20 mismatch seeds at tt, 8 trims end the same way (0.77 to 73.6 MHz). Two causes
-add up. The fixed DAC offset between the two tanks balances them at tt only, because a current
-offset and the transconductor's output conductance move differently with process and
-temperature. The flatness test looks only inside the -3 dB band, so once the lower hump falls
-more than 3 dB below the upper one, the search reads one narrow band with no dip and keeps
-climbing. Planned fix: a cascoded transconductor with identical tanks and DAC outputs, and a
-trim that counts every hump within 20 dB of the peak and checks both modes two codes higher
-(design review findings 9 to 11). Pending: bw_mc, tune_gap, tune_high.
+The first trim at ss_cold ended at code 33 with a 5.9 MHz band, tank 1 at 0.06 mS per side, and
+code 34 unstable. Over 20 mismatch seeds at tt, 8 trims ended the same way (0.77 to 73.6 MHz).
+Two causes added up. The fixed DAC offset between the two tanks balanced them at tt only, because
+a current offset and the transconductor's output conductance move differently with process and
+temperature. The flatness test looked only inside the -3 dB band, so once the lower hump fell
+more than 3 dB below the upper one, the search read one narrow band with no dip and kept
+climbing. Fix: the transconductor is cascoded (0.04 to 0.11 mS per side on tank 1 over the
+corners), both DAC outputs have the same fixed part, and one 9.5 kohm rppd across the follower
+inputs cancels their negative conductance (tank 2 loading 0.06 to 0.10 mS per side). The trim
+now counts every hump within 20 dB of the peak and checks both tanks and the in-phase mode two
+codes higher. On the extracted core the 20 seeds at tt trim to 78.8 to 80.5 MHz with at least
+0.67 mS per side two codes up (`signoff sim signoff/wiltune.toml trim --corner tt -j 4`).
 
 ## Passband splits above 2.475 GHz at the trim code
 
@@ -39,22 +42,52 @@ code trimmed to critical coupling of the less damped mode. Pending: tune_gap.
 
 ## Power-down leakage at ff_hot
 
-With EN low, VDDA draws 10.9 uA at ff_hot against the 5 uA row (0.36 uA at tt). The mirror gate
-line is held at VSS, but the wide NMOS tails (wt_gm 200 um, wt_buf 2 x 210 um) and the DAC's
-fixed outputs leak about 16 nA per um at zero VGS and 85 C with most of VDDA across them. Fix
-not made yet: a series off device in each tail, or longer tails, so that the leaking device
-sees a negative VGS or a lower DIBL. Pending: ipd.
+With EN low, VDDA drew 10.9 uA at ff_hot against the 5 uA row (0.36 uA at tt). The mirror gate
+line was held at VSS, but the wide NMOS tails (wt_gm 200 um, wt_buf 2 x 210 um) and the DAC's
+fixed outputs leaked about 16 nA per um at zero VGS and 85 C with most of VDDA across them. The
+transconductor's gates sat at VDDA in power-down, because the VB resistor pulled them up once
+its mirror was off. Fix: VB gets a PMOS header and an NMOS pull-down, so the input pair is off,
+and a switch on BIASEN sits in series with each buffer tail and each fixed DAC output. The pd
+bench on the schematic at ff_hot now reads 0.87 uA, of which the buffer draws 0.40 uA and the DAC
+0.02 uA.
+
+## Transconductor tail in triode at ss_cold
+
+At ss_cold the first transconductor carried 1.06 mA of its 2.0 mA, because VB sat 0.4 V under
+VDDA and the input VGS rose to 0.64 V, which left 46 mV across the tail. Fix: with the cascode
+added, VB sits about 0.2 V under VDDA (RB shortened to 16 um), which keeps 0.13 V on the tail
+and about 0.2 V on the input devices at every corner. The tail now carries 1.9, 2.17 and
+2.32 mA at ss_cold, tt and ff_hot (block operating point run by hand).
+
+## Re-centre splits the band at ff_hot
+
+With the balanced tanks, the code search at ff_hot ran at the code 0 VTUNE, where the band sat
+8 MHz low. Re-centring moved it up, the tanks became over-coupled there, and the band split in
+two while the re-centre stepped VTUNE, which stopped the search with a measurement error
+(`signoff sim signoff/wiltune.toml trim --corner ff_hot --samples 0`). Fix: the re-centre now
+steps the code down by two and tries again when the band splits on the way, and the next round
+searches the code from there. ff_hot then trims at code 36 in two rounds.
+
+## Mismatch samples stopped on a singular matrix
+
+Three of 20 mismatch samples at tt stopped in their first AC sweep. ngspice reported a singular
+matrix at the operating point (once at the rppd midpoint of the follower load, later at the
+transconductor gates), then solved it by gmin stepping, and the session treated the warning as
+a failure. Fix: the follower load is one rppd with no midpoint, and the session accepts a
+singular matrix that a completed gmin or source stepping follows (tests/test_spice.py).
 
 ## Drawn core tunes low at ss_cold
 
 The extracted core holds about 95 fF of wiring on each tank side (36 fF to VSS, 17 fF to VTUNE,
 the rest to the pair sources, the control lines and the other tank) where the schematic had
-estimated 13 fF. With its lumped inductors and the code-0 bias, tank 1 then reaches at most
-2.447 GHz at ss_cold (bank 0, VTUNE 1.1 V), so core_tune_gap reads 52.6 MHz there and 0 MHz at tt
-and ff_hot. The layout also adds 6.3 fF between T1P and T2P, about 10% on top of Cc. Fix not made
-yet: about 6% less fixed MIM area per side (36.8 um to about 35.7 um), which moves every
-resonance up by about 2.2% and leaves ff_hot's lowest resonance near 2.39 GHz, or less wiring
-under the tank bars. Pending: core_tune_gap.
+estimated 13 fF. With its lumped inductors and the code-0 bias, tank 1 then reached at most
+2.447 GHz at ss_cold, so core_tune_gap read 52.6 MHz there. The layout also adds 6.3 fF between
+T1P and T2P, about 10% on top of Cc. Fix: the fixed MIMs went from 36.8 and 36.4 um to 34.6 and
+34.2 um, the bank MIMs grew by 15% in area (LSB 9.2 um) to widen the span, and Cc went back to
+4.7 um after a 5.0 um trial gave 88 MHz on the extracted core. The core alone now reaches 2.19 to
+2.57 GHz at ss_cold and 2.38 to 2.78 GHz at ff_hot (`signoff sim signoff/wt_core.toml core`).
+An odd finger count on the widened bank switches then failed LVS, because the script draws each
+switch as two equal halves, so the switches use even counts (40, 80 and 160 um).
 
 ## Magic layout slips found by the sign-off
 
