@@ -90,9 +90,9 @@ After the first schematic
 -------------------------
 
 The first schematic showed that several of the fixes above hold at tt only. These findings
-are answered by the revised plan. Findings 10 to 12, 15 and 18 concern the trim search and
-are fixed in python/wiltune/trim.py. The others are open in the design as it stands, and each
-is listed in signoff/pending through the rows that it makes miss.
+are answered by the revised plan and are fixed in the design as it stands. Figures below come
+from the extracted core (schematic for the other blocks) unless a row says otherwise, and
+each names its run. A finding whose row still misses is listed in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -105,12 +105,16 @@ is listed in signoff/pending through the rows that it makes miss.
      - Test or run that covers it
    * - 9
      - A fixed current offset balances the tanks at tt only. At ss_cold the net
-       conductances at the trim code are 0.12 and 0.32 mS per side.
+       conductances at the trim code were 0.12 and 0.32 mS per side.
      - high
-     - Open. Planned: cascoded transconductor, identical DAC outputs, an rppd load
-       cancelling the follower's input conductance, and a project row for at least
-       0.4 mS per side two codes above the trim.
-     - trim and stab at every corner and over 20 seeds (pending).
+     - Fixed. wt_gm is cascoded (0.04 to 0.11 mS per side on tank 1), both DAC outputs
+       have the same fixed part, and one 9.5 kohm rppd across the follower inputs cancels
+       their negative conductance (tank 2 at 0.06 to 0.10 mS per side). The tanks now agree
+       within 0.02 mS per side at every corner. Project rows gnet_margin and gnet_margin_mc
+       hold the lesser tank at 0.4 mS per side or more two codes above the trim.
+     - trim bench at every corner (0.87, 0.94 and 0.84 mS at tt, ss_cold and ff_hot) and
+       over 20 seeds at tt (at least 0.67 mS), `signoff sim signoff/wiltune.toml trim`;
+       stab prints both tanks at every corner.
    * - 10
      - The flatness test looks only inside the -3 dB band, so a second hump more than
        3 dB down is missed. ss_cold read a 6 MHz band one code short of oscillation, and 8
@@ -143,17 +147,26 @@ is listed in signoff/pending through the rows that it makes miss.
    * - 13
      - Code steps kick the tails' shared gate line by up to 3%.
      - medium
-     - Open. Planned: a gate line of their own for the transconductor and buffer tails.
-     - wake bench (2% settling now); a TRIM step while ON (not built yet).
+     - Fixed. The transconductor and buffer tails and the VB mirror take their gate line
+       NT through a 60 kohm rppd from the DAC's line, which with the tails' 3 pF of gate
+       makes a 0.2 us low-pass. Project rows tail_ramp and tail_step hold the tails within
+       1% of final.
+     - wake bench: at tt at most 0.55% off in the ramp once within 0.5%, and 0.044% after
+       TRIM is stepped down one code while ON, where the differential output moves by
+       0.2 uV (schematic of wt_dac, run by hand before the core was drawn).
    * - 14
      - Found in a second review of the plan. Capacitance-only extraction hides tank wiring
        resistance. At 2.44 GHz omega C is 43.5 mS per side, so 1 ohm adds 1.9 mS, about 31
        codes, against a net conductance near 1 mS, and every extracted row can pass while
        silicon runs out of codes.
      - high
-     - Not built yet (no layout). The layout script must report each tank side's series
-       resistance and every extracted bench must add it; budget 0.25 ohm per side.
-     - Extracted benches (pending with the drawn core).
+     - Fixed. layout/wt_core.tcl reports each tank side's series resistance from the drawn
+       bars and vias and the kit's sheet and via resistances (0.054 and 0.055 ohm), writes
+       them to build/layout/wt_core_wires.spice, and spice/wt_rf.spice adds them at the
+       core's tank ports in every bench. Project row code_spare holds 63 less the trim
+       code, 2 and the codes that the wiring costs (about 2) at zero or more.
+     - `make layout` prints the resistances; trim at every corner prints wire_codes and
+       code_spare (29, 36 and 24 codes spare at tt, ss_cold and ff_hot).
    * - 15
      - A 0.1 mS equality rule fails good filters, since the cascode and follower leave
        0.07 mS of imbalance before layout.
@@ -163,16 +176,19 @@ is listed in signoff/pending through the rows that it makes miss.
    * - 16
      - The wiring budget bounds each side, not the difference.
      - high
-     - Not built yet (no layout). Tanks to be drawn as mirror images, difference budgeted
-       at 0.05 ohm.
-     - Pending with the drawn core.
+     - Fixed. The tanks are drawn as mirror images, and the layout script fails the build
+       when a side passes 0.25 ohm or the tanks differ by more than 0.05 ohm. They differ by
+       0.0007 ohm.
+     - `make layout`; trim on the extracted core at tt.
    * - 17
      - Steering the DAC to VDDA in power-down leaks 7.8 uA at ff_hot.
      - high
-     - Not taken: the DAC branches are switched and open in power-down, and the mirror gate
-       line is pulled to VSS. The pd bench shows a different leak at ff_hot, 10.9 uA through
-       the wide tails at zero VGS (doc/failures.md), which is open.
-     - pd bench at ff_hot (ipd pending).
+     - Not taken: the DAC branches stay switched and open in power-down. The first
+       schematic still leaked 10.9 uA at ff_hot through the tails at zero VGS. Fixed with a
+       switch on BIASEN in series with each buffer tail and each fixed DAC output, and VB
+       pulled to VSS (doc/failures.md).
+     - pd bench at ff_hot: 0.87 uA, with wt_buf drawing 0.40 uA and wt_dac 0.02 uA
+       (schematic of wt_dac and wt_buf, run by hand).
    * - 18
      - Re-checks raise a search to about 47 runs.
      - medium
@@ -181,3 +197,26 @@ is listed in signoff/pending through the rows that it makes miss.
        last code. A search takes 50 AC runs at tt (35 sweeps and 15 one-point runs), 46 at
        ss_cold and 49 at ff_hot, about 7 s of CPU each.
      - The trim bench prints its run count (sweeps).
+
+A later finding, met on the balanced schematic:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 30 29
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run that covers it
+   * - 19
+     - At the one trim code the inductor's parallel loss falls by about 0.21 mS per side
+       from 2.44 to 2.50 GHz, so the tanks run over-coupled at the top of the range. The
+       band splits between about 2.48 and 2.52 GHz, and tune_gap misses (16.4 MHz at tt
+       with the critical code on the extracted core).
+     - high
+     - The trim backs the flat code off by the codes that the tanks' loss drop from 2.44 to
+       2.50 GHz is worth, read from two one-point probes at code 0 (3 to 4 codes). The gain
+       at 2.44 GHz falls by about 1.1 dB to 7.0 to 7.5 dB.
+     - tests/test_trim_modes.py (back-off on tanks with series inductor loss); tune bench
+       at every corner.

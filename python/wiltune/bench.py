@@ -158,13 +158,15 @@ T_EN = 20e-9
 CLOCK = 25e-9
 
 # Bias tails, as device currents inside the macro
+# Each pair's tail is read at the DAC switches that feed it, because the extracted core
+# numbers its devices afresh.
 TAIL_CURRENT = "@n.xwt.xrf.{}.nsg13_lv_nmos[ids]"
 TAILS = {
     "gm_tail": ["xgm.xm3"],
     "buf_tail_p": ["xbuf.xm3"],
     "buf_tail_n": ["xbuf.xm4"],
-    "pair1": ["xcore.xn1.xm1", "xcore.xn1.xm2"],
-    "pair2": ["xcore.xn2.xm1", "xcore.xn2.xm2"],
+    "pair1": ["xdac.xsf1"] + [f"xdac.xs1{bit}" for bit in range(6)],
+    "pair2": ["xdac.xsf2"] + [f"xdac.xs2{bit}" for bit in range(6)],
 }
 
 
