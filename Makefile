@@ -7,7 +7,7 @@ CELLS := wt_gm wt_ngm wt_var wt_bank wt_dac wt_buf
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 COSIM := build/seq/wt_seq_cosim.vvp
 
-.PHONY: all build netlist seq-build layout layout-png core extract main main-levels crossings test unit seq seq-cosim seq-synth signoff lock clean
+.PHONY: all build netlist seq-build layout layout-png core extract main main-levels blocks crossings test unit seq seq-cosim seq-synth signoff lock clean
 
 all: build main
 
@@ -64,6 +64,10 @@ main: build
 # Main transient at two tone levels and phases, outside CI
 main-levels: build
 	WILTUNE_CORNER=$(CORNER) $(PYTHON) benches/main_levels.py
+
+# Tank loading by the transconductor and the follower, outside CI
+blocks: build
+	$(PYTHON) benches/blocks.py
 
 # Each bench once at the crossings of the ranges, outside CI
 crossings: build

@@ -12,16 +12,26 @@ brings the filter up in a fixed order so that the radio can duty-cycle it.
 
 The circuit uses sg13_lv MOS, cap_cmim and rppd at 1.2 V (1.08 to 1.32 V, -40 to 85 C). Leaf
 cells are xschem schematics, everything above them is hand-written SPICE, and the sequencer is
-synthesisable SystemVerilog.
+synthesisable SystemVerilog. The resonator core (both pairs in one common-centroid row, the
+varactors, the banks, the fixed and coupling MIMs) is drawn by a Magic Tcl script and simulated
+as extracted in every bench, with its tank wiring resistance added at its ports.
+
+The transconductor is cascoded so that its output conductance does not load tank 1, and one
+rppd across the follower inputs cancels the follower's negative input conductance on tank 2, so
+the two tanks carry the same loss and one DAC code serves both. The transconductor and buffer
+tails take their gate line through a 0.2 us low-pass from the DAC's line, so DAC code steps do
+not reach them.
+
+![Drawn resonator core, 256 x 107 um](doc/wt_core.png)
 
 ```
                VDDA         L1 2 x 1.5 nH, Q 10            L2 2 x 1.5 nH, Q 10
                  |            centre tap to VDDA             centre tap to VDDA
-  INP  --||--+--[wt_gm]-----T1P/T1N----Cc 66 fF----T2P/T2N-----[wt_buf]--||-- OUTP  mixer,
+  INP  --||--+--[wt_gm]-----T1P/T1N----Cc 70 fF----T2P/T2N-----[wt_buf]--||-- OUTP  mixer,
   INN  --||--+   tail          |                     |          mute    --||-- OUTN  100 ohm || 0.3 pF
-                 |        [wt_core: wt_ngm, wt_var, wt_bank per tank, fixed MIM, Cc]
+             cascode      [wt_core, drawn: wt_ngm, wt_var, wt_bank per tank, fixed MIM, Cc]
                  |             CS1 |   VTUNE  BANK[2:0]  | CS2
-                 +------------[wt_dac: IREF diode, 6-bit binary mirror, two outputs]
+                 +----NT------[wt_dac: IREF diode, 6-bit binary mirror, two equal outputs]
                                     ^ CODE[5:0], BIASEN
   EN, CLK 40 MHz, TRIM[5:0] ---> [wt_seq] ---> MUTE, READY
 ```
@@ -85,6 +95,9 @@ You need the tools below on PATH, and `PDK_ROOT` pointing at a folder that holds
 |---|---|
 | signoff | the project's sign-off: runs every bench at every corner and holds each figure to its limit |
 | xschem | netlists the leaf cells |
+| Magic with the kit's sg13g2 device generators | draws and extracts the resonator core |
+| KLayout, and PYTHON_EXE with its klayout module | the kit's DRC deck, EXTBlock on the rppd heads, and the core's picture |
+| Netgen | LVS of the core, run by signoff |
 | ngspice 45 with libngspice and XSPICE d_cosim | every simulation |
 | Icarus Verilog 13 | the sequencer test and the co-simulated RTL |
 | Yosys with read_slang | a synthesis check of the sequencer |
@@ -92,7 +105,10 @@ You need the tools below on PATH, and `PDK_ROOT` pointing at a folder that holds
 
 | Command | What it does |
 |---|---|
-| `make` | netlists the cells, compiles the sequencer, and trims the filter at tt (`CORNER=ss_cold` or `ff_hot` for the others), printing its figures |
+| `make` | netlists the cells, draws and extracts the core, compiles the sequencer, and trims the filter at tt (`CORNER=ss_cold` or `ff_hot` for the others), printing its figures |
+| `make layout` | draws the core (build/layout/wt_core.gds) and prints each tank side's wiring resistance |
+| `make crossings` | the trim, tune, stab, pd and wake benches once at each crossing of the ranges, outside CI (doc/crossings.md) |
+| `make layout-png` | redraws doc/wt_core.png from the built GDS |
 | `make test` | the product-code tests, the sequencer test and synthesis, then `signoff run` on each configuration in signoff/ (the CI test command) |
 | `signoff sim signoff/wiltune.toml BENCH --corner tt` | one bench at one corner |
 | `make main-levels` | the main transient at two tone levels 10 dB apart and two neighbour phases, outside CI (doc/main_levels.md) |
@@ -118,10 +134,12 @@ beat period taken from the width sets 480 ns windows. The main transients come n
 | Path | Contents |
 |---|---|
 | xschem/ | leaf cells wt_gm, wt_ngm, wt_var, wt_bank, wt_dac, wt_buf |
+| layout/ | the Magic Tcl script that draws wt_core, and the EXTBlock step |
 | spice/ | wt_ind, wt_core, wt_rf, wiltune, and wt_seq_io (the sequencer under d_cosim with kit buffers) |
 | rtl/ | the sequencer wt_seq and its co-simulation wrapper |
 | python/wiltune/ | product code: the ngspice session, the trim search and the measurements |
-| benches/ | one bench per row group: trim, tune, stab, pd, wake, main, noise |
+| benches/ | one bench per row group: trim, tune, stab, pd, wake, main, noise, and core for the drawn core alone |
 | tests/ | product-code tests and the sequencer testbench; tests/cases/ holds their decks |
-| signoff/ | the configuration, the locked limits and the pending list |
+| signoff/ | the configurations (wiltune.toml for the macro, wt_core.toml for the drawn core), the locked limits and the pending list |
+| scripts/ | the xschem netlister and the layout picture |
 | doc/ | the design review (design_review.rst), design failures (failures.md), the sequencer notes and recorded runs outside CI |
