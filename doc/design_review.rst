@@ -112,9 +112,9 @@ each names its run. A finding whose row still misses is listed in signoff/pendin
        their negative conductance (tank 2 at 0.06 to 0.10 mS per side). The tanks now agree
        within 0.02 mS per side at every corner. Project rows gnet_margin and gnet_margin_mc
        hold the lesser tank at 0.4 mS per side or more two codes above the trim.
-     - trim bench at every corner (0.87, 0.94 and 0.84 mS at tt, ss_cold and ff_hot) and
-       over 20 seeds at tt (at least 0.67 mS), `signoff sim signoff/wiltune.toml trim`;
-       stab prints both tanks at every corner.
+     - trim bench in `signoff run`: 0.87, 0.94 and 0.84 mS at tt, ss_cold and ff_hot, and
+       0.82 to 0.91 mS over the 20 seeds at tt; `make blocks` gives the loading of each
+       tank (doc/blocks.md); stab prints both tanks at every corner.
    * - 10
      - The flatness test looks only inside the -3 dB band, so a second hump more than
        3 dB down is missed. ss_cold read a 6 MHz band one code short of oscillation, and 8
@@ -151,9 +151,9 @@ each names its run. A finding whose row still misses is listed in signoff/pendin
        NT through a 60 kohm rppd from the DAC's line, which with the tails' 3 pF of gate
        makes a 0.2 us low-pass. Project rows tail_ramp and tail_step hold the tails within
        1% of final.
-     - wake bench: at tt at most 0.55% off in the ramp once within 0.5%, and 0.044% after
-       TRIM is stepped down one code while ON, where the differential output moves by
-       0.2 uV (schematic of wt_dac, run by hand before the core was drawn).
+     - wake bench in `signoff run`: at most 0.55%, 0.50% and 0.60% off in the ramp once
+       within 0.5% (tt, ss_cold, ff_hot), and at most 0.43% after TRIM is stepped down one
+       code while ON, where the differential output moves by less than 3 uV.
    * - 14
      - Found in a second review of the plan. Capacitance-only extraction hides tank wiring
        resistance. At 2.44 GHz omega C is 43.5 mS per side, so 1 ohm adds 1.9 mS, about 31
@@ -165,8 +165,9 @@ each names its run. A finding whose row still misses is listed in signoff/pendin
        them to build/layout/wt_core_wires.spice, and spice/wt_rf.spice adds them at the
        core's tank ports in every bench. Project row code_spare holds 63 less the trim
        code, 2 and the codes that the wiring costs (about 2) at zero or more.
-     - `make layout` prints the resistances; trim at every corner prints wire_codes and
-       code_spare (29, 36 and 24 codes spare at tt, ss_cold and ff_hot).
+     - `make layout` prints the resistances; the trim bench in `signoff run` prints
+       wire_codes (2.0, 1.9 and 2.2) and code_spare (29, 36 and 24 codes at tt, ss_cold
+       and ff_hot).
    * - 15
      - A 0.1 mS equality rule fails good filters, since the cascode and follower leave
        0.07 mS of imbalance before layout.
@@ -187,8 +188,8 @@ each names its run. A finding whose row still misses is listed in signoff/pendin
        schematic still leaked 10.9 uA at ff_hot through the tails at zero VGS. Fixed with a
        switch on BIASEN in series with each buffer tail and each fixed DAC output, and VB
        pulled to VSS (doc/failures.md).
-     - pd bench at ff_hot: 0.87 uA, with wt_buf drawing 0.40 uA and wt_dac 0.02 uA
-       (schematic of wt_dac and wt_buf, run by hand).
+     - pd bench in `signoff run`: 0.18, 0.14 and 0.87 uA at tt, ss_cold and ff_hot. At
+       ff_hot wt_buf draws 0.40 uA and wt_dac 0.02 uA from VDDA.
    * - 18
      - Re-checks raise a search to about 47 runs.
      - medium
@@ -216,7 +217,9 @@ A later finding, met on the balanced schematic:
        with the critical code on the extracted core).
      - high
      - The trim backs the flat code off by the codes that the tanks' loss drop from 2.44 to
-       2.50 GHz is worth, read from two one-point probes at code 0 (3 to 4 codes). The gain
-       at 2.44 GHz falls by about 1.1 dB to 7.0 to 7.5 dB.
-     - tests/test_trim_modes.py (back-off on tanks with series inductor loss); tune bench
-       at every corner.
+       2.50 GHz is worth, read from two one-point probes per tank at code 0 (3 to 4 codes).
+       The AC gain at 2.44 GHz falls by about 1.1 dB, to 7.0 to 7.5 dB, and the transient
+       gain at ss_cold to 6.24 dB, 0.24 dB over its row.
+     - tests/test_trim_modes.py (back-off on tanks with series inductor loss); tune bench in
+       `signoff run`: tune_gap 0 MHz at every corner, 2.188 to 2.372 GHz at the low end and
+       2.530 to 2.729 GHz at the high end.

@@ -54,38 +54,44 @@ not reach them.
 
 ## Results
 
-The figures below come from the schematic: leaf cells from xschem with estimated wire loads,
-upper levels in SPICE, and the sequencer as RTL under ngspice's d_cosim with kit output buffers.
-No layout is drawn yet, so there are no extracted figures, and the model is not built yet. The
-run leaves its report in build/signoff/wiltune/report.json and its table in
-build/signoff/wiltune/spec/table.md. The corners are tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C,
-worst-case passives) and ff_hot (1.32 V, 85 C, best-case passives).
+The figures below come from one `signoff run signoff/wiltune.toml`, run by `.ci/run` (`make
+test`) in a clean clone. The resonator core is the extracted layout with its tank wiring
+resistance added, wt_gm, wt_dac and wt_buf are xschem schematics with estimated wire loads,
+and the sequencer runs as RTL under ngspice's d_cosim with kit output buffers (signoff's own
+table calls every row "met on the schematic", because the configuration also holds schematic
+cells). The model is not built yet. The corners are tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C,
+worst-case passives) and ff_hot (1.32 V, 85 C, best-case passives). The run leaves its table in
+build/signoff/wiltune/spec/table.md.
 
-| Row | Limit | tt | ss_cold | ff_hot | Status | Source | Run |
-|---|---|---|---|---|---|---|---|
-| main_gain_tt, main_gain | at least 6 dB | 10.44 dB | 15.28 dB | 11.46 dB | met | schematic | signoff run |
-| main_reject_tt, main_reject | at least 10 dB | 16.77 dB | 16.00 dB | 19.00 dB | met | schematic | signoff run |
-| tune_low | at most 2.40 GHz | 2.266 GHz | 2.175 GHz | 2.366 GHz | met | schematic | signoff run |
-| tune_high | at least 2.50 GHz | 2.672 GHz | 2.480 GHz | 2.622 GHz | missed at ss_cold | schematic | signoff run |
-| tune_gap | at most 0 MHz | 23.5 MHz | 19.9 MHz | 14.5 MHz | missed | schematic | signoff run |
-| bw | 60 to 100 MHz | 73.5 MHz | 5.85 MHz | 67.3 MHz | missed at ss_cold | schematic | signoff run |
-| bw_mc, 20 seeds at tt | 60 to 100 MHz | 0.77 to 73.6 MHz, 8 of 20 outside | | | missed | schematic | signoff run |
-| stab_gnet, trim + 2 | above 0 mS | 0.645 mS | 0.032 mS | 0.476 mS | met | schematic | signoff run |
-| stab_decay, trim + 2 | at most 1 | 0.014 | 0.171 | 0.017 | met | schematic | signoff run |
-| gain (AC, peak) | at least 6 dB | 11.75 dB | 25.44 dB | 12.43 dB | met | schematic | signoff run |
-| pon | at most 14 mW at tt | 10.32 mW | | | met | schematic | signoff run |
-| ipd | at most 5 uA | 0.36 uA | 0.15 uA | 10.93 uA | missed at ff_hot | schematic | signoff run |
-| wake | at most 2.5 us | 1.161 us | 1.287 us | 1.336 us | met | schematic | signoff run |
-| nf (stretch) | at most 15 dB | 8.56 dB | 10.40 dB | 9.66 dB | met | schematic, estimated from .noise | signoff run |
-| iip3, model_gain | | | | | model not built | | |
-| seq_bench, seq_reset, seq_drc, seq_setup, seq_hold | | | | | benches not built | | |
+| Row | Limit | tt | ss_cold | ff_hot | Least margin |
+|---|---|---|---|---|---|
+| main_gain_tt, main_gain | at least 6 dB | 7.26 dB | 6.24 dB | 7.09 dB | 0.24 dB at ss_cold |
+| main_reject_tt, main_reject | at least 10 dB | 14.20 dB | 12.38 dB | 15.69 dB | 2.4 dB |
+| tune_low | at most 2.40 GHz | 2.274 GHz | 2.188 GHz | 2.372 GHz | 28 MHz at ff_hot |
+| tune_high | at least 2.50 GHz | 2.677 GHz | 2.530 GHz | 2.729 GHz | 30 MHz at ss_cold |
+| tune_gap | at most 0 MHz | 0 | 0 | 0 | met |
+| bw | 60 to 100 MHz | 83.3 MHz | 90.1 MHz | 77.0 MHz | 9.9 MHz at ss_cold |
+| bw_mc, 20 seeds at tt | 60 to 100 MHz | 82.3 to 84.1 MHz | | | 15.9 MHz |
+| stab_gnet, trim + 2 | above 0 mS | 0.872 mS | 0.938 mS | 0.839 mS | 0.84 mS |
+| stab_decay, trim + 2 | at most 1 | 0.0030 | 0.0020 | 0.0037 | |
+| gain (AC at 2.44 GHz) | at least 6 dB | 7.51 dB | 7.38 dB | 7.02 dB | 1.0 dB at ff_hot |
+| pon | at most 14 mW at tt | 10.13 mW | | | 3.9 mW |
+| ipd | at most 5 uA | 0.18 uA | 0.14 uA | 0.87 uA | 4.1 uA |
+| wake | at most 2.5 us | 1.211 us | 1.036 us | 1.336 us | 1.16 us |
+| nf (stretch) | at most 15 dB | 9.36 dB | 8.04 dB | 10.94 dB | estimated from .noise |
+| gnet_margin (project), 20 seeds at tt too | at least 0.4 mS per side | 0.872 mS | 0.938 mS | 0.839 mS | seeds 0.821 to 0.915 mS |
+| code_spare (project) | at least 0 codes | 29.0 | 36.1 | 23.8 | |
+| tail_ramp, tail_step (project) | at most 1% | 0.55%, 0.04% | 0.50%, 0.43% | 0.60%, 0.06% | |
+| iip3, model_gain, seq_bench, seq_reset, seq_drc, seq_setup, seq_hold | | | | | not built, pending |
 
-"signoff run" is `signoff run signoff/wiltune.toml`, run by `make test` in a clean clone. The
-trim at ss_cold lands one code short of oscillation, which is why its gain is high, its band
-narrow and its stability margin thin. doc/failures.md gives the cause of each miss.
+The trim codes are 30, 23 and 35 at tt, ss_cold and ff_hot: the flat codes 33, 26 and 39, less
+3, 3 and 4 codes for the tanks' loss drop up to 2.50 GHz. The tank wiring is 0.054 ohm on tank 1
+and 0.055 ohm on tank 2 per side, worth about 2 codes. The drawn core passes `signoff run
+signoff/wt_core.toml` (DRC, LVS, its planted layout fault caught, core_tune_gap 0 MHz at every
+corner) with SIGNOFF PASS. doc/failures.md gives the design failures met on the way.
 
 A row that is not met stands in signoff/pending with its reason. `signoff run` ends with
-SIGNOFF OPEN while any row is pending; only SIGNOFF PASS is signed off.
+SIGNOFF OPEN while any row is pending. Only SIGNOFF PASS is signed off.
 
 ## Using it
 
@@ -121,13 +127,15 @@ that failed is listed in signoff/pending. Only SIGNOFF PASS is signed off.
 
 | Run | Time |
 |---|---|
-| One trim search at tt, 50 AC runs in one ngspice session, 15 of them at one frequency (`signoff sim signoff/wiltune.toml trim --corner tt --samples 0`) | 7.0 s CPU, 8.4 s with the sign-off tool |
-| The main bench at ss_cold, a trim and two 1.5 us transients of the whole macro with its sequencer (`signoff sim signoff/wiltune.toml main --corner ss_cold`) | 6.2 min CPU, about 3 min a transient |
-| The whole of `.ci/run` in a clean clone with an empty HOME, `signoff run` taking 7.6 min of it | 7.9 min wall (476 s), 38 min CPU, on 8 cores |
+| One trim search at tt on the extracted core, 51 AC runs in one ngspice session (`signoff sim signoff/wiltune.toml trim --corner tt --samples 0`) | about 10 s |
+| The tune bench at one corner, about 570 AC runs | about 12 min CPU |
+| The main bench at one corner, a trim and two 1.5 us transients of the whole macro with its sequencer and the extracted core | about 30 min CPU |
+| `signoff run signoff/wiltune.toml`, its spec group | 34.4 min wall (2062 s) |
+| The whole of `.ci/run` in a clean clone with an empty HOME | 36.6 min wall (2198 s) on 8 cores |
 
-CI aims at 30 minutes on 8 cores. The longest single job is the stab bench at ss_cold (about
-6 min), because the trim there is one code short of oscillation: its band is 5.9 MHz wide, so the
-beat period taken from the width sets 480 ns windows. The main transients come next.
+CI misses its aim of 30 minutes on 8 cores by about 7 minutes. The main transients set the
+wall time, because the extracted core roughly doubled their run time against the schematic
+(6.2 min CPU at ss_cold before the core was drawn).
 
 ## Files
 

@@ -35,10 +35,14 @@ codes higher. On the extracted core the 20 seeds at tt trim to 78.8 to 80.5 MHz 
 ## Passband splits above 2.475 GHz at the trim code
 
 At the one code trimmed at 2.44 GHz, the inductor's parallel loss falls as 1/omega squared, so
-the tanks' net conductance falls with frequency (0.77 mS per side at 2.44 GHz, 0.53 mS at
-2.52 GHz at tt) and the band splits in two from about 2.475 to 2.52 GHz. The tune bench counts a
-split band as not centred, so tune_gap misses at every corner. Fix: the same as above, with the
-code trimmed to critical coupling of the less damped mode. Pending: tune_gap.
+the tanks' net conductance falls with frequency, by about 0.21 mS per side from 2.44 to
+2.50 GHz. The tanks then run over-coupled at the top of the range and the band splits in two,
+so tune_gap missed at every corner: 23.5, 19.9 and 14.5 MHz on the first schematic, and still
+22.9, 10.6 and 6.0 MHz with the tanks balanced and the new trim (tune bench run by hand at each
+corner, schematic), and 16.4 MHz at tt on the extracted core. Fix: the trim backs the flat code
+off by the codes that the loss drop up to 2.50 GHz is worth (3 or 4), read at code 0 from one
+point of each tank probe at 2.44 and at 2.50 GHz. tune_gap is then 0 MHz at every corner in
+`signoff run`, at the cost of about 1.1 dB of gain at 2.44 GHz.
 
 ## Power-down leakage at ff_hot
 
