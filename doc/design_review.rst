@@ -195,8 +195,8 @@ each names its run. A finding whose row still misses is listed in signoff/pendin
      - medium
      - Each damping check reads three probes at one frequency each, carried to the
        resonance along the admittance slopes found at code 0. Later rounds start from the
-       last code. A search takes 50 AC runs at tt (35 sweeps and 15 one-point runs), 46 at
-       ss_cold and 49 at ff_hot, about 7 s of CPU each.
+       last code. With the band-edge back-off and the extracted core, a search takes 51, 59
+       and 57 AC runs at tt, ss_cold and ff_hot in `signoff run`, about 10 s each.
      - The trim bench prints its run count (sweeps).
 
 A later finding, met on the balanced schematic:
