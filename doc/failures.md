@@ -101,3 +101,13 @@ sources reached VSS only through the substrate, which LVS refuses: a Metal4 stra
 inverter tap to the VSS bus on the top edge. A straight gate line at the nMOS contact height
 passed 0.095 um from the pMOS drain Metal1 (M1.b), so the line now steps up to the pMOS contact
 height between the two devices.
+
+## Gain under 6 dB at fast, hot and low supply
+
+`make crossings` (doc/crossings.md) trims the filter at fast transistors, 85 C and 1.08 V with
+worst-case passives to 5.92 dB at 2.44 GHz, under the 6 dB gain row, while every other figure
+at every crossing holds. The transconductor's gm falls when hot at low supply, and the band-edge
+back-off of the trim costs about 1.1 dB everywhere. Fix not made yet: about 25% more
+transconductor current (+0.6 mW), after which this crossing is kept as a row. Pending:
+crossing_gain.
+
