@@ -90,6 +90,11 @@ and 0.055 ohm on tank 2 per side, worth about 2 codes. The drawn core passes `si
 signoff/wt_core.toml` (DRC, LVS, its planted layout fault caught, core_tune_gap 0 MHz at every
 corner) with SIGNOFF PASS. doc/failures.md gives the design failures met on the way.
 
+`make crossings` (outside CI, doc/crossings.md) runs the trim, tune, stab, pd and wake benches
+at the other crossings of the ranges. Every figure holds there except the AC gain at fast
+transistors, 85 C and 1.08 V with worst-case passives, 5.92 dB against 6 dB, which stands in
+signoff/pending as crossing_gain.
+
 A row that is not met stands in signoff/pending with its reason. `signoff run` ends with
 SIGNOFF OPEN while any row is pending. Only SIGNOFF PASS is signed off.
 
