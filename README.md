@@ -136,9 +136,9 @@ that failed is listed in signoff/pending. Only SIGNOFF PASS is signed off.
 | The tune bench at one corner, about 570 AC runs | about 12 min CPU |
 | The main bench at one corner, a trim and two 1.5 us transients of the whole macro with its sequencer and the extracted core | about 30 min CPU |
 | `signoff run signoff/wiltune.toml`, its spec group | 34.4 min wall (2062 s) |
-| The whole of `.ci/run` in a clean clone with an empty HOME | 36.6 min wall (2198 s) on 8 cores |
+| The whole of `.ci/run` in a clean clone with an empty HOME | 36.6 and 31.9 min wall (2198 s and 1911 s, two runs) on 8 cores |
 
-CI misses its aim of 30 minutes on 8 cores by about 7 minutes. The main transients set the
+CI misses its aim of 30 minutes on 8 cores by 2 to 7 minutes. The main transients set the
 wall time, because the extracted core roughly doubled their run time against the schematic
 (6.2 min CPU at ss_cold before the core was drawn).
 
