@@ -1,6 +1,6 @@
 * wt_rf in its AC bench
 * The trim search changes bank, vtune, code and probe with alterparam and reset.
-.param bank=0 vtune=0.6 code=0 probe=0 iref_ua=20
+.param bank=0 vtune=0.6 code=0 probe=0 mute=0 iref_ua=20
 
 * bit levels from the codes
 .param bank0v={vdd*(bank-2*floor(bank/2))} bank1v={vdd*(floor(bank/2)-2*floor(bank/4))} bank2v={vdd*floor(bank/4)}
@@ -24,7 +24,7 @@ VCODE3 CODE3 0 {code3v}
 VCODE4 CODE4 0 {code4v}
 VCODE5 CODE5 0 {code5v}
 VBIASEN BIASEN 0 {vdd}
-VMUTE MUTE 0 0
+VMUTE MUTE 0 {mute*vdd}
 
 * 100 ohm differential source, 1 V differential
 VSP SP 0 dc 0 ac {probe==0 ? 0.5 : 0}
@@ -41,8 +41,10 @@ CLN OUTN 0 0.3p
 * tank probes: the other tank shorted, so Cc adds only capacitance to the probed one
 CSH2 XRF.T2P XRF.T2N {probe==1 ? 1n : 1e-21}
 CSH1 XRF.T1P XRF.T1N {probe==2 ? 1n : 1e-21}
-IPR1 XRF.T1N XRF.T1P dc 0 ac {probe==1 || probe==3 ? 1 : 0}
+IPR1 XRF.T1N XRF.T1P dc 0 ac {probe==1 || probe==3 || probe==4 ? 1 : 0}
 IPR2 XRF.T2N XRF.T2P dc 0 ac {probe==2 || probe==3 ? 1 : 0}
+
+* coupling probe (probe 4): tank 1 driven alone and nothing shorted, for the model's Y21
 
 * in-phase probe (probe 3): both tanks driven with 1 A in phase and neither shorted
 * Its admittance is 2 A over the sum of the two tank voltages, 2/(V1 + V2). Matched tanks

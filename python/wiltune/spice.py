@@ -330,14 +330,14 @@ class Session:
             self.command(f"alter @{element}[{parameter}] = {text}")
 
     def run(self, analysis):
-        """Run an ac, tran or op analysis and make its plot current.
+        """Run an ac, dc, tran or op analysis and make its plot current.
 
         The plot name must change and the sweep must reach its stop value,
         so data of an earlier run can never be read back by mistake.
         """
         words = analysis.split()
         kind = words[0].lower() if words else ""
-        if kind not in ("ac", "tran", "op"):
+        if kind not in ("ac", "dc", "tran", "op"):
             raise SpiceError(f"unsupported analysis {analysis!r}")
         previous = self._library.current_plot()
         self.plot = None
@@ -361,6 +361,8 @@ class Session:
         self.points = scale.size
         if kind == "ac":
             self._check_ac(words, scale, lines)
+        elif kind == "dc":
+            self._check_dc(words, scale, lines)
         else:
             self._check_tran(words, scale, lines)
         return plot
@@ -385,6 +387,20 @@ class Session:
         if not (stop * (1.0 - 1e-6) < scale[-1] * ratio and scale[-1] <= stop * (1.0 + 1e-6)):
             raise SpiceError(f"ac sweep ended at {scale[-1]:.6g} Hz, short of {stop:.6g} Hz", lines)
 
+    def _check_dc(self, words, scale, lines):
+        if len(words) != 5:
+            raise SpiceError(f"dc command {' '.join(words)!r} must read: dc SOURCE start stop step", lines)
+        start, stop, step = (spice_number(word) for word in words[2:])
+        if step <= 0.0 or stop <= start:
+            raise SpiceError(f"dc sweep {' '.join(words)!r} must rise in positive steps", lines)
+        points = int(round((stop - start) / step)) + 1
+        if scale.size != points or not np.isclose(scale[0], start) or not np.isclose(scale[-1], stop):
+            raise SpiceError(
+                f"dc sweep returned {scale.size} points from {scale[0]:.6g} to {scale[-1]:.6g} "
+                f"instead of {points} from {start:.6g} to {stop:.6g}",
+                lines,
+            )
+
     def _check_tran(self, words, scale, lines):
         if len(words) < 3:
             raise SpiceError(f"tran command {' '.join(words)!r} needs a step and a stop time")
@@ -398,6 +414,8 @@ class Session:
             return self._read("frequency", "frequency", check_length=False).real.copy()
         if self.kind == "tran":
             return self._read("time", "time", check_length=False).real.copy()
+        if self.kind == "dc":
+            return self._read("v-sweep", "v-sweep", check_length=False).real.copy()
         raise SpiceError(f"no sweep scale for a {self.kind!r} plot")
 
     def vector(self, expression):
