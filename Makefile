@@ -7,7 +7,7 @@ CELLS := wt_gm wt_ngm wt_var wt_bank wt_dac wt_buf
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 COSIM := build/seq/wt_seq_cosim.vvp
 
-.PHONY: all build netlist seq-build layout layout-png core extract main main-levels blocks crossings test unit seq seq-cosim seq-synth signoff lock clean
+.PHONY: all build netlist seq-build layout layout-png core extract main main-levels iip3 blocks crossings test unit seq seq-cosim seq-synth signoff lock clean
 
 all: build main
 
@@ -64,6 +64,10 @@ main: build
 # Main transient at two tone levels and phases, outside CI
 main-levels: build
 	WILTUNE_CORNER=$(CORNER) $(PYTHON) benches/main_levels.py
+
+# Two-tone IIP3 of the extracted core beside the model's, outside CI (doc/iip3.md)
+iip3: build
+	WILTUNE_CORNER=$(CORNER) $(PYTHON) benches/iip3.py
 
 # Tank loading by the transconductor and the follower, outside CI
 blocks: build

@@ -109,8 +109,8 @@ def block_runs(bench, result):
     return gm_gate, buffer_gain, fits
 
 
-def main():
-    bench = Bench("model")
+def extract(bench):
+    """Trim the filter, run the blocks and return the model's parameters."""
     session, search, result = trimmed(bench)
     try:
         tanks, y21, response, gates, muted, conductance = filter_runs(bench, session, search, result)
@@ -142,17 +142,26 @@ def main():
     )
     for name, value in params.items():
         bench.progress(f"parameter {name} = {value:.6g}")
+    return result, params, fits, response
 
-    # Run the model: small-signal gain, then two tones at each level
-    small = Run("small", ((0.0, peak_volts(SMALL_DBM)),), result.code)
-    runs = [small] + two_tone_runs(LEVELS_DBM, SPACING, result.code)
+
+def model_runs(bench, params, code, levels=LEVELS_DBM):
+    """Small-signal gain and two-tone intercept of the model."""
+    small = Run("small", ((0.0, peak_volts(SMALL_DBM)),), code)
+    runs = [small] + two_tone_runs(levels, SPACING, code)
     outputs = simulate(params, runs, SETTLE_NS, WINDOW_NS, bench.folder / "model_runs", log=bench.progress)
     gain = abs(tone(*outputs["small"], 0.0)) / peak_volts(SMALL_DBM)
     products = [tone_products(*outputs[run.name], SPACING) for run in runs[1:]]
-    found = intercept(LEVELS_DBM, [p[0] for p in products], [p[1] for p in products],
-                      [p[2] for p in products])
+    found = intercept(levels, [p[0] for p in products], [p[1] for p in products], [p[2] for p in products])
     for level, fund, im3 in zip(found.levels_dbm, found.fundamental_dbm, found.im3_dbm):
-        bench.progress(f"two tones at {level:.0f} dBm: output tone {fund:.2f} dBm, IM3 {im3:.2f} dBm")
+        bench.progress(f"model, two tones at {level:.1f} dBm: output tone {fund:.2f} dBm, IM3 {im3:.2f} dBm")
+    return gain, found
+
+
+def main():
+    bench = Bench("model")
+    result, params, fits, response = extract(bench)
+    gain, found = model_runs(bench, params, result.code)
 
     # Model and its agreement with the extracted transistors
     model_db = 20.0 * math.log10(gain)
@@ -167,13 +176,13 @@ def main():
     bench.figure("trim_code", result.code)
 
     # Parameters and fits
-    bench.figure("f1_ghz", tank1.frequency / 1e9)
-    bench.figure("f2_ghz", tank2.frequency / 1e9)
-    bench.figure("q1", tank1.q)
-    bench.figure("q2", tank2.q)
-    bench.figure("coupling", k)
-    bench.figure("gm_ms", abs(params["GM_RE"] + 1j * params["GM_IM"]) * 1e3)
-    bench.figure("buffer_gain", abs(buffer_gain))
+    bench.figure("f1_ghz", params["F1"] / 1e9)
+    bench.figure("f2_ghz", params["F2"] / 1e9)
+    bench.figure("q1", params["Q1"])
+    bench.figure("q2", params["Q2"])
+    bench.figure("coupling", params["K"])
+    bench.figure("gm_ms", abs(complex(params["GM_RE"], params["GM_IM"])) * 1e3)
+    bench.figure("buffer_gain", abs(complex(params["AB_RE"], params["AB_IM"])))
     bench.figure("mute_db", 20.0 * math.log10(params["MUTE_GAIN"]))
     for name, fit in fits.items():
         bench.figure(f"{name}_c3", fit.c3)

@@ -220,10 +220,14 @@ class Transient:
         sequencer = ROOT / SEQUENCER
         if not sequencer.is_file():
             raise BenchError(f"{sequencer} is missing: run make")
+        # Swap the link in atomically, so that runs side by side in one folder share it
         link = bench.folder / "wt_seq_io.vvp"
-        if link.is_symlink() or link.exists():
-            link.unlink()
-        link.symlink_to(sequencer)
+        if not (link.is_symlink() and link.resolve() == sequencer.resolve()):
+            spare = bench.folder / f".wt_seq_io.{self.name}.vvp"
+            if spare.is_symlink() or spare.exists():
+                spare.unlink()
+            spare.symlink_to(sequencer)
+            os.replace(spare, link)
         stdcell = Path(os.environ.get("PDK_ROOT", "/nonexistent")) / STDCELL
         if not stdcell.is_file():
             raise BenchError(f"{stdcell} is missing")
