@@ -7,7 +7,7 @@ CELLS := wt_gm wt_ngm wt_var wt_bank wt_dac wt_buf
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 COSIM := build/seq/wt_seq_cosim.vvp
 
-.PHONY: all build netlist seq-build layout layout-png core extract main main-levels blocks crossings test unit seq seq-cosim seq-synth signoff lock clean
+.PHONY: all build netlist seq-build layout layout-png core extract main main-levels blocks crossings test unit seq seq-cosim seq-synth seqflow signoff lock clean
 
 all: build main
 
@@ -87,6 +87,10 @@ seq-cosim: $(COSIM)
 
 seq-synth:
 	yosys -q -p 'read_slang rtl/wt_seq.sv; synth -top wt_seq; stat; select -assert-none t:$$_DLATCH*'
+
+# Sequencer through the stock OpenROAD flow, outside CI
+seqflow:
+	bash flow/seqflow.sh
 
 signoff: build
 	@test -n "$(CONFIGS)" || { echo "no configuration in signoff/"; exit 1; }
