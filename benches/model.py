@@ -145,11 +145,11 @@ def extract(bench):
     return result, params, fits, response
 
 
-def model_runs(bench, params, code, levels=LEVELS_DBM):
+def model_runs(bench, params, code, levels=LEVELS_DBM, folder="model_runs"):
     """Small-signal gain and two-tone intercept of the model."""
     small = Run("small", ((0.0, peak_volts(SMALL_DBM)),), code)
     runs = [small] + two_tone_runs(levels, SPACING, code)
-    outputs = simulate(params, runs, SETTLE_NS, WINDOW_NS, bench.folder / "model_runs", log=bench.progress)
+    outputs = simulate(params, runs, SETTLE_NS, WINDOW_NS, bench.folder / folder, log=bench.progress)
     gain = abs(tone(*outputs["small"], 0.0)) / peak_volts(SMALL_DBM)
     products = [tone_products(*outputs[run.name], SPACING) for run in runs[1:]]
     found = intercept(levels, [p[0] for p in products], [p[1] for p in products], [p[2] for p in products])
@@ -163,12 +163,17 @@ def main():
     result, params, fits, response = extract(bench)
     gain, found = model_runs(bench, params, result.code)
 
+    # Share of the pairs: the same runs with the tanks linear
+    linear_tanks = dict(params, PAIR1_A3=0.0, PAIR2_A3=0.0)
+    _, without_pairs = model_runs(bench, linear_tanks, result.code, folder="model_runs_linear_tanks")
+
     # Model and its agreement with the extracted transistors
     model_db = 20.0 * math.log10(gain)
     transistor_db = 20.0 * math.log10(abs(response))
     bench.figure("iip3_dbm", found.iip3_dbm)
     bench.figure("fund_slope", found.fundamental_slope)
     bench.figure("im3_slope", found.im3_slope)
+    bench.figure("iip3_linear_tanks_dbm", without_pairs.iip3_dbm)
     bench.figure("gain_db", model_db)
     bench.figure("transistor_gain_db", transistor_db)
     bench.figure("gain_err_db", abs(model_db - transistor_db))
