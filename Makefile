@@ -7,7 +7,7 @@ CELLS := wt_gm wt_ngm wt_var wt_bank wt_dac wt_buf
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 COSIM := build/seq/wt_seq_cosim.vvp
 
-.PHONY: all build netlist seq-build layout layout-png core extract main main-levels blocks crossings test unit seq seq-cosim seq-synth signoff lock clean
+.PHONY: all build netlist seq-build layout layout-png core extract main main-levels blocks crossings datasheet-runs plots test unit seq seq-cosim seq-synth signoff lock clean
 
 all: build main
 
@@ -72,6 +72,13 @@ blocks: build
 # Each bench once at the crossings of the ranges, outside CI
 crossings: build
 	$(PYTHON) benches/crossings.py
+
+# Datasheet runs on the extracted core and their plots, outside CI
+datasheet-runs: build
+	$(PYTHON) scripts/datasheet_runs.py
+
+plots:
+	$(PYTHON) scripts/plot_datasheet.py
 
 # Product-code tests, sequencer test and the sign-off
 test: build unit seq seq-synth signoff
