@@ -81,6 +81,7 @@ unit:
 
 seq:
 	bash tests/seq/run.sh
+	bash tests/seq/bench.sh --check
 
 seq-cosim: $(COSIM)
 	cd build/seq && ngspice -b ../../tests/cases/seq_cosim.sp
