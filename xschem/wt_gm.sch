@@ -15,7 +15,7 @@ T {1 pF input coupling} 1860 85 0 0 0.25 0.25 {}
 T {cascode at VDDA, keeps the input
 device's gds off tank 1} -60 385 0 0 0.25 0.25 {}
 T {matched to M4} 320 385 0 0 0.25 0.25 {}
-T {tail 2.0 mA, 100 x the 20 uA
+T {tail 2.5 mA, 125 x the 20 uA
 reference diode} 700 385 0 0 0.25 0.25 {}
 T {estimated wire load to tank 1} -40 685 0 0 0.25 0.25 {}
 T {estimated wire load to tank 1} 340 685 0 0 0.25 0.25 {}
@@ -156,8 +156,8 @@ C {devices/lab_pin.sym} 780 360 0 1 {name=l27 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 870 300 0 1 {name=l28 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 760 300 0 0 {name=M3
 l=0.5u
-w=200u
-ng=40
+w=250u
+ng=50
 m=1
 model=sg13_lv_nmos
 spiceprefix=X}
