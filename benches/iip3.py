@@ -22,7 +22,7 @@ TONES = (CENTRE - SPACING / 2, CENTRE + SPACING / 2)
 PRODUCTS = (CENTRE - 1.5 * SPACING, CENTRE + 1.5 * SPACING)
 
 # Source levels, available power; the pin levels are measured
-LEVELS_DBM = (-42.0, -36.0)
+LEVELS_DBM = (-48.0, -42.0)
 SETTLE = 80e-9
 WINDOW = 200e-9
 RECORD = ROOT / "doc" / "iip3.md"

@@ -13,35 +13,36 @@ module tb_wt_seq_model;
 
     // Input tone and trimmed gain
     localparam real TONE        = 1.0e-3;
-    localparam real GAIN_DB     = 7.456;
+    localparam real GAIN_DB     = 8.713;
     localparam real GAIN_TOL_DB = 0.1;
     localparam real SETTLE_NS   = 300.0;
     localparam real WATCH_NS    = 600.0;
 
-    // Fitted by python3 benches/model.py on the extracted core at tt, 2026-12-23
+    // Fitted by python3 benches/model.py on the extracted core at tt, 2026-12-23, where the
+    // trim code was 31; the cases place that trimmed filter at code 30
     localparam real FC             = 2.44e9;
     localparam real STEP_NS        = 0.02;
-    localparam real GM_RE          = -0.0039338;
-    localparam real GM_IM          = 0.000480122;
-    localparam real GM_C3          = -3.20564;
-    localparam real F1             = 2.4352e9;
-    localparam real Q1             = 44.4201;
-    localparam real R1             = 2084.14;
-    localparam real F2             = 2.43074e9;
-    localparam real Q2             = 44.1646;
-    localparam real R2             = 2070.24;
-    localparam real K              = 0.0264266;
+    localparam real GM_RE          = -0.00439235;
+    localparam real GM_IM          = 0.000473583;
+    localparam real GM_C3          = -2.72544;
+    localparam real F1             = 2.43536e+09;
+    localparam real Q1             = 46.0694;
+    localparam real R1             = 2161.52;
+    localparam real F2             = 2.4306e+09;
+    localparam real Q2             = 46.4076;
+    localparam real R2             = 2175.38;
+    localparam real K              = 0.0264268;
     localparam int  MODEL_TRIM     = 30;
-    localparam real G1_SLOPE_BELOW = 2.94791e-05;
-    localparam real G1_SLOPE_ABOVE = 2.54939e-05;
-    localparam real G2_SLOPE_BELOW = 2.94989e-05;
-    localparam real G2_SLOPE_ABOVE = 2.55124e-05;
-    localparam real PAIR1_A3       = 0.00838442;
-    localparam real PAIR2_A3       = 0.00838442;
-    localparam real AB_RE          = 0.571984;
-    localparam real AB_IM          = -0.095376;
-    localparam real BUF_C3         = -0.121863;
-    localparam real MUTE_GAIN      = 0.535051;
+    localparam real G1_SLOPE_BELOW = 2.92784e-05;
+    localparam real G1_SLOPE_ABOVE = 2.53026e-05;
+    localparam real G2_SLOPE_BELOW = 2.9301e-05;
+    localparam real G2_SLOPE_ABOVE = 2.53244e-05;
+    localparam real PAIR1_A3       = 0.00841533;
+    localparam real PAIR2_A3       = 0.00841533;
+    localparam real AB_RE          = 0.571982;
+    localparam real AB_IM          = -0.0953767;
+    localparam real BUF_C3         = -0.121893;
+    localparam real MUTE_GAIN      = 0.535186;
 
     logic       EN;
     logic       CLK;
