@@ -223,3 +223,47 @@ A later finding, met on the balanced schematic:
      - tests/test_trim_modes.py (back-off on tanks with series inductor loss); tune bench in
        `signoff run`: tune_gap 0 MHz at every corner, 2.188 to 2.372 GHz at the low end and
        2.530 to 2.729 GHz at the high end.
+
+Findings met with the model and the crossings:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 30 29
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run that covers it
+   * - 20
+     - A model with only the transconductor's and the follower's cubics misses the filter's
+       main nonlinearity. The pairs cancel about 80% of the tank loss, so a small fall of
+       their conductance with swing moves the net conductance a lot. At tt the model gives
+       an IIP3 of +0.8 dBm with linear tanks and -17.2 dBm with the pairs' cubic.
+     - high
+     - The model adds each tank's compression, 3/4 A3 |V|^2 V, with A3 from a DC sweep of
+       the pair on the extracted core. Its IIP3 at tt agrees with the two-tone transient of
+       the extracted core (doc/iip3.md).
+     - model bench (iip3_linear_tanks_dbm beside iip3_dbm); tests/test_envelope.py
+       (IIP3 falls with pair compression); `make iip3`.
+   * - 21
+     - At fast transistors, 85 C and 1.08 V with worst-case passives the trimmed AC gain at
+       2.44 GHz is 5.92 dB, under the 6 dB row (`make crossings`), and main_gain at ss_cold
+       has 0.24 dB of margin.
+     - high
+     - The transconductor tail goes from 2.0 to 2.5 mA (M3 250 um), +0.6 mW. The trim at
+       that crossing then gives 6.82 dB, and 8.77, 8.19 and 7.81 dB at tt, ss_cold and
+       ff_hot. The tail keeps 0.11 V across it at ss_cold.
+     - trim bench at the crossing (`make crossings`); gain and main_gain rows in
+       `signoff run`.
+   * - 22
+     - The mute attenuates the output by only 5.4 dB at 2.44 GHz. Its shunt switches
+       (20 um, about 22 ohm) sit behind the follower's output impedance of about 20 ohm,
+       and the follower stays biased while muted.
+     - low
+     - None yet. The mute has no row of its own, and it keeps the code ramp's steps and
+       DC moves off the mixer, which is what the wake-up needs. Gating the follower tails
+       with MUTE as well would give about 30 dB more, at the cost of a step at the unmute.
+       The datasheet says so.
+     - model bench (mute_db); tests/seq/tb_wt_seq_model.sv checks the muted output as
+       MUTE_GAIN times the unmuted one.
