@@ -104,10 +104,20 @@ height between the two devices.
 
 ## Gain under 6 dB at fast, hot and low supply
 
-`make crossings` (doc/crossings.md) trims the filter at fast transistors, 85 C and 1.08 V with
+`make crossings` (doc/crossings.md) trimmed the filter at fast transistors, 85 C and 1.08 V with
 worst-case passives to 5.92 dB at 2.44 GHz, under the 6 dB gain row, while every other figure
-at every crossing holds. The transconductor's gm falls when hot at low supply, and the band-edge
-back-off of the trim costs about 1.1 dB everywhere. Fix not made yet: about 25% more
-transconductor current (+0.6 mW), after which this crossing is kept as a row. Pending:
-crossing_gain.
+at every crossing held. The transconductor's gm falls when hot at low supply, and the band-edge
+back-off of the trim costs about 1.1 dB everywhere. Fix: the transconductor tail went from 2.0
+to 2.5 mA (M3 from 200 to 250 um), and the trim at that crossing now gives 6.82 dB
+(`WILTUNE_CORNER=ff_hot_low_wcs python3 benches/trim.py`). The tail keeps 0.11 V across it at
+ss_cold, 0.02 V less than before, and the TRIM step while ON moves the tails by 0.76% there
+(wake bench), under the 1% row.
 
+## IIP3 levels too close to the intercept
+
+The first `make iip3` drove the extracted core with two tones at -36 and -30 dBm at the pins
+(referred to 100 ohm differential). The larger IM3 product rose by 15.9 dB for the 6 dB step, a
+slope of 2.65, so the intercept check refused it. Taken one level at a time the intercept was
+-16.1 and -15.5 dBm, against -16.1 dBm from the model at the same trim. At -30 dBm the tones are
+only 14 dB under the intercept, where higher-order terms of the pairs' compression already count.
+Fix: the levels moved 6 dB lower, to -42 and -36 dBm at the pins.
