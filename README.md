@@ -112,7 +112,9 @@ You need the tools below on PATH, and `PDK_ROOT` pointing at a folder that holds
 | ngspice 45 with libngspice and XSPICE d_cosim | every simulation |
 | Icarus Verilog 13 | the sequencer test and the co-simulated RTL |
 | Yosys with read_slang | a synthesis check of the sequencer |
+| OpenROAD and OpenROAD-flow-scripts (FLOW_HOME) | the sequencer through the kit's stock flow on sg13g2_stdcell |
 | Python 3 with NumPy, and pytest | benches and product-code tests |
+| matplotlib | the datasheet's plots, outside CI only |
 
 | Command | What it does |
 |---|---|
@@ -122,6 +124,9 @@ You need the tools below on PATH, and `PDK_ROOT` pointing at a folder that holds
 | `make layout-png` | redraws doc/wt_core.png from the built GDS |
 | `make test` | the product-code tests, the sequencer test and synthesis, then `signoff run` on each configuration in signoff/ (the CI test command) |
 | `signoff sim signoff/wiltune.toml BENCH --corner tt` | one bench at one corner |
+| `make iip3` | the two-tone IIP3 of the extracted core at tt beside the model's, outside CI (doc/iip3.md) |
+| `make seqflow` | the sequencer through the stock OpenROAD flow, printing its DRC count and slacks |
+| `make datasheet-runs`, `make plots` | the runs behind the datasheet's plots, then the plots (doc/*.png), outside CI |
 | `make main-levels` | the main transient at two tone levels 10 dB apart and two neighbour phases, outside CI (doc/main_levels.md) |
 | `.ci/run` | installs what the build uses and runs `make test` |
 
@@ -150,9 +155,11 @@ wall time, because the extracted core roughly doubled their run time against the
 | layout/ | the Magic Tcl script that draws wt_core, and the EXTBlock step |
 | spice/ | wt_ind, wt_core, wt_rf, wiltune, and wt_seq_io (the sequencer under d_cosim with kit buffers) |
 | rtl/ | the sequencer wt_seq and its co-simulation wrapper |
-| python/wiltune/ | product code: the ngspice session, the trim search and the measurements |
-| benches/ | one bench per row group: trim, tune, stab, pd, wake, main, noise, and core for the drawn core alone |
-| tests/ | product-code tests and the sequencer testbench; tests/cases/ holds their decks |
+| model/ | wt_filter_model, the complex-envelope model of the filter |
+| flow/ | the stock-flow script for wt_seq, its ORFS configuration and constraints |
+| python/wiltune/ | product code: the ngspice session, the trim search, the measurements, the cubic fits and IIP3, and the model's parameters and runs |
+| benches/ | one bench per row group: trim, tune, stab, pd, wake, main, noise, model, and core for the drawn core alone; iip3 and the crossings outside CI |
+| tests/ | product-code tests, the sequencer's testbenches (tests/seq/) and the planted faults (tests/faults/); tests/cases/ holds their decks |
 | signoff/ | the configurations (wiltune.toml for the macro, wt_core.toml for the drawn core), the locked limits and the pending list |
 | scripts/ | the xschem netlister and the layout picture |
-| doc/ | the design review (design_review.rst), design failures (failures.md), the sequencer notes and recorded runs outside CI |
+| doc/ | the datasheet (datasheet.md) and its plots, the design review (design_review.rst), design failures (failures.md), the sequencer notes and recorded runs outside CI |
