@@ -93,6 +93,17 @@ def _crossing(x0, x1, y0, y1, level):
     return x0 + (level - y0) / (y1 - y0) * (x1 - x0)
 
 
+def _gain_db(freq, h):
+    """Frequency axis, gain in dB with a floor 300 dB under the peak, and the peak's index."""
+    freq = _real_axis("freq", freq)
+    gain = np.abs(_samples("response", h, freq.size)).astype(float)
+    peak = gain.max()
+    if peak <= 0.0:
+        raise MeasureError("response is zero at every point")
+    gain_db = 20.0 * np.log10(np.maximum(gain, peak * 1e-15))
+    return freq, gain_db, int(np.argmax(gain_db))
+
+
 def bandwidth(freq, h):
     """Half-power band of a response.
 
@@ -101,15 +112,7 @@ def bandwidth(freq, h):
     the dip are those of humps(), over the whole sweep and not only inside
     the band.
     """
-    freq = _real_axis("freq", freq)
-    gain = np.abs(_samples("response", h, freq.size)).astype(float)
-    peak = gain.max()
-    if peak <= 0.0:
-        raise MeasureError("response is zero at every point")
-
-    # Convert to dB with a floor
-    gain_db = 20.0 * np.log10(np.maximum(gain, peak * 1e-15))
-    peak_index = int(np.argmax(gain_db))
+    freq, gain_db, peak_index = _gain_db(freq, h)
     peak_db = float(gain_db[peak_index])
     level = peak_db - HALF_POWER_DB
 
@@ -163,15 +166,9 @@ def humps(freq, h, window_db=HUMP_WINDOW_DB):
     outermost counted maxima, and zero for one maximum. Maxima are read at
     sweep points.
     """
-    freq = _real_axis("freq", freq)
-    gain = np.abs(_samples("response", h, freq.size)).astype(float)
     if not (np.isfinite(window_db) and window_db > 0.0):
         raise MeasureError(f"hump window must be a positive number of dB, got {window_db!r}")
-    peak = gain.max()
-    if peak <= 0.0:
-        raise MeasureError("response is zero at every point")
-    gain_db = 20.0 * np.log10(np.maximum(gain, peak * 1e-15))
-    peak_index = int(np.argmax(gain_db))
+    freq, gain_db, peak_index = _gain_db(freq, h)
     peak_db = float(gain_db[peak_index])
     if peak_index in (0, freq.size - 1):
         raise NoEdgeError(f"the response peaks at the end of the sweep ({freq[peak_index]:.6g} Hz)")

@@ -90,9 +90,12 @@ both tanks are heavily damped and every setting is stable, then the bandwidth.
    hump, or two humps whose dip is at most 0.1 dB, counting every local maximum within 20 dB of
    the peak. It takes about six sweeps. A hump more than 3 dB down counts as a second hump,
    because a narrow band with a hidden second mode is a filter close to oscillation.
-4. **Damping check.** Two codes above that code, both tanks must still be damped. The project's
-   search reads each tank's net conductance on the bench. In a radio, use the code two above as
-   the test instead: its response must still be a single band with no growing tone at the output.
+4. **Damping check.** Two codes above that code, both tanks must still be damped. The search
+   reads each tank's net conductance at its resonance with the other tank shorted, and the upper
+   mode with both tanks driven in phase, and each must stay at least 0.4 mS per side. These
+   probes reach the tank nodes, so they belong to the bench, and the macro has no pins for them.
+   The codes that the bench finds at each corner (Results) are where a search on silicon should
+   land.
 5. **Re-centre.** The code moves the centre slightly. Re-centre with VTUNE (step 2 at the trim
    code), and repeat steps 3 to 5 from the last code at most three times if the re-centre moved
    the width by more than 2%.
@@ -144,7 +147,17 @@ differential at the input pins (P = V^2 / 200 ohm for a peak V).
 
 ## Plots
 
-PLOTS
+The plots come from `make datasheet-runs` and `make plots` (scripts/datasheet_runs.py and
+scripts/plot_datasheet.py), with the core extracted and the other blocks schematic. doc/plots.md
+lists each run.
+
+![Gain against frequency, trimmed at 2.44 GHz at each corner](gain_corners.png)
+
+![Passband centre against VTUNE for each bank at the tt trim code](tuning.png)
+
+![Bandwidth against the DAC code at tt](bw_code.png)
+
+![Wake-up at tt: controls, CODE and the bias tails](wake.png)
 
 ## Figures and sources
 
