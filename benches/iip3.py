@@ -11,7 +11,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "python"))
 import numpy as np
 
 from wiltune.bench import ROOT, Bench, BenchError, Transient, macro_params, ready_time
-from wiltune.linearity import dbm, intercept
+from wiltune.linearity import LinearityError, dbm, intercept
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from main import emf  # noqa: E402
@@ -22,7 +22,7 @@ TONES = (CENTRE - SPACING / 2, CENTRE + SPACING / 2)
 PRODUCTS = (CENTRE - 1.5 * SPACING, CENTRE + 1.5 * SPACING)
 
 # Source levels, available power; the pin levels are measured
-LEVELS_DBM = (-48.0, -42.0)
+LEVELS_DBM = (-48.0, -42.0, -36.0)
 SETTLE = 80e-9
 WINDOW = 200e-9
 RECORD = ROOT / "doc" / "iip3.md"
@@ -73,17 +73,21 @@ def write_record(bench, lines):
     bench.progress(f"wrote {RECORD.relative_to(ROOT)}")
 
 
+def per_level(level, tone, im3):
+    """Intercept from one level alone, Pin + (Ptone - PIM3) / 2."""
+    return level + (dbm(tone) - dbm(im3)) / 2.0
+
+
 def main():
     bench = Bench("iip3")
     lines = []
     try:
         result, params, _, _ = extract(bench)
 
-        # Transistors at both levels side by side
+        # Transistors at every level side by side
         with ThreadPoolExecutor(max_workers=len(LEVELS_DBM)) as pool:
             runs = list(pool.map(lambda level: transistor_run(bench, result, level), LEVELS_DBM))
         pin_levels = [run[0] for run in runs]
-        transistors = intercept(pin_levels, *zip(*[run[1:] for run in runs]))
 
         # Model at the same pin levels
         _, model = model_runs(bench, params, result.code, levels=tuple(pin_levels))
@@ -92,30 +96,53 @@ def main():
         write_record(bench, lines)
         raise
 
-    rows = [("IIP3 (dBm)", transistors.iip3_dbm, model.iip3_dbm),
-            ("fundamental slope (dB/dB)", transistors.fundamental_slope, model.fundamental_slope),
-            ("IM3 slope (dB/dB)", transistors.im3_slope, model.im3_slope)]
+    # Intercept of the transistors over every level, if the IM3 slope allows it
+    try:
+        transistors = intercept(pin_levels, *zip(*[run[1:] for run in runs]))
+        verdict = None
+    except LinearityError as error:
+        transistors = None
+        verdict = str(error)
+
     lines += [
         f"Trim code {result.code}, bank {result.bank}, VTUNE {result.vtune:.4f} V. Two tones at "
         f"{TONES[0] / 1e9:.3f} and {TONES[1] / 1e9:.3f} GHz, each level referred to 100 ohm "
         "differential at the input pins (P = V^2 / 200 ohm for a peak V). The transistor runs are "
         "transients of the whole macro with its sequencer, woken to the trim code, with the core "
         f"extracted. Each amplitude is a Fourier sum over a {WINDOW * 1e9:.0f} ns window, "
-        f"{SETTLE * 1e9:.0f} ns after the tones start. The model runs at the same pin levels.",
+        f"{SETTLE * 1e9:.0f} ns after the tones start. The larger IM3 product counts. The model "
+        "runs at the same pin levels.",
         "",
-        "| Figure | Extracted core | Model |",
-        "|---|---|---|",
+        "| Pin level (dBm) | Tone out (dBm) | IM3 out (dBm) | IIP3 from this level (dBm) "
+        "| Model tone (dBm) | Model IM3 (dBm) | Model IIP3 from this level (dBm) |",
+        "|---|---|---|---|---|---|---|",
     ]
-    lines += [f"| {name} | {a:.2f} | {b:.2f} |" for name, a, b in rows]
-    lines += ["", "| Pin level (dBm) | Output tone (dBm) | IM3, larger (dBm) | Model tone (dBm) | Model IM3 (dBm) |",
-              "|---|---|---|---|---|"]
-    for index, level in enumerate(pin_levels):
-        lines.append(f"| {level:.2f} | {transistors.fundamental_dbm[index]:.2f} | {transistors.im3_dbm[index]:.2f} | "
-                     f"{model.fundamental_dbm[index]:.2f} | {model.im3_dbm[index]:.2f} |")
-    lines += ["", f"The two differ by {transistors.iip3_dbm - model.iip3_dbm:+.2f} dB (extracted core less model)."]
+    for index, (level, tone, lower, upper) in enumerate(runs):
+        im3 = max(lower, upper)
+        model_level = model.levels_dbm[index] + (model.fundamental_dbm[index] - model.im3_dbm[index]) / 2.0
+        lines.append(f"| {level:.2f} | {dbm(tone):.2f} | {dbm(im3):.2f} | {per_level(level, tone, im3):.2f} | "
+                     f"{model.fundamental_dbm[index]:.2f} | {model.im3_dbm[index]:.2f} | {model_level:.2f} |")
+    lines.append("")
+    if transistors is None:
+        lines.append(f"Over all levels the extracted core gives no intercept: {verdict}. The model "
+                     f"gives {model.iip3_dbm:.2f} dBm with an IM3 slope of {model.im3_slope:.2f}.")
+    else:
+        lines += [
+            "| Figure | Extracted core | Model |",
+            "|---|---|---|",
+            f"| IIP3 (dBm) | {transistors.iip3_dbm:.2f} | {model.iip3_dbm:.2f} |",
+            f"| tone slope (dB/dB) | {transistors.fundamental_slope:.2f} | {model.fundamental_slope:.2f} |",
+            f"| IM3 slope (dB/dB) | {transistors.im3_slope:.2f} | {model.im3_slope:.2f} |",
+            "",
+            f"The two differ by {transistors.iip3_dbm - model.iip3_dbm:+.2f} dB (extracted core less model).",
+        ]
     write_record(bench, lines)
-    bench.figure("iip3_dbm", transistors.iip3_dbm)
     bench.figure("model_iip3_dbm", model.iip3_dbm)
+    for index, (level, tone, lower, upper) in enumerate(runs):
+        bench.figure(f"iip3_level{index + 1}_dbm", per_level(level, tone, max(lower, upper)))
+    if transistors is None:
+        raise BenchError(f"no intercept over all levels: {verdict}")
+    bench.figure("iip3_dbm", transistors.iip3_dbm)
     bench.figure("im3_slope", transistors.im3_slope)
 
 
