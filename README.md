@@ -55,48 +55,56 @@ not reach them.
 ## Results
 
 The figures below come from one `signoff run signoff/wiltune.toml`, run by `.ci/run` (`make
-test`) in a clean clone. The resonator core is the extracted layout with its tank wiring
-resistance added, wt_gm, wt_dac and wt_buf are xschem schematics with estimated wire loads,
-and the sequencer runs as RTL under ngspice's d_cosim with kit output buffers (signoff's own
-table calls every row "met on the schematic", because the configuration also holds schematic
-cells). The model is not built yet. The corners are tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C,
-worst-case passives) and ff_hot (1.32 V, 85 C, best-case passives). The run leaves its table in
-build/signoff/wiltune/spec/table.md.
+test`) in a clean clone of commit ba9ddb1, which ended SIGNOFF PASS. The resonator core is the
+extracted layout with its tank wiring resistance added, wt_gm, wt_dac and wt_buf are xschem
+schematics with estimated wire loads, and the sequencer runs as RTL under ngspice's d_cosim with
+kit output buffers (signoff's own table calls these rows "met on the schematic", because the
+configuration also holds schematic cells). Rows marked model come from the complex-envelope model
+(model/wt_filter_model.sv) in Icarus, fed by that corner's block runs on the same netlists.
+The corners are tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C, worst-case passives) and ff_hot
+(1.32 V, 85 C, best-case passives). The run leaves its table in build/signoff/wiltune/spec/table.md.
 
-| Row | Limit | tt | ss_cold | ff_hot | Least margin |
-|---|---|---|---|---|---|
-| main_gain_tt, main_gain | at least 6 dB | 7.26 dB | 6.24 dB | 7.09 dB | 0.24 dB at ss_cold |
-| main_reject_tt, main_reject | at least 10 dB | 14.20 dB | 12.38 dB | 15.69 dB | 2.4 dB |
-| tune_low | at most 2.40 GHz | 2.274 GHz | 2.188 GHz | 2.372 GHz | 28 MHz at ff_hot |
-| tune_high | at least 2.50 GHz | 2.677 GHz | 2.530 GHz | 2.729 GHz | 30 MHz at ss_cold |
-| tune_gap | at most 0 MHz | 0 | 0 | 0 | met |
-| bw | 60 to 100 MHz | 83.3 MHz | 90.1 MHz | 77.0 MHz | 9.9 MHz at ss_cold |
-| bw_mc, 20 seeds at tt | 60 to 100 MHz | 82.3 to 84.1 MHz | | | 15.9 MHz |
-| stab_gnet, trim + 2 | above 0 mS | 0.872 mS | 0.938 mS | 0.839 mS | 0.84 mS |
-| stab_decay, trim + 2 | at most 1 | 0.0030 | 0.0020 | 0.0037 | |
-| gain (AC at 2.44 GHz) | at least 6 dB | 7.51 dB | 7.38 dB | 7.02 dB | 1.0 dB at ff_hot |
-| pon | at most 14 mW at tt | 10.13 mW | | | 3.9 mW |
-| ipd | at most 5 uA | 0.18 uA | 0.14 uA | 0.87 uA | 4.1 uA |
-| wake | at most 2.5 us | 1.211 us | 1.036 us | 1.336 us | 1.16 us |
-| nf (stretch) | at most 15 dB | 9.36 dB | 8.04 dB | 10.94 dB | estimated from .noise |
-| gnet_margin (project), 20 seeds at tt too | at least 0.4 mS per side | 0.872 mS | 0.938 mS | 0.839 mS | seeds 0.821 to 0.915 mS |
-| code_spare (project) | at least 0 codes | 29.0 | 36.1 | 23.8 | |
-| tail_ramp, tail_step (project) | at most 1% | 0.55%, 0.04% | 0.50%, 0.43% | 0.60%, 0.06% | |
-| iip3, model_gain, seq_bench, seq_reset, seq_drc, seq_setup, seq_hold | | | | | not built, pending |
+| Row | Limit | tt | ss_cold | ff_hot | Source | Least margin |
+|---|---|---|---|---|---|---|
+| main_gain_tt, main_gain | at least 6 dB | 8.53 dB | 6.97 dB | 7.87 dB | extracted | 0.97 dB at ss_cold |
+| main_reject_tt, main_reject | at least 10 dB | 14.43 dB | 12.33 dB | 15.62 dB | extracted | 2.3 dB |
+| tune_low | at most 2.40 GHz | 2.274 GHz | 2.188 GHz | 2.372 GHz | extracted | 28 MHz at ff_hot |
+| tune_high | at least 2.50 GHz | 2.677 GHz | 2.530 GHz | 2.729 GHz | extracted | 30 MHz at ss_cold |
+| tune_gap | at most 0 MHz | 0 | 0 | 0 | extracted | met |
+| bw | 60 to 100 MHz | 82.6 MHz | 90.1 MHz | 77.3 MHz | extracted | 9.9 MHz at ss_cold |
+| bw_mc, 20 seeds at tt | 60 to 100 MHz | 82.2 to 84.1 MHz | | | extracted | 15.9 MHz |
+| stab_gnet, trim + 2 | above 0 mS | 0.838 mS | 0.944 mS | 0.855 mS | extracted | 0.84 mS |
+| stab_decay, trim + 2 | at most 1 | 0.0040 | 0.0020 | 0.0035 | extracted | |
+| gain (AC at 2.44 GHz) | at least 6 dB | 8.77 dB | 8.19 dB | 7.81 dB | extracted | 1.8 dB at ff_hot |
+| pon | at most 14 mW at tt | 10.77 mW | | | extracted | 3.2 mW |
+| ipd | at most 5 uA | 0.18 uA | 0.14 uA | 0.88 uA | extracted | 4.1 uA |
+| wake | at most 2.5 us | 1.236 us | 1.100 us | 1.336 us | extracted | 1.16 us |
+| iip3 | at least -30 dBm | -17.2 dBm | -17.3 dBm | -15.9 dBm | model | 12.7 dB at ss_cold |
+| model_gain (model against transistors) | at most 1 dB at tt | 0.057 dB | | | model and extracted | 0.94 dB |
+| nf (stretch) | at most 15 dB | 8.63 dB | 7.49 dB | 10.35 dB | extracted, estimated from .noise | |
+| seq_bench, seq_reset | 0 failures, 0 unknown outputs | 0, 0 | | | RTL in Icarus | |
+| seq_drc, seq_setup, seq_hold | 0, at least 0 ns, at least 0 ns | 0, 3.43 ns, 0.118 ns | | | routed netlist, slow and fast | |
+| gnet_margin (project), 20 seeds at tt too | at least 0.4 mS per side | 0.838 mS | 0.944 mS | 0.855 mS | extracted | seeds 0.803 to 0.918 mS |
+| code_spare (project) | at least 0 codes | 27.9 | 36.1 | 23.8 | extracted | |
+| tail_ramp, tail_step (project) | at most 1% | 0.54%, 0.04% | 0.50%, 0.76% | 0.51%, 0.05% | extracted | 0.24% at ss_cold |
+| model_gain_corners (project) | at least 6 dB | 8.71 dB | 8.15 dB | 7.74 dB | model | 1.7 dB at ff_hot |
 
-The trim codes are 30, 23 and 35 at tt, ss_cold and ff_hot: the flat codes 33, 26 and 39, less
-3, 3 and 4 codes for the tanks' loss drop up to 2.50 GHz. The tank wiring is 0.054 ohm on tank 1
-and 0.055 ohm on tank 2 per side, worth about 2 codes. The drawn core passes `signoff run
-signoff/wt_core.toml` (DRC, LVS, its planted layout fault caught, core_tune_gap 0 MHz at every
-corner) with SIGNOFF PASS. doc/failures.md gives the design failures met on the way.
+The trim codes are 31, 23 and 35 at tt, ss_cold and ff_hot: the flat codes 34, 26 and 39, less
+3, 3 and 4 codes for the tanks' loss drop up to 2.50 GHz. The model's gain is within 0.05 to
+0.07 dB of the extracted transistors' at every corner. With linear tanks the model's IIP3 would
+be +0.7 to +2.0 dBm, so the pairs' compression sets it. The tank wiring is 0.054 ohm on tank 1
+and 0.055 ohm on tank 2 per side, worth about 2 codes. The three planted faults of this
+configuration (transconductor tail at a tenth of its width, mute switch on the wrong rail, ramp
+that wraps) are each caught, and the drawn core passes `signoff run signoff/wt_core.toml` (DRC,
+LVS, its planted layout fault caught, core_tune_gap 0 MHz at every corner) with SIGNOFF PASS.
+doc/datasheet.md is the user guide, and doc/failures.md gives the design failures met on the way.
 
-`make crossings` (outside CI, doc/crossings.md) runs the trim, tune, stab, pd and wake benches
-at the other crossings of the ranges. Every figure holds there except the AC gain at fast
-transistors, 85 C and 1.08 V with worst-case passives, 5.92 dB against 6 dB, which stands in
-signoff/pending as crossing_gain.
+`make iip3` (outside CI, doc/iip3.md) runs the two-tone transient on the extracted core beside
+the model. `make crossings` (outside CI, doc/crossings.md) runs the trim, tune, stab, pd and wake
+benches at the other crossings of the ranges.
 
-A row that is not met stands in signoff/pending with its reason. `signoff run` ends with
-SIGNOFF OPEN while any row is pending. Only SIGNOFF PASS is signed off.
+A row that is not met stands in signoff/pending with its reason, and `signoff run` then ends
+with SIGNOFF OPEN. Only SIGNOFF PASS is signed off.
 
 ## Using it
 
@@ -137,15 +145,18 @@ that failed is listed in signoff/pending. Only SIGNOFF PASS is signed off.
 
 | Run | Time |
 |---|---|
-| One trim search at tt on the extracted core, 51 AC runs in one ngspice session (`signoff sim signoff/wiltune.toml trim --corner tt --samples 0`) | about 10 s |
+| One trim search at tt on the extracted core, 50 AC runs in one ngspice session | about 10 s |
+| The model bench at one corner: a trim, 70 AC runs, one DC sweep and 8 model runs in Icarus | about 3 min CPU |
 | The tune bench at one corner, about 570 AC runs | about 12 min CPU |
 | The main bench at one corner, a trim and two 1.5 us transients of the whole macro with its sequencer and the extracted core | about 30 min CPU |
-| `signoff run signoff/wiltune.toml`, its spec group | 34.4 min wall (2062 s) |
-| The whole of `.ci/run` in a clean clone with an empty HOME | 36.6 and 31.9 min wall (2198 s and 1911 s, two runs) on 8 cores |
+| The seq bench (two Icarus runs) and the seqflow bench (the stock flow and two timing runs) | about 80 s and 60 s |
+| `signoff run signoff/wiltune.toml`, its spec group and its three faults | 32.5 min and 13.9 min wall (1949 s and 835 s) |
+| The whole of `.ci/run` in a clean clone with an empty HOME | 50.0 min wall (2997 s) on 8 cores |
 
-CI misses its aim of 30 minutes on 8 cores by 2 to 7 minutes. The main transients set the
-wall time, because the extracted core roughly doubled their run time against the schematic
-(6.2 min CPU at ss_cold before the core was drawn).
+CI misses its aim of 30 minutes on 8 cores by 20 minutes. The spec group alone takes 32.5
+minutes, set by the main transients on the extracted core, and the planted circuit faults add
+14 minutes, because signoff reruns the model bench and the pd bench at every corner on the
+faulted copy.
 
 ## Files
 

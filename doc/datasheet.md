@@ -60,7 +60,7 @@ CLK rising edges from the first one after EN rises:
 
 At 40 MHz, READY rises 0.475 us + TRIM x 25 ns after EN, at most 2.05 us for TRIM 63. With the
 trim codes found at the three corners (23 to 35) the wake-up, from EN until every bias current is
-within 2% of its final value and the output is unmuted, takes 1.04 to 1.34 us (Results).
+within 2% of its final value and the output is unmuted, takes 1.10 to 1.34 us (Results).
 
 While READY is high you can change TRIM. CODE follows it one LSB per cycle with the output
 unmuted, which a calibration loop can use. The tails of the transconductor and follower do not
@@ -103,7 +103,7 @@ both tanks are heavily damped and every setting is stable, then the bandwidth.
    loss falls toward 2.50 GHz, so a code that is flat at 2.44 GHz is over-coupled at the top of
    the band. The bench reads the back-off from the tanks' loss at 2.44 and 2.50 GHz at TRIM 0.
 
-One search takes 43 to 60 AC sweeps on the bench (501 points from 2.15 to 2.75 GHz, 301 points
+One search takes 50 to 59 AC sweeps on the bench (501 points from 2.15 to 2.75 GHz, 301 points
 from 1.6 to 3.4 GHz at TRIM 0) and about 10 s of simulator time on the extracted core. The trim
 codes found are 23 to 35 at the three corners, so at least 24 codes remain above the trim code
 + 2 at every corner.
@@ -116,7 +116,40 @@ corrects.
 
 ## Results
 
-RESULTS_TABLE
+The figures come from the clean-clone `signoff run signoff/wiltune.toml` of commit ba9ddb1
+(`.ci/run`), which ended SIGNOFF PASS. Extracted means the resonator core as extracted from the
+drawn layout, with the other blocks schematic. Model means model/wt_filter_model.sv, fed by that
+corner's block runs. The corners are tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C, worst-case
+passives) and ff_hot (1.32 V, 85 C, best-case passives).
+
+| Figure | Limit | tt | ss_cold | ff_hot | Source |
+|---|---|---|---|---|---|
+| Gain at 2.44 GHz, transient of the whole macro woken by its sequencer | at least 6 dB | 8.53 dB | 6.97 dB | 7.87 dB | extracted |
+| Rejection 100 MHz off, transient | at least 10 dB | 14.4 dB | 12.3 dB | 15.6 dB | extracted |
+| Gain at 2.44 GHz, AC | at least 6 dB | 8.77 dB | 8.19 dB | 7.81 dB | extracted |
+| -3 dB bandwidth, trimmed at 2.44 GHz | 60 to 100 MHz | 82.6 MHz | 90.1 MHz | 77.3 MHz | extracted |
+| Bandwidth over 20 mismatch seeds | 60 to 100 MHz | 82.2 to 84.1 MHz | | | extracted |
+| Lowest centre reached at the trim code | at most 2.40 GHz | 2.274 GHz | 2.188 GHz | 2.372 GHz | extracted |
+| Highest centre reached at the trim code | at least 2.50 GHz | 2.677 GHz | 2.530 GHz | 2.729 GHz | extracted |
+| Untuned stretch of 2.40 to 2.50 GHz | 0 MHz | 0 | 0 | 0 | extracted |
+| Net conductance at trim + 2, lesser tank, per side | above 0 (0.4 mS own margin) | 0.838 mS | 0.944 mS | 0.855 mS | extracted |
+| Ringing ratio after a pulse at trim + 2 | at most 1 | 0.0040 | 0.0020 | 0.0035 | extracted |
+| Trim code (bank, VTUNE) | | 31 (4, 0.860 V) | 23 (1, 0.624 V) | 35 (6, 0.963 V) | extracted |
+| Enabled power | at most 14 mW at tt | 10.77 mW | | | extracted |
+| Power-down current | at most 5 uA | 0.18 uA | 0.14 uA | 0.88 uA | extracted |
+| Wake-up time | at most 2.5 us | 1.236 us | 1.100 us | 1.336 us | extracted, sequencer RTL |
+| IIP3, referred to 100 ohm differential | at least -30 dBm | -17.2 dBm | -17.3 dBm | -15.9 dBm | model |
+| Model gain at 2.44 GHz | | 8.71 dB | 8.15 dB | 7.74 dB | model |
+| Model against transistors, gain | at most 1 dB at tt | 0.057 dB | 0.046 dB | 0.069 dB | model and extracted |
+| Noise figure, 100 ohm differential source | at most 15 dB (stretch) | 8.6 dB | 7.5 dB | 10.4 dB | extracted, .noise |
+| Mute attenuation at 2.44 GHz | | 5.4 dB | 4.6 dB | 5.6 dB | extracted, AC |
+| Sequencer: failed checks, unknown outputs | 0, 0 | 0, 0 | | | RTL in Icarus |
+| Sequencer through the stock flow: violations, setup and hold slack | 0, at least 0 | 0, 3.43 ns, 0.118 ns | | | routed netlist, slow and fast corners, 5% derate |
+
+The ranges of the specification that the three corners do not cross (slow and cold with
+best-case passives, fast and hot at low supply with worst-case passives, and both process corners
+hot at high supply) are run outside CI by `make crossings`, and doc/crossings.md records them.
+doc/iip3.md compares the model's IIP3 with a two-tone transient of the extracted core at tt.
 
 ## The model
 

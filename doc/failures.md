@@ -115,8 +115,8 @@ ss_cold, 0.02 V less than before, and the TRIM step while ON moves the tails by 
 
 ## IIP3 levels too close to the intercept
 
-The first `make iip3`, with the 2.0 mA transconductor, drove the extracted core with two tones at -36 and -30 dBm at the pins
-(referred to 100 ohm differential). The larger IM3 product rose by 15.9 dB for the 6 dB step, a
+The first `make iip3`, with the 2.0 mA transconductor, drove the extracted core with two tones
+at -36 and -30 dBm at the pins (referred to 100 ohm differential). The larger IM3 product rose by 15.9 dB for the 6 dB step, a
 slope of 2.65, so the intercept check refused it. Taken one level at a time the intercept was
 -16.1 and -15.5 dBm, against -16.1 dBm from the model at the same trim. At -30 dBm the tones are
 only 14 dB under the intercept, where higher-order terms of the pairs' compression already count.
