@@ -105,8 +105,8 @@ both tanks are heavily damped and every setting is stable, then the bandwidth.
 
 One search takes 50 to 59 AC sweeps on the bench (501 points from 2.15 to 2.75 GHz, 301 points
 from 1.6 to 3.4 GHz at TRIM 0) and about 10 s of simulator time on the extracted core. The trim
-codes found are 23 to 35 at the three corners, so at least 24 codes remain above the trim code
-+ 2 at every corner.
+codes found are 23 to 35 at the three corners, so at least 26 codes remain above the trim code
++ 2 at every corner, and 23.8 once the tank wiring is paid for again as margin (code_spare).
 
 A failed search stops and names why, with the tanks' conductances and the humps it saw:
 no bank holds the channel at TRIM 0, VTUNE does not centre the bank within 12 steps, no code is
