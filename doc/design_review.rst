@@ -242,8 +242,10 @@ Findings met with the model and the crossings:
        an IIP3 of +0.8 dBm with linear tanks and -17.2 dBm with the pairs' cubic.
      - high
      - The model adds each tank's compression, 3/4 A3 |V|^2 V, with A3 from a DC sweep of
-       the pair on the extracted core. Its IIP3 at tt agrees with the two-tone transient of
-       the extracted core (doc/iip3.md).
+       the pair on the extracted core. At tt its IIP3 from each level agrees within 0.3 dB
+       with the two-tone transient of the extracted core at -36 and -30 dBm (doc/iip3.md).
+       At -42 dBm the transient's products sit on a floor about 10 dB above the cubic, not
+       explained yet (doc/failures.md).
      - model bench (iip3_linear_tanks_dbm beside iip3_dbm); tests/test_envelope.py
        (IIP3 falls with pair compression); `make iip3`.
    * - 21

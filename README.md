@@ -100,7 +100,10 @@ LVS, its planted layout fault caught, core_tune_gap 0 MHz at every corner) with 
 doc/datasheet.md is the user guide, and doc/failures.md gives the design failures met on the way.
 
 `make iip3` (outside CI, doc/iip3.md) runs the two-tone transient on the extracted core beside
-the model. `make crossings` (outside CI, doc/crossings.md) runs the trim, tune, stab, pd and wake
+the model. At tt they agree level by level within 0.3 dB at -36 and -30 dBm (-17.2 and -16.4 dBm
+from the core). At -42 dBm the core's IM3 products sit on a floor about 10 dB above the cubic, so
+no line through all three levels has the slope of 3 that the intercept needs, and the run ends
+with that failure. doc/failures.md gives what was tried. `make crossings` (outside CI, doc/crossings.md) runs the trim, tune, stab, pd and wake
 benches at the other crossings of the ranges.
 
 A row that is not met stands in signoff/pending with its reason, and `signoff run` then ends
