@@ -111,7 +111,8 @@ back-off of the trim costs about 1.1 dB everywhere. Fix: the transconductor tail
 to 2.5 mA (M3 from 200 to 250 um), and the trim at that crossing now gives 6.82 dB
 (`WILTUNE_CORNER=ff_hot_low_wcs python3 benches/trim.py`). The tail keeps 0.11 V across it at
 ss_cold, 0.02 V less than before, and the TRIM step while ON moves the tails by 0.76% there
-(wake bench), under the 1% row.
+(wake bench), under the 1% row. A second `make crossings` with the 2.5 mA transconductor holds
+every figure at every crossing, with 6.82 dB of AC gain at that crossing.
 
 ## IIP3 levels too close to the intercept
 
