@@ -5,7 +5,7 @@ place it between the LNA and a double-balanced passive mixer. A differential tra
 drives the first of two capacitively coupled LC tanks, and a source follower reads the second
 tank into the mixer. Cross-coupled NMOS pairs across both tanks cancel most of the loss of the
 Q = 10 inductors, and a 6-bit current DAC sets how much. With the DAC trimmed, the passband is
-about 80 MHz wide and flat. A 3-bit capacitor bank and a MOS varactor per tank place it anywhere
+about 80 MHz wide with a single hump. A 3-bit capacitor bank and a MOS varactor per tank place it anywhere
 from 2.40 to 2.50 GHz. A small sequencer powers the filter up in a fixed order, so that you can
 duty-cycle it.
 
@@ -82,7 +82,7 @@ both tanks are heavily damped and every setting is stable, then the bandwidth.
 
 1. **Bank.** At TRIM 0, read the passband centre at VTUNE 0.1 V and 1.1 V for each bank code 0
    to 7 (16 sweeps). Choose the bank whose range holds the channel with the largest margin to
-   both ends. A bank covers about 90 to 150 MHz and neighbouring banks overlap.
+   both ends. A bank covers about 85 to 145 MHz at the trim code and neighbouring banks overlap.
 2. **VTUNE.** At TRIM 0 and that bank, interpolate VTUNE inside its bracket until the centre,
    the midpoint of the two -3 dB edges, is within 2 MHz of the channel. It takes 2 to 5 steps.
    Keep each step at least a quarter of the bracket inside its ends, so that the bracket shrinks.
