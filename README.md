@@ -55,7 +55,8 @@ not reach them.
 ## Results
 
 The figures below come from one `signoff run signoff/wiltune.toml`, run by `.ci/run` (`make
-test`) in a clean clone of commit ba9ddb1, which ended SIGNOFF PASS. The resonator core is the
+test`) in a clean clone of commit ba9ddb1, which ended SIGNOFF PASS. A second clean-clone run on
+commit 64166be gave the same figures to the last digit and SIGNOFF PASS. The resonator core is the
 extracted layout with its tank wiring resistance added, wt_gm, wt_dac and wt_buf are xschem
 schematics with estimated wire loads, and the sequencer runs as RTL under ngspice's d_cosim with
 kit output buffers (signoff's own table calls these rows "met on the schematic", because the
@@ -155,9 +156,9 @@ that failed is listed in signoff/pending. Only SIGNOFF PASS is signed off.
 | The main bench at one corner, a trim and two 1.5 us transients of the whole macro with its sequencer and the extracted core | about 30 min CPU |
 | The seq bench (two Icarus runs) and the seqflow bench (the stock flow and two timing runs) | about 80 s and 60 s |
 | `signoff run signoff/wiltune.toml`, its spec group and its three faults | 32.5 min and 13.9 min wall (1949 s and 835 s) |
-| The whole of `.ci/run` in a clean clone with an empty HOME | 50.0 min wall (2997 s) on 8 cores |
+| The whole of `.ci/run` in a clean clone with an empty HOME | 50.0 and 48.3 min wall (2997 s and 2900 s, two runs) on 8 cores |
 
-CI misses its aim of 30 minutes on 8 cores by 20 minutes. The spec group alone takes 32.5
+CI misses its aim of 30 minutes on 8 cores by 18 to 20 minutes. The spec group alone takes 32.5
 minutes, set by the main transients on the extracted core, and the planted circuit faults add
 14 minutes, because signoff reruns the model bench and the pd bench at every corner on the
 faulted copy.
