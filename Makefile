@@ -91,7 +91,6 @@ unit:
 	$(PYTHON) -m pytest -q tests
 
 seq:
-	bash tests/seq/run.sh
 	bash tests/seq/bench.sh --check
 
 seq-cosim: $(COSIM)

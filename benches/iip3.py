@@ -8,13 +8,11 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "python"))
 
-import numpy as np
-
 from wiltune.bench import ROOT, Bench, BenchError, Transient, macro_params, ready_time
 from wiltune.linearity import LinearityError, dbm, intercept
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from main import emf  # noqa: E402
+from main import emf, tone  # noqa: E402
 from model import SPACING, extract, model_runs  # noqa: E402
 
 CENTRE = 2.44e9
@@ -26,16 +24,6 @@ LEVELS_DBM = (-48.0, -42.0, -36.0)
 SETTLE = 80e-9
 WINDOW = 200e-9
 RECORD = ROOT / "doc" / "iip3.md"
-
-
-def amplitude(time, value, frequency, start):
-    """Peak amplitude of one tone over the window by a direct Fourier sum."""
-    inside = (time >= start) & (time <= start + WINDOW)
-    if inside.sum() < 20 * frequency * WINDOW:
-        raise BenchError(f"too few points for {frequency / 1e9:.3f} GHz in the window")
-    t = time[inside]
-    v = value[inside]
-    return 2.0 * abs(np.trapezoid(v * np.exp(-2j * np.pi * frequency * t), t)) / (t[-1] - t[0])
 
 
 def transistor_run(bench, result, level):
@@ -52,9 +40,9 @@ def transistor_run(bench, result, level):
     run = Transient(bench, name, params, control)
     run.run()
     time, (out, inp) = run.data(f"{name}.txt")
-    pins = [amplitude(time, inp, frequency, start) for frequency in TONES]
-    tones = [amplitude(time, out, frequency, start) for frequency in TONES]
-    products = [amplitude(time, out, frequency, start) for frequency in PRODUCTS]
+    pins = [tone(time, inp, frequency, start, WINDOW) for frequency in TONES]
+    tones = [tone(time, out, frequency, start, WINDOW) for frequency in TONES]
+    products = [tone(time, out, frequency, start, WINDOW) for frequency in PRODUCTS]
     bench.progress(f"{name}: pins {pins[0] * 1e3:.4f} and {pins[1] * 1e3:.4f} mV, "
                    f"tones {tones[0] * 1e3:.4f} and {tones[1] * 1e3:.4f} mV, "
                    f"IM3 {products[0] * 1e6:.3f} and {products[1] * 1e6:.3f} uV")

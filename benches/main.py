@@ -25,10 +25,10 @@ def emf(dbm):
     return np.sqrt(8.0 * SOURCE_OHM * 1e-3 * 10 ** (dbm / 10))
 
 
-def tone(time, value, frequency, start):
+def tone(time, value, frequency, start, window=WINDOW):
     """Amplitude of one tone over the window by a direct Fourier sum."""
-    inside = (time >= start) & (time <= start + WINDOW)
-    if inside.sum() < 20 * frequency * WINDOW:
+    inside = (time >= start) & (time <= start + window)
+    if inside.sum() < 20 * frequency * window:
         raise BenchError(f"too few points for {frequency / 1e9:.3f} GHz in the window")
     t = time[inside]
     v = value[inside]

@@ -59,7 +59,7 @@ Before the first schematic
      - medium
      - CODE steps one LSB toward a registered TRIM in RAMP and ON and saturates at 0 and
        63 (rtl/wt_seq.sv).
-     - tests/seq/tb_wt_seq.sv cases 1 to 6, run by make test.
+     - tests/seq/tb_wt_seq_model.sv cases 1 to 6 and 8, the seq bench in `signoff run`.
    * - 6
      - A one-code-at-a-time trim with a fresh ngspice per run puts CI at 20 to 36 minutes
        on 8 workers.

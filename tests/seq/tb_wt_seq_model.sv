@@ -66,14 +66,18 @@ module tb_wt_seq_model;
         .READY  (READY)
     );
 
+    // Same parameters for both filter copies
+`define FILTER_PARAMETERS \
+        .FC(FC), .STEP_NS(STEP_NS), .GM_RE(GM_RE), .GM_IM(GM_IM), .GM_C3(GM_C3), \
+        .F1(F1), .Q1(Q1), .R1(R1), .F2(F2), .Q2(Q2), .R2(R2), .K(K), .TRIM(MODEL_TRIM), \
+        .G1_SLOPE_BELOW(G1_SLOPE_BELOW), .G1_SLOPE_ABOVE(G1_SLOPE_ABOVE), \
+        .G2_SLOPE_BELOW(G2_SLOPE_BELOW), .G2_SLOPE_ABOVE(G2_SLOPE_ABOVE), \
+        .PAIR1_A3(PAIR1_A3), .PAIR2_A3(PAIR2_A3), .AB_RE(AB_RE), .AB_IM(AB_IM), \
+        .BUF_C3(BUF_C3), .MUTE_GAIN(MUTE_GAIN)
+
     // Filter driven by the sequencer
     wt_filter_model #(
-        .FC(FC), .STEP_NS(STEP_NS), .GM_RE(GM_RE), .GM_IM(GM_IM), .GM_C3(GM_C3),
-        .F1(F1), .Q1(Q1), .R1(R1), .F2(F2), .Q2(Q2), .R2(R2), .K(K), .TRIM(MODEL_TRIM),
-        .G1_SLOPE_BELOW(G1_SLOPE_BELOW), .G1_SLOPE_ABOVE(G1_SLOPE_ABOVE),
-        .G2_SLOPE_BELOW(G2_SLOPE_BELOW), .G2_SLOPE_ABOVE(G2_SLOPE_ABOVE),
-        .PAIR1_A3(PAIR1_A3), .PAIR2_A3(PAIR2_A3), .AB_RE(AB_RE), .AB_IM(AB_IM),
-        .BUF_C3(BUF_C3), .MUTE_GAIN(MUTE_GAIN)
+        `FILTER_PARAMETERS
     ) filter (
         .in_re  (TONE),
         .in_im  (0.0),
@@ -86,12 +90,7 @@ module tb_wt_seq_model;
 
     // Unmuted copy as the reference for the mute
     wt_filter_model #(
-        .FC(FC), .STEP_NS(STEP_NS), .GM_RE(GM_RE), .GM_IM(GM_IM), .GM_C3(GM_C3),
-        .F1(F1), .Q1(Q1), .R1(R1), .F2(F2), .Q2(Q2), .R2(R2), .K(K), .TRIM(MODEL_TRIM),
-        .G1_SLOPE_BELOW(G1_SLOPE_BELOW), .G1_SLOPE_ABOVE(G1_SLOPE_ABOVE),
-        .G2_SLOPE_BELOW(G2_SLOPE_BELOW), .G2_SLOPE_ABOVE(G2_SLOPE_ABOVE),
-        .PAIR1_A3(PAIR1_A3), .PAIR2_A3(PAIR2_A3), .AB_RE(AB_RE), .AB_IM(AB_IM),
-        .BUF_C3(BUF_C3), .MUTE_GAIN(MUTE_GAIN)
+        `FILTER_PARAMETERS
     ) unmuted (
         .in_re  (TONE),
         .in_im  (0.0),
