@@ -7,11 +7,15 @@ CELLS := wt_gm wt_ngm wt_var wt_bank wt_dac wt_buf
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 COSIM := build/seq/wt_seq_cosim.vvp
 
-.PHONY: all build netlist seq-build layout layout-png core extract main main-levels iip3 blocks crossings datasheet-runs plots test unit seq seq-cosim seq-synth seqflow signoff lock clean
+.PHONY: all build packages netlist seq-build layout layout-png core extract main main-levels iip3 blocks crossings datasheet-runs plots test unit seq seq-cosim seq-synth seqflow signoff lock clean
 
 all: build main
 
-build: netlist seq-build layout core extract
+build: packages netlist seq-build layout core extract
+
+# Python packages that the benches and tests import
+packages:
+	$(PYTHON) -m pip install -q --disable-pip-version-check --root-user-action=ignore "numpy>=1.26" "pytest>=7"
 
 # Leaf cells from xschem
 netlist: $(NETLISTS)
@@ -87,13 +91,14 @@ plots:
 # Product-code tests, sequencer test and the sign-off
 test: build unit seq seq-synth signoff
 
-unit:
+unit: packages
 	$(PYTHON) -m pytest -q tests
 
 seq:
 	bash tests/seq/bench.sh --check
 
 seq-cosim: $(COSIM)
+	sed 's|$$ROOT/build/seq/wt_seq_cosim.vvp|wt_seq_io.vvp|' spice/wt_seq_io.spice > build/seq/wt_seq_io.spice
 	cd build/seq && ngspice -b ../../tests/cases/seq_cosim.sp
 
 seq-synth:
@@ -108,7 +113,7 @@ signoff: build
 	@echo "pending rows:"; cat signoff/pending
 	@for config in $(CONFIGS); do \
 	    echo "signoff run $$config"; \
-	    signoff run $$config || exit 1; \
+	    $(PYTHON) scripts/cpu_step.py signoff-$$(basename $$config .toml) signoff run $$config || exit 1; \
 	done
 
 lock:

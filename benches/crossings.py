@@ -14,6 +14,7 @@ sys.path.insert(0, str(ROOT / "python"))
 from wiltune.bench import CROSSINGS  # noqa: E402
 
 BENCHES = ("trim", "tune", "stab", "pd", "wake")
+COMMANDS = {"pd": [str(ROOT / "benches" / "deck.py"), "benches/pd.sp"]}
 FIGURE = re.compile(r"^(\w+) = (\S+)$")
 REPORT = ROOT / "doc" / "crossings.md"
 TIMEOUT = 3600
@@ -41,7 +42,7 @@ def run(job):
         del environment[key]
     start = time.monotonic()
     try:
-        done = subprocess.run([sys.executable, str(ROOT / "benches" / f"{bench}.py")], cwd=ROOT,
+        done = subprocess.run([sys.executable, *COMMANDS.get(bench, [str(ROOT / "benches" / f"{bench}.py")])], cwd=ROOT,
                               capture_output=True, text=True, env=environment, timeout=TIMEOUT,
                               stdin=subprocess.DEVNULL)
         status, output, errors = done.returncode, done.stdout, done.stderr

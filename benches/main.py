@@ -18,6 +18,8 @@ CENTRE = 2.44e9
 NEIGHBOURS = (2.34e9, 2.54e9)
 TONE_DBM = -52.0
 SOURCE_OHM = 100.0
+FINE_STEP = 10e-12
+FINE_AFTER_READY = 5e-9
 
 
 def emf(dbm):
@@ -48,17 +50,28 @@ def two_tones(bench, result, neighbour, level=TONE_DBM, phase=0.0):
     if level != TONE_DBM or phase:
         name += f"_{-level:.0f}dbm_{phase:.0f}deg"
 
-    # Cap the step at 10 ps, 41 points a cycle at 2.44 GHz. A 6 ps cap stops with
-    # "timestep too small" at the sequencer's first code step, where the event
-    # from d_cosim lands between two analog points.
+    # Wake at a coarse step, then cap the step at 10 ps (41 points a cycle at 2.44 GHz)
+    # from just after READY. ngspice reads its step limit again on a resume, so the run
+    # pauses there and drops nostepsizelimit, which turns the limit back to tstep.
+    # A 6 ps cap stops with "timestep too small" at the sequencer's first code step.
     control = [
         "save v(outp) v(outn) v(inp) v(inn) v(ready)",
-        f"tran 10p {stop:.5g} 0 10p",
+        "set nostepsizelimit",
+        f"stop when time > {t_ready + FINE_AFTER_READY:.5g}",
+        f"tran {FINE_STEP:.3g} {stop:.5g}",
+        "unset nostepsizelimit",
+        "delete all",
+        "resume",
         f"wrdata {name}.txt v(outp)-v(outn) v(inp)-v(inn) v(ready)",
     ]
-    run = Transient(bench, name, params, control)
+    run = Transient(bench, name, params, control, pauses=1)
     run.run()
     time, (out, inp, ready) = run.data(f"{name}.txt")
+    if time[-1] < stop * (1 - 1e-6):
+        raise BenchError(f"{name}: transient stopped at {time[-1] * 1e6:.4f} us, short of {stop * 1e6:.4f} us")
+    fine = np.diff(time[time >= t_rf])
+    if fine.size == 0 or fine.max() > FINE_STEP * (1 + 1e-6):
+        raise BenchError(f"{name}: steps up to {fine.max() * 1e12:.2f} ps after the tones start")
     high = np.nonzero(ready > 0.5 * bench.vdd)[0]
     if high.size == 0 or time[high[0]] > t_rf:
         raise BenchError(f"{name}: READY is not high before the tones start")

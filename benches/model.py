@@ -48,6 +48,7 @@ def one_point(session, expression):
 def filter_runs(bench, session, search, result):
     """Tank admittances, coupling and code slopes on the trimmed filter."""
     settings = dict(bank=result.bank, vtune=result.vtune, code=result.code)
+    pins = search.controls
 
     # Net conductance at the carrier against the code, through the search while it owns the settings
     conductance = {}
@@ -59,22 +60,22 @@ def filter_runs(bench, session, search, result):
     # Tank admittances, the other tank shorted
     tanks = []
     for probe in (1, 2):
-        session.set(probe=probe, mute=0, **settings)
+        pins.apply(session, probe=probe, mute=0, **settings)
         session.run(TANK_SWEEP)
         tanks.append((session.scale(), session.vector(ADMITTANCES[probe - 1])))
 
     # Transfer admittance: tank 1 driven alone, Y21 = -Y22 V2 / V1
-    session.set(probe=4, mute=0, **settings)
+    pins.apply(session, probe=4, mute=0, **settings)
     ratio = one_point(session, f"{TANK_VOLTAGE[1]}/{TANK_VOLTAGE[0]}")
-    session.set(probe=2, mute=0, **settings)
+    pins.apply(session, probe=2, mute=0, **settings)
     y22 = one_point(session, ADMITTANCES[1])
     y21 = -y22 * ratio
 
     # Whole filter: gain, pin-to-gate ratio and the muted output
-    session.set(probe=0, mute=0, **settings)
+    pins.apply(session, probe=0, mute=0, **settings)
     response = one_point(session, f"{OUTPUT}/{PINS}")
     gates = one_point(session, f"{GATES}/{PINS}")
-    session.set(probe=0, mute=1, **settings)
+    pins.apply(session, probe=0, mute=1, **settings)
     muted = one_point(session, f"{OUTPUT}/{PINS}")
     bench.progress(f"filter runs done, {session.sweeps} AC runs in all")
     return tanks, y21, response, gates, muted, conductance

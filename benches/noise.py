@@ -111,7 +111,7 @@ def main():
     # Trim, then run .noise and one AC point at the trim
     session, search, result = trimmed(bench)
     try:
-        session.set(bank=result.bank, vtune=result.vtune, code=result.code, probe=0)
+        search.controls.apply(session, bank=result.bank, vtune=result.vtune, code=result.code, probe=0)
         densities = noise_plot(session, bench.temp)
         gain = source_transfer(session)
     finally:

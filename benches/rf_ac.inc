@@ -1,5 +1,5 @@
 * wt_rf in its AC bench
-* The trim search changes bank, vtune, code and probe with alterparam and reset.
+* The trim search sets bank, vtune, code, probe and mute by altering the sources below, with no reset.
 .param bank=0 vtune=0.6 code=0 probe=0 mute=0 iref_ua=20
 
 * bit levels from the codes

@@ -10,7 +10,7 @@ import time
 from wiltune.bench import Bench, wiring_resistance
 from wiltune.measure import wiring_codes
 from wiltune.spice import Session
-from wiltune.trim import CODE_MAX, TARGET, Trim, TrimError, per_side
+from wiltune.trim import CODE_MAX, TARGET, Pins, Trim, TrimError, per_side
 
 INDUCTANCE = 1.5e-9
 
@@ -24,7 +24,7 @@ def trimmed(bench):
     deck = bench.deck(["benches/rf_ac.inc"])
     session = Session(deck, osdi=bench.osdi)
     search = Trim(session, response=RESPONSE, admittances=ADMITTANCES, in_phase=IN_PHASE,
-                  log=bench.progress)
+                  controls=Pins(bench.vdd), log=bench.progress)
     try:
         return session, search, search.run()
     except BaseException:

@@ -130,3 +130,5 @@ note "cells: $cells, core area: $core_area um2, wall time: $((SECONDS - start)) 
 echo "violations = $((drc_count + antenna_count))"
 echo "setup_slack_ns = $setup_slack"
 echo "hold_slack_ns = $hold_slack"
+source "$root/scripts/cpu.sh"
+print_cpu

@@ -1,9 +1,9 @@
 * Wiltune sequencer with kit output buffers
 
 * ngspice lowercases every string on a .model card, sim_args included, so
-* d_cosim cannot be given a path to the compiled RTL that keeps its case.
-* It opens wt_seq_io.vvp in the current directory instead, and the deck must
-* link build/seq/wt_seq_cosim.vvp to that name before each analysis.
+* the compiled RTL must be linked into the run folder under a lower-case name.
+* signoff does so for a plain deck, and the command benches and seq_cosim.sp
+* read this file with $ROOT/build/seq/wt_seq_cosim.vvp replaced by their link.
 * VSS must be the ground node, because the bridges are referred to node 0.
 .subckt wt_seq_io EN CLK TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5
 + BIASEN CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 MUTE READY VDDD VSS
@@ -19,7 +19,7 @@ ainputs [EN CLK TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5]
 asequencer [d_en d_clk d_trim0 d_trim1 d_trim2 d_trim3 d_trim4 d_trim5]
 + [d_biasen d_code0 d_code1 d_code2 d_code3 d_code4 d_code5 d_mute d_ready]
 + wt_seq_rtl
-.model wt_seq_rtl d_cosim simulation="ivlng" sim_args=["wt_seq_io.vvp"]
+.model wt_seq_rtl d_cosim simulation="ivlng" sim_args=["$ROOT/build/seq/wt_seq_cosim.vvp"]
 + delay=200p
 
 * Output bridges

@@ -1,6 +1,8 @@
 """Bench set-up shared by the command benches"""
 
+import atexit
 import os
+import resource
 import sys
 from pathlib import Path
 
@@ -84,6 +86,14 @@ class Bench:
             self._local_files()
         self.seed = os.environ.get("SIGNOFF_SEED", "")
         self.osdi = kit_osdi()
+        atexit.register(self._cpu)
+
+    def _cpu(self):
+        """Print the CPU time of the bench and of every simulator it started, for the CI table."""
+        own = resource.getrusage(resource.RUSAGE_SELF)
+        children = resource.getrusage(resource.RUSAGE_CHILDREN)
+        total = own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+        print(f"cpu_s = {total:.1f}", flush=True)
 
     def _need(self, key):
         value = os.environ.get(key)
@@ -195,6 +205,8 @@ def macro_params(result, **changes):
         raise BenchError(f"unknown macro parameters {sorted(unknown)}")
     params.update(changes)
     return params
+COSIM_PATH = "$ROOT/build/seq/wt_seq_cosim.vvp"
+COSIM_LINK = "wt_seq_io.vvp"
 STDCELL = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 MACRO = ("spice/wt_seq_io.spice", "spice/wiltune.spice")
 
@@ -208,12 +220,13 @@ def _spice_value(value):
 class Transient:
     """One batch ngspice run of the whole macro with its sequencer."""
 
-    def __init__(self, bench, name, params, control, timeout=1800):
+    def __init__(self, bench, name, params, control, timeout=1800, pauses=0):
         self.bench = bench
         self.name = name
         self.params = dict(params)
         self.control = control
         self.timeout = timeout
+        self.pauses = pauses
 
     def write(self):
         bench = self.bench
@@ -236,7 +249,7 @@ class Transient:
         lines.append(f".include {bench.netlist}")
         lines.append(f".include {stdcell}")
         for level in LEVELS + MACRO:
-            lines.append(f".include {ROOT / level}")
+            lines.append(f".include {self._local(level)}")
         lines.append(".param " + " ".join(f"{key}={_spice_value(value)}"
                                           for key, value in self.params.items()))
         lines.append(f".include {ROOT / 'benches/macro_tran.inc'}")
@@ -249,6 +262,16 @@ class Transient:
         path = bench.folder / f"{self.name}.sp"
         path.write_text("\n".join(lines) + "\n")
         return path
+
+    def _local(self, level):
+        """Path to include for a level, with the sequencer opened through the folder's link."""
+        path = ROOT / level
+        text = path.read_text()
+        if COSIM_PATH not in text:
+            return path
+        copy = self.bench.folder / path.name
+        copy.write_text(text.replace(COSIM_PATH, COSIM_LINK))
+        return copy
 
     def run(self):
         """Run the deck and return its output lines; fail on any error."""
@@ -270,8 +293,12 @@ class Transient:
         log.write_text(done.stdout + done.stderr)
         text = done.stdout + done.stderr
         bad = [line for line in text.splitlines()
-               if line.lower().startswith("error") or "timestep too small" in line.lower()
-               or "simulation interrupted" in line.lower()]
+               if line.lower().startswith("error") or "timestep too small" in line.lower()]
+
+        # Count the pauses, because a planned stop prints the same line as a failed run
+        paused = [line for line in text.splitlines() if "simulation interrupted" in line.lower()]
+        if len(paused) != self.pauses:
+            bad.append(f"{len(paused)} pauses where {self.pauses} were planned")
         if done.returncode != 0 or bad:
             raise BenchError(f"{self.name}: ngspice failed (exit {done.returncode}): "
                              + "; ".join(bad[:5]) + f", see {log}")

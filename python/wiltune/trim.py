@@ -15,6 +15,9 @@ RESPONSE = "v(outp)-v(outn)"
 ADMITTANCES = ("1/(v(t1p)-v(t1n))", "1/(v(t2p)-v(t2n))")
 IN_PHASE = "2/((v(t1p)-v(t1n))+(v(t2p)-v(t2n)))"
 IN_PHASE_PROBE = 3
+COUPLING_PROBE = 4
+SHORT = 1e-9
+OPEN = 1e-21
 BANKS = tuple(range(8))
 CODE_MAX = 63
 MARGIN_CODES = 2
@@ -185,10 +188,72 @@ def _ms(conductance):
     return f"{per_side(conductance) * 1e3:.4f} mS"
 
 
+class Parameters:
+    """Settings as deck parameters, changed by alterparam and a reset."""
+
+    def apply(self, session, **values):
+        session.set(**values)
+
+
+class Pins:
+    """Settings as the values of the sources that drive the macro's pins.
+
+    Each change is an alter on one source, so the deck is never reset and
+    parsed again, which would cost more than the AC run itself. The deck
+    must name its sources as benches/rf_ac.inc does.
+    """
+
+    BANK = ("vbank0", "vbank1", "vbank2")
+    CODE = ("vcode0", "vcode1", "vcode2", "vcode3", "vcode4", "vcode5")
+
+    def __init__(self, vdd):
+        if not vdd > 0.0:
+            raise TrimError(f"supply {vdd!r} is not a positive voltage")
+        self.vdd = float(vdd)
+        self._values = {}
+
+    def values(self, bank=None, vtune=None, code=None, probe=None, mute=None):
+        """Element values for these settings, by (element, parameter)."""
+        values = {}
+        if bank is not None:
+            values.update(self._bits(self.BANK, bank, len(BANKS) - 1))
+        if code is not None:
+            values.update(self._bits(self.CODE, code, CODE_MAX))
+        if vtune is not None:
+            values[("vtune", "dc")] = float(vtune)
+        if mute is not None:
+            values[("vmute", "dc")] = self.vdd if mute else 0.0
+        if probe is not None:
+            if probe not in (0, 1, 2, IN_PHASE_PROBE, COUPLING_PROBE):
+                raise TrimError(f"probe {probe!r} is not one of 0 to {COUPLING_PROBE}")
+            values[("vsp", "acmag")] = 0.5 if probe == 0 else 0.0
+            values[("vsn", "acmag")] = -0.5 if probe == 0 else 0.0
+            values[("ipr1", "acmag")] = 1.0 if probe in (1, IN_PHASE_PROBE, COUPLING_PROBE) else 0.0
+            values[("ipr2", "acmag")] = 1.0 if probe in (2, IN_PHASE_PROBE) else 0.0
+            values[("csh2", "capacitance")] = SHORT if probe == 1 else OPEN
+            values[("csh1", "capacitance")] = SHORT if probe == 2 else OPEN
+        return values
+
+    def _bits(self, names, value, top):
+        if not (isinstance(value, (int, np.integer)) and 0 <= value <= top):
+            raise TrimError(f"code {value!r} is outside 0..{top}")
+        return {(name, "dc"): self.vdd * ((int(value) >> bit) & 1) for bit, name in enumerate(names)}
+
+    def apply(self, session, **settings):
+        """Alter the sources whose values change."""
+        known = self._values.setdefault(id(session), {})
+        for (element, parameter), value in self.values(**settings).items():
+            if known.get((element, parameter)) != value:
+                known.pop((element, parameter), None)
+                session.alter(element, value, parameter)
+                known[(element, parameter)] = value
+
+
 class Trim:
     """Trim search of the coupled-tank filter on one Session.
 
-    The deck holds `.param bank vtune code probe`. With probe=0 the filter
+    The controls set bank, vtune, code and probe, as deck parameters by
+    default or as the pin sources (Pins). With probe=0 the filter
     is driven and the response expression is read. With probe=1 or 2 the
     other tank is shorted, 1 A is driven across the probed tank and its
     admittance expression is read. With probe=3 both tanks are driven in
@@ -215,6 +280,7 @@ class Trim:
         dip_limit=DIP_LIMIT,
         margin=GNET_MARGIN,
         band_edge=BAND_EDGE,
+        controls=None,
         log=print,
     ):
         if len(admittances) != 2:
@@ -232,6 +298,7 @@ class Trim:
         self.dip_limit = float(dip_limit)
         self.margin = float(margin)
         self.band_edge = None if band_edge is None else float(band_edge)
+        self.controls = controls or Parameters()
         self.log = log
         words = sweep.split()
         if len(words) != 5:
@@ -253,7 +320,7 @@ class Trim:
         state = (int(bank), float(vtune), int(code), int(probe))
         if state != self._state:
             self._state = None
-            self.session.set(bank=state[0], vtune=state[1], code=state[2], probe=state[3])
+            self.controls.apply(self.session, bank=state[0], vtune=state[1], code=state[2], probe=state[3])
             self._state = state
 
     def response(self, bank, vtune, code, sweep=None):

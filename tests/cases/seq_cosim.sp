@@ -6,7 +6,7 @@ Wiltune sequencer wake-up under d_cosim
 * Kit models
 .lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
-.include ../../spice/wt_seq_io.spice
+.include ../../build/seq/wt_seq_io.spice
 
 * Supply
 vvddd vddd 0 {vdd}

@@ -71,6 +71,8 @@ echo "model testbench: $model_failures failed checks; reset test: $reset_failure
 failures=$((model_failures + reset_failures))
 echo "failures = $failures"
 echo "unknown_outputs = $unknown"
+source "$root/scripts/cpu.sh"
+print_cpu
 if [ "$strict" -eq 1 ] && { [ "$failures" -ne 0 ] || [ "$unknown" -ne 0 ]; }; then
     echo "bench.sh: sequencer bench failed" >&2
     exit 1
