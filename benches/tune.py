@@ -7,7 +7,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "python"))
 
 from wiltune.bench import Bench, BenchError
 from wiltune.measure import coverage_gap
-from wiltune.trim import Trim, TrimError
+from wiltune.trim import Pins, Trim, TrimError
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from trim import ADMITTANCES, IN_PHASE, RESPONSE, trimmed  # noqa: E402
@@ -26,7 +26,7 @@ def main():
         # Walk every bank at the trim code
         bench.progress(f"walk the banks at code {result.code}")
         walk = Trim(session, sweep=SWEEP, wide_sweep=SWEEP, response=RESPONSE,
-                    admittances=ADMITTANCES, in_phase=IN_PHASE, log=bench.progress)
+                    admittances=ADMITTANCES, in_phase=IN_PHASE, controls=Pins(bench.vdd), log=bench.progress)
         rows = walk.tune_search(result.code)
         sweeps = session.sweeps
     finally:

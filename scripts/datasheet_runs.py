@@ -18,7 +18,7 @@ from wiltune.bench import (T_EN, TAILS, Bench, BenchError, Transient, macro_para
                            ready_time, recorded, tail_vectors)
 from wiltune.measure import MeasureError, NoEdgeError, SplitBandError  # noqa: E402
 from wiltune.spice import SpiceError  # noqa: E402
-from wiltune.trim import TARGET, Trim, TrimError  # noqa: E402
+from wiltune.trim import TARGET, Pins, Trim, TrimError  # noqa: E402
 
 from trim import ADMITTANCES, IN_PHASE, RESPONSE, trimmed  # noqa: E402
 from tune import SWEEP as TUNE_SWEEP  # noqa: E402
@@ -82,10 +82,11 @@ def ac_job(corner):
                        centre_ghz=result.centre / 1e9, bw_mhz=result.bw / 1e6, gain_db=at_target)
 
         # Take a fresh Trim for the tt sweeps, because each one keeps its own record of the
-        # deck state and would skip the alterparam after the other had changed it
+        # deck state and would skip a change after the other had made one
         if corner == "tt":
             walk = Trim(session, sweep=TUNE_SWEEP, wide_sweep=TUNE_SWEEP, response=RESPONSE,
-                        admittances=ADMITTANCES, in_phase=IN_PHASE, log=bench.progress)
+                        admittances=ADMITTANCES, in_phase=IN_PHASE, controls=Pins(bench.vdd),
+                        log=bench.progress)
             figures.update(bandwidth_codes(walk, result))
             figures.update(tuning(walk, result))
     finally:

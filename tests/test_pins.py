@@ -76,3 +76,12 @@ def test_bad_settings_fail():
             pins.values(**settings)
     with pytest.raises(TrimError):
         Pins(0.0)
+
+
+def test_two_controls_on_one_session(session):
+    first, second = Pins(VDD), Pins(VDD)
+    print("a second controller's change is seen by the first")
+    first.apply(session, code=5)
+    second.apply(session, code=0)
+    first.apply(session, code=5)
+    assert levels(session, [f"code{bit}" for bit in range(3)]) == pytest.approx([VDD, 0.0, VDD])

@@ -323,6 +323,10 @@ class Session:
         self._alter(element, parameter, text)
         self._alters[(element, parameter)] = text
 
+    def altered(self, element, parameter=None):
+        """Value text last given to an element by alter(), or None."""
+        return self._alters.get((element, parameter))
+
     def _alter(self, element, parameter, text):
         if parameter is None:
             self.command(f"alter {element} = {text}")

@@ -210,7 +210,6 @@ class Pins:
         if not vdd > 0.0:
             raise TrimError(f"supply {vdd!r} is not a positive voltage")
         self.vdd = float(vdd)
-        self._values = {}
 
     def values(self, bank=None, vtune=None, code=None, probe=None, mute=None):
         """Element values for these settings, by (element, parameter)."""
@@ -240,13 +239,10 @@ class Pins:
         return {(name, "dc"): self.vdd * ((int(value) >> bit) & 1) for bit, name in enumerate(names)}
 
     def apply(self, session, **settings):
-        """Alter the sources whose values change."""
-        known = self._values.setdefault(id(session), {})
+        """Alter the sources whose values change, as the session has them."""
         for (element, parameter), value in self.values(**settings).items():
-            if known.get((element, parameter)) != value:
-                known.pop((element, parameter), None)
+            if session.altered(element, parameter) != format(value, ".12g"):
                 session.alter(element, value, parameter)
-                known[(element, parameter)] = value
 
 
 class Trim:
