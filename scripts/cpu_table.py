@@ -18,7 +18,8 @@ def bench_seconds(folder):
         if log.name == "command.log":
             values = COMMAND_CPU.findall(log.read_text(errors="replace"))
         elif log.name == "run.log":
-            # A deck is one single-threaded ngspice, so its elapsed time stands for its CPU time
+            # ngspice prints no CPU time for a deck, so its one thread's wall time stands in,
+            # which is more than its CPU time on a loaded machine
             values = DECK_TIME.findall(log.read_text(errors="replace"))
         else:
             continue
@@ -47,7 +48,8 @@ def main():
         benches = bench_seconds(SIGNOFF / config) if name.startswith("signoff-") else {}
         for group, used in sorted(benches.items()):
             rows.append((f"{config}: {group}", used))
-        rows.append((f"{name}, outside its benches" if benches else name, seconds - sum(benches.values())))
+        rows.append((f"{name}: its own work, less the plain decks' wait for a core" if benches else name,
+                     seconds - sum(benches.values())))
     rows.append(("installs, build and the rest of make test", total - sum(steps.values())))
 
     print("| Part of the CI run | CPU minutes |")
