@@ -7,7 +7,7 @@ CELLS := wt_gm wt_ngm wt_var wt_bank wt_dac wt_buf
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 COSIM := build/seq/wt_seq_cosim.vvp
 
-.PHONY: all build packages netlist seq-build layout layout-png core extract main main-levels iip3 blocks crossings datasheet-runs plots test unit seq seq-cosim seq-synth seqflow signoff lock clean
+.PHONY: all build packages netlist seq-build layout layout-png core extract main main-levels drift iip3 blocks crossings datasheet-runs plots test unit seq seq-cosim seq-synth seqflow signoff lock clean
 
 all: build main
 
@@ -68,6 +68,10 @@ main: build
 # Main transient at two tone levels and phases, outside CI
 main-levels: build
 	WILTUNE_CORNER=$(CORNER) $(PYTHON) benches/main_levels.py
+
+# Gain, width and ripple after a tt trim with the reference and temperature moved, outside CI (doc/drift.md)
+drift: build
+	$(PYTHON) benches/drift.py
 
 # Two-tone IIP3 of the extracted core beside the model's, outside CI (doc/iip3.md)
 iip3: build

@@ -9,10 +9,10 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "python"))
 
 from wiltune.bench import ROOT, Bench, BenchError, Transient, macro_params, ready_time
-from wiltune.linearity import LinearityError, dbm, intercept
+from wiltune.linearity import LinearityError, dbm, emf, intercept
+from wiltune.waveform import tone_amplitude
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from main import emf, tone  # noqa: E402
 from model import SPACING, extract, model_runs  # noqa: E402
 
 CENTRE = 2.44e9
@@ -40,9 +40,9 @@ def transistor_run(bench, result, level):
     run = Transient(bench, name, params, control)
     run.run()
     time, (out, inp) = run.data(f"{name}.txt")
-    pins = [tone(time, inp, frequency, start, WINDOW) for frequency in TONES]
-    tones = [tone(time, out, frequency, start, WINDOW) for frequency in TONES]
-    products = [tone(time, out, frequency, start, WINDOW) for frequency in PRODUCTS]
+    pins = [tone_amplitude(time, inp, frequency, start, WINDOW) for frequency in TONES]
+    tones = [tone_amplitude(time, out, frequency, start, WINDOW) for frequency in TONES]
+    products = [tone_amplitude(time, out, frequency, start, WINDOW) for frequency in PRODUCTS]
     bench.progress(f"{name}: pins {pins[0] * 1e3:.4f} and {pins[1] * 1e3:.4f} mV, "
                    f"tones {tones[0] * 1e3:.4f} and {tones[1] * 1e3:.4f} mV, "
                    f"IM3 {products[0] * 1e6:.3f} and {products[1] * 1e6:.3f} uV")

@@ -16,7 +16,6 @@ XWT INP INN OUTP OUTN VTUNE IREF BANK0 BANK1 BANK2 TRIM0 TRIM1 TRIM2 TRIM3 TRIM4
 * supplies, apart so that each is counted
 VDDA VDDA 0 {vdd}
 VDDD VDDD 0 {vdd}
-VREFS REFS 0 {vdd}
 
 * enable and 40 MHz clock, 100 ps edges through 50 ohm
 VEN ENS 0 pwl(0 0 {t_en} 0 {t_en+100p} {vdd} {t_off} {vdd} {t_off+100p} 0)
@@ -25,13 +24,8 @@ VENB ENBS 0 pwl(0 {vdd} {t_en} {vdd} {t_en+100p} 0 {t_off} 0 {t_off+100p} {vdd})
 VCLK CLKS 0 pulse(0 {vdd} 5n 100p 100p 12.4n 25n)
 RCLK CLKS CLK 50
 
-* bench reference: kit PMOS mirror, 20 uA into IREF while EN is high
-IREFB REFD 0 20u
-XMRD REFD REFD REFS REFS sg13_lv_pmos w=4u l=2u ng=1
-XMRO REFO REFD REFS REFS sg13_lv_pmos w=4u l=2u ng=1
-XMRS IREFM ENBR REFO REFS sg13_lv_pmos w=2u l=0.13u ng=1
-VIREF IREFM IREF 0
-RENB ENBS ENBR 50
+* bench reference, on while EN is high
+.include reference.inc
 
 * static controls through source resistance, TRIM moving to trim_next at t_step
 VVTUNE VTS 0 {vtune}

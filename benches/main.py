@@ -8,8 +8,11 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "python"))
 import numpy as np
 
 from wiltune.bench import Bench, BenchError, Transient, macro_params, ready_time
+from wiltune.linearity import emf
+from wiltune.waveform import tone_amplitude
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+from model import extract, small_gain_db  # noqa: E402
 from trim import trimmed  # noqa: E402
 
 SETTLE = 80e-9
@@ -17,25 +20,8 @@ WINDOW = 100e-9
 CENTRE = 2.44e9
 NEIGHBOURS = (2.34e9, 2.54e9)
 TONE_DBM = -52.0
-SOURCE_OHM = 100.0
 FINE_STEP = 10e-12
 FINE_AFTER_READY = 5e-9
-
-
-def emf(dbm):
-    """Differential EMF amplitude of a tone of this available power."""
-    return np.sqrt(8.0 * SOURCE_OHM * 1e-3 * 10 ** (dbm / 10))
-
-
-def tone(time, value, frequency, start, window=WINDOW):
-    """Amplitude of one tone over the window by a direct Fourier sum."""
-    inside = (time >= start) & (time <= start + window)
-    if inside.sum() < 20 * frequency * window:
-        raise BenchError(f"too few points for {frequency / 1e9:.3f} GHz in the window")
-    t = time[inside]
-    v = value[inside]
-    phase = np.exp(-2j * np.pi * frequency * t)
-    return 2.0 * abs(np.trapezoid(v * phase, t)) / (t[-1] - t[0])
 
 
 def two_tones(bench, result, neighbour, level=TONE_DBM, phase=0.0):
@@ -77,8 +63,8 @@ def two_tones(bench, result, neighbour, level=TONE_DBM, phase=0.0):
         raise BenchError(f"{name}: READY is not high before the tones start")
     gain = {}
     for frequency in (CENTRE, neighbour):
-        vin = tone(time, inp, frequency, start)
-        vout = tone(time, out, frequency, start)
+        vin = tone_amplitude(time, inp, frequency, start, WINDOW)
+        vout = tone_amplitude(time, out, frequency, start, WINDOW)
         gain[frequency] = 20 * np.log10(vout / vin)
         bench.progress(f"{name}: {frequency / 1e9:.2f} GHz in {vin * 1e3:.4f} mV "
                        f"out {vout * 1e3:.4f} mV gain {gain[frequency]:.3f} dB")
@@ -87,8 +73,12 @@ def two_tones(bench, result, neighbour, level=TONE_DBM, phase=0.0):
 
 def main():
     bench = Bench("main")
-    session, search, result = trimmed(bench)
-    session.close()
+    trim = trimmed(bench)
+    result = trim[2]
+
+    # Model at this corner, from block runs on the trimmed filter
+    _, params, _, _ = extract(bench, trim)
+    model_db = small_gain_db(bench, params, result.code)
     gains = []
     rejects = []
     for neighbour in NEIGHBOURS:
@@ -96,6 +86,8 @@ def main():
         gains.append(gain)
         rejects.append(reject)
     bench.figure("gain_db", min(gains))
+    bench.figure("model_gain_db", model_db)
+    bench.figure("model_err_db", abs(model_db - min(gains)))
     bench.figure("reject_db", min(rejects))
     bench.figure("reject_low_db", rejects[0])
     bench.figure("reject_high_db", rejects[1])

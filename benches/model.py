@@ -110,9 +110,9 @@ def block_runs(bench, result):
     return gm_gate, buffer_gain, fits
 
 
-def extract(bench):
-    """Trim the filter, run the blocks and return the model's parameters."""
-    session, search, result = trimmed(bench)
+def extract(bench, trim=None):
+    """Trim the filter, or take a trimmed session, run the blocks and return the model's parameters."""
+    session, search, result = trim or trimmed(bench)
     try:
         tanks, y21, response, gates, muted, conductance = filter_runs(bench, session, search, result)
     finally:
@@ -144,6 +144,13 @@ def extract(bench):
     for name, value in params.items():
         bench.progress(f"parameter {name} = {value:.6g}")
     return result, params, fits, response
+
+
+def small_gain_db(bench, params, code, folder="model_small"):
+    """Small-signal gain of the model at the carrier, in dB."""
+    small = Run("small", ((0.0, peak_volts(SMALL_DBM)),), code)
+    outputs = simulate(params, [small], SETTLE_NS, WINDOW_NS, bench.folder / folder, log=bench.progress)
+    return 20.0 * math.log10(abs(tone(*outputs["small"], 0.0)) / peak_volts(SMALL_DBM))
 
 
 def model_runs(bench, params, code, levels=LEVELS_DBM, folder="model_runs"):

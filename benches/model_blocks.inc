@@ -11,7 +11,8 @@
 
 * supply, reference and controls
 VDDA VDDA 0 {vdd}
-IREF 0 IREF {iref_ua*1e-6}
+VENB ENBS 0 0
+.include reference.inc
 VTUNE VTUNE 0 {vtune}
 VBANK0 BANK0 0 {bank0v}
 VBANK1 BANK1 0 {bank1v}

@@ -9,6 +9,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "python"))
 import numpy as np
 
 from wiltune.bench import Bench, BenchError
+from wiltune.measure import noise_figure
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from trim import trimmed  # noqa: E402
@@ -19,7 +20,6 @@ SOURCE = ("rsp", "rsn")
 LOAD = ("rlp", "rln")
 SOURCE_OHM = 100.0
 BOLTZMANN = 1.380649e-23
-T0 = 290.0
 SHOWN = 8
 TOTAL = "onoise_spectrum"
 ASSIGNMENT = re.compile(r"^stdout (.+?) = (\S+)$")
@@ -151,9 +151,7 @@ def main():
         bench.progress(f"{name}: {value * 1e9:.4f} nV/rtHz, {100 * value ** 2 / output:.2f} %")
 
     # Refer the source to 290 K, since the simulator holds it at the bench temperature
-    added = output - source
-    factor = 1 + added / (source * T0 / kelvin)
-    bench.figure("nf_db", 10 * np.log10(factor))
+    bench.figure("nf_db", noise_figure(output, source, kelvin))
     bench.figure("nf_bench_db", 10 * np.log10(output / source))
     bench.figure("onoise_nv", np.sqrt(output) * 1e9)
     bench.figure("source_nv", np.sqrt(source) * 1e9)

@@ -12,7 +12,8 @@ XRF INP INN OUTP OUTN VTUNE IREF BANK0 BANK1 BANK2 CODE0 CODE1 CODE2 CODE3 CODE4
 
 * supply, reference and static controls
 VDDA VDDA 0 {vdd}
-IREF 0 IREF {iref_ua*1e-6}
+VENB ENBS 0 0
+.include reference.inc
 VTUNE VTUNE 0 {vtune}
 VBANK0 BANK0 0 {bank0v}
 VBANK1 BANK1 0 {bank1v}

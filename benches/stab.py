@@ -16,6 +16,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 from trim import trimmed  # noqa: E402
 
 MARGIN = 2
+CHANNELS = (2.40e9, 2.50e9)
 T_PULSE = 20e-9
 PULSE = 1e-9
 EDGE = 100e-12
@@ -23,7 +24,8 @@ KICK = 0.5e-3
 GAP = 4e-9
 MIN_WINDOW = 40e-9
 MAX_WINDOW = 500e-9
-STEP = 2e-12
+# A 5 ps step gives the ring ratio of a 2 ps step within 1% (0.00949 against 0.00943 at tt)
+STEP = 5e-12
 TANKS = ("v(xrf.t1p)-v(xrf.t1n)", "v(xrf.t2p)-v(xrf.t2n)")
 
 
@@ -34,16 +36,30 @@ def per_side(conductance):
 
 def conductances(bench, search, result, code):
     """Both tanks' net conductance at the trim code and at code."""
-    trim = (result.gnet1, result.gnet2)
     try:
-        above = tuple(search.admittance(result.bank, result.vtune, code, tank).conductance
-                      for tank in (1, 2))
+        trim, above = (tuple(search.admittance(result.bank, result.vtune, at, tank).conductance
+                             for tank in (1, 2)) for at in (result.code, code))
     except TrimError as error:
-        raise BenchError(f"no tank resonance at code {code}: {error}") from error
+        raise BenchError(f"no tank resonance at code {result.code} or {code}: {error}") from error
     for label, at, values in (("trim", result.code, trim), ("trim + 2", code, above)):
         bench.progress(f"code {at} ({label}): gnet1 {per_side(values[0]):.4f} mS, "
                        f"gnet2 {per_side(values[1]):.4f} mS per side")
     return trim, above
+
+
+def wrong_order(bench, session):
+    """Lesser damping with the low channel's code kept while the filter is tuned to the high channel."""
+    _, _, low = trimmed(bench, target=CHANNELS[0], session=session)
+    _, search, high = trimmed(bench, target=CHANNELS[1], session=session)
+    try:
+        values = [search.admittance(high.bank, high.vtune, low.code, probe).conductance for probe in (1, 2, 3)]
+    except TrimError as error:
+        raise BenchError(f"no resonance with code {low.code} at the {CHANNELS[1] / 1e9:.2f} GHz setting: {error}") from error
+    bench.progress(f"code {low.code} of {CHANNELS[0] / 1e9:.2f} GHz at the {CHANNELS[1] / 1e9:.2f} GHz setting "
+                   f"(bank {high.bank}, VTUNE {high.vtune:.4f} V, its own code {high.code}): tank 1 "
+                   f"{per_side(values[0]):.4f} mS, tank 2 {per_side(values[1]):.4f} mS, in phase "
+                   f"{per_side(values[2]):.4f} mS per side")
+    return dict(low_code=low.code, high_code=high.code, gnet=min(values))
 
 
 def ringing(bench, result, code, beat):
@@ -111,9 +127,10 @@ def main():
         session.close()
         raise BenchError(f"trim code {result.code} + {MARGIN} is past the last code {CODE_MAX}")
 
-    # Read both tanks at the trim and two codes above
+    # Read both tanks at the trim and two codes above, then change channel in the wrong order
     try:
         trim, above = conductances(bench, search, result, code)
+        wrong = wrong_order(bench, session)
     finally:
         session.close()
 
@@ -138,6 +155,9 @@ def main():
     bench.figure("late_ns", late * 1e9)
     bench.figure("window_ns", window * 1e9)
     bench.figure("peak_mv", peak * 1e3)
+    bench.figure("wrong_order_gnet_ms", per_side(wrong["gnet"]))
+    bench.figure("wrong_order_code", wrong["low_code"])
+    bench.figure("wrong_order_own_code", wrong["high_code"])
 
 
 if __name__ == "__main__":

@@ -13,7 +13,8 @@ XRF INP INN OUTP OUTN VTUNE IREF BANK0 BANK1 BANK2 CODE0 CODE1 CODE2 CODE3 CODE4
 
 * supply and reference as in the AC bench, so the bias matches the trim
 VDDA VDDA 0 {vdd}
-IREF 0 IREF {iref_ua*1e-6}
+VENB ENBS 0 0
+.include reference.inc
 
 * static controls through source resistance
 VVTUNE VTS 0 {vtune}

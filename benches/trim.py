@@ -19,11 +19,11 @@ ADMITTANCES = ("1/(v(xrf.t1p)-v(xrf.t1n))", "1/(v(xrf.t2p)-v(xrf.t2n))")
 IN_PHASE = "2/((v(xrf.t1p)-v(xrf.t1n))+(v(xrf.t2p)-v(xrf.t2n)))"
 
 
-def trimmed(bench):
-    """Load the AC bench and run the trim search on it."""
-    deck = bench.deck(["benches/rf_ac.inc"])
-    session = Session(deck, osdi=bench.osdi)
-    search = Trim(session, response=RESPONSE, admittances=ADMITTANCES, in_phase=IN_PHASE,
+def trimmed(bench, target=TARGET, session=None):
+    """Load the AC bench, or take the open session, and run the trim search at the channel."""
+    if session is None:
+        session = Session(bench.deck(["benches/rf_ac.inc"]), osdi=bench.osdi)
+    search = Trim(session, target=target, response=RESPONSE, admittances=ADMITTANCES, in_phase=IN_PHASE,
                   controls=Pins(bench.vdd), log=bench.progress)
     try:
         return session, search, search.run()
@@ -32,13 +32,24 @@ def trimmed(bench):
         raise
 
 
+def reference_current(search, result):
+    """Current that the bench reference sinks into IREF at the trim, from an operating point."""
+    search.controls.apply(search.session, bank=result.bank, vtune=result.vtune, code=result.code, probe=0)
+    search.session.run("op")
+    return float(search.session.vector("i(viref)")[0].real)
+
+
 def main():
     bench = Bench("trim")
     start = time.process_time()
     session, search, result = trimmed(bench)
-    session.close()
     bench.progress(f"one search took {result.sweeps} AC runs and {time.process_time() - start:.1f} s CPU "
                    "with the deck load")
+    try:
+        verified = search.verify(result)
+        iref = reference_current(search, result)
+    finally:
+        session.close()
 
     # Passband
     bench.figure("bw_mhz", result.bw / 1e6)
@@ -46,26 +57,28 @@ def main():
     bench.figure("peak_db", result.peak_db)
     bench.figure("centre_ghz", result.centre / 1e9)
     bench.figure("dip_db", result.dip_db)
+    bench.figure("ripple_db", result.ripple_db)
     bench.figure("humps", result.humps.count)
     bench.figure("code", result.code)
-    bench.figure("critical_code", result.critical)
-    bench.figure("edge_codes", result.edge_codes)
+    bench.figure("highest_tried", max(result.tried))
     bench.figure("bank", result.bank)
     bench.figure("vtune_v", result.vtune)
+    bench.figure("iref_ua", 1e6 * iref)
 
-    # Net conductances per side
-    bench.figure("gnet1_code0_ms", 1e3 * per_side(result.code0.gnet1))
-    bench.figure("gnet2_code0_ms", 1e3 * per_side(result.code0.gnet2))
-    bench.figure("gnet1_trim_ms", 1e3 * per_side(result.gnet1))
-    bench.figure("gnet2_trim_ms", 1e3 * per_side(result.gnet2))
-    bench.figure("gnet1_plus2_ms", 1e3 * per_side(result.plus_two.gnet1))
-    bench.figure("gnet2_plus2_ms", 1e3 * per_side(result.plus_two.gnet2))
-    bench.figure("gnet_min_plus2_ms", 1e3 * per_side(result.plus_two.lesser))
-    bench.figure("inphase_plus2_ms", 1e3 * per_side(result.plus_two.in_phase))
+    # Net conductances per side, read by the tank probes after the search
+    bench.figure("gnet1_code0_ms", 1e3 * per_side(verified.code0.gnet1))
+    bench.figure("gnet2_code0_ms", 1e3 * per_side(verified.code0.gnet2))
+    bench.figure("gnet1_trim_ms", 1e3 * per_side(verified.trim.gnet1))
+    bench.figure("gnet2_trim_ms", 1e3 * per_side(verified.trim.gnet2))
+    bench.figure("gnet1_plus2_ms", 1e3 * per_side(verified.plus_two.gnet1))
+    bench.figure("gnet2_plus2_ms", 1e3 * per_side(verified.plus_two.gnet2))
+    bench.figure("gnet_min_plus2_ms", 1e3 * per_side(verified.plus_two.lesser))
+    bench.figure("inphase_plus2_ms", 1e3 * per_side(verified.plus_two.in_phase))
 
     # Codes left above trim + 2 after paying for the tank wiring twice, once in the extracted
     # bench and once more as margin for the estimate
-    lsb = (result.gnet1 + result.gnet2 - result.plus_two.gnet1 - result.plus_two.gnet2) / 4.0
+    trim, above = verified.trim, verified.plus_two
+    lsb = (trim.gnet1 + trim.gnet2 - above.gnet1 - above.gnet2) / (2.0 * (above.code - trim.code))
     resistance = max(wiring_resistance().values())
     codes = wiring_codes(resistance, TARGET, INDUCTANCE, per_side(lsb))
     bench.figure("wire_ohm", resistance)

@@ -1,4 +1,4 @@
-"""Tune bench: centres reached at the trim code"""
+"""Tune bench: centres reached at the top channel's trim code"""
 
 import sys
 from pathlib import Path
@@ -21,7 +21,9 @@ SWEEP = "ac lin 601 1.9g 3.1g"
 
 def main():
     bench = Bench("tune")
-    session, _, result = trimmed(bench)
+
+    # Walk at the top channel's code, the lowest of the band, where every lower setting is damped too
+    session, _, result = trimmed(bench, target=BAND[1])
     try:
         # Walk every bank at the trim code
         bench.progress(f"walk the banks at code {result.code}")

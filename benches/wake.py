@@ -9,6 +9,7 @@ import numpy as np
 
 from wiltune.bench import (CLOCK, T_EN, TAILS, Bench, BenchError, Transient, macro_params,
                            ready_time, recorded, tail_vectors)
+from wiltune.waveform import average, settle_time
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from trim import trimmed  # noqa: E402
@@ -18,16 +19,6 @@ QUIET = 0.01
 TAIL = 50e-9
 STEP_WINDOW = 400e-9
 BIAS_TAILS = ("gm_tail", "buf_tail_p", "buf_tail_n")
-
-
-def last_outside(time, value, final, share):
-    """Time from which the value stays within share of its final value, or None."""
-    outside = np.abs(value - final) > share * abs(final)
-    if outside[-1]:
-        return None
-    if not outside.any():
-        return time[0]
-    return time[np.nonzero(outside)[0][-1] + 1]
 
 
 def wake(bench, result):
@@ -55,10 +46,10 @@ def wake(bench, result):
     settled = {}
     finals = {}
     for name, current in currents.items():
-        final = current[late].mean()
+        final = average(time, current, late)
         if final < 10e-6:
             raise BenchError(f"{name} carries only {final * 1e6:.3f} uA when enabled")
-        moment = last_outside(time[before], current[before], final, SETTLE)
+        moment = settle_time(time[before], current[before], final, SETTLE)
         if moment is None:
             raise BenchError(f"{name} is not within 2% of its final value before the TRIM step")
         settled[name] = moment
@@ -106,7 +97,7 @@ def wake(bench, result):
     if np.any(mute[unmuted[0]:] > 0.5 * bench.vdd):
         raise BenchError("MUTE rises again after its release")
     done = max([t_unmute, t_ready] + list(settled.values()))
-    power = bench.vdd * (-i_vdda[late].mean() - i_vddd[late].mean()) + bench.vdd * i_iref[late].mean()
+    power = bench.vdd * (-average(time, i_vdda, late) - average(time, i_vddd, late) + average(time, i_iref, late))
     kicks = dict(ramp_pct=100 * ramp_worst, step_pct=100 * step_worst, out_step_mv=1e3 * out_after,
                  out_quiet_mv=1e3 * out_before)
     return done - T_EN, t_ready - T_EN, power, kicks

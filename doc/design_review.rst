@@ -1,8 +1,8 @@
 Wiltune design review
 =====================
 
-The plan was reviewed before design work and again after the first schematic ran at the
-three corners. Each finding is kept below with its failing case, how serious it is, what
+The plan was reviewed before design work, again after the first schematic ran at the three
+corners, and once more when the built filter met every row. Each finding is kept below with its failing case, how serious it is, what
 was done about it, and the test or run that covers it. A covering run named as pending is
 not built yet and stands in signoff/pending.
 
@@ -23,8 +23,9 @@ Before the first schematic
        DAC step, so trimming for the nearest 80 MHz drives b = kQ to 0.58 at ff_hot (gain
        under 6 dB) and to 2.4 at ss_cold (two bands at 2.50 GHz).
      - high
-     - The trim bisects the DAC code for the highest code whose mid-band dip is at most
-       0.1 dB with both tanks stable (python/wiltune/trim.py). Cc (66 fF) sets the width.
+     - The trim keeps the highest DAC code whose mid-band dip is at most 0.1 dB, raised from
+       below at the pins (python/wiltune/trim.py, finding 24). Cc (70 fF, two 4.7 um MIMs a
+       side) sets the width.
      - tests/test_trim.py on two coupled RLC tanks with Cc at 0.9 and 1.1 of nominal; the
        trim bench at every corner; the tune bench at ss_cold.
    * - 2
@@ -64,10 +65,10 @@ Before the first schematic
      - A one-code-at-a-time trim with a fresh ngspice per run puts CI at 20 to 36 minutes
        on 8 workers.
      - medium
-     - Bisection of the code, one shared-library ngspice session per search with the
-       models loaded once (python/wiltune/spice.py).
-     - One trim search at tt and one main transient at ss_cold timed with signoff sim;
-       the whole CI run timed (README, Performance).
+     - One shared-library ngspice session per search with the models loaded once
+       (python/wiltune/spice.py), and the pins set by altering their sources with no reset
+       (finding 31).
+     - The whole CI run timed, with its CPU per bench (README, Performance).
    * - 7
      - A pulse into one tank of a coupled pair beats at the mode spacing, so one tank's
        ring ratio passes a growing response and fails a decaying one.
@@ -121,19 +122,17 @@ each names its run. A finding whose row still misses is listed in signoff/pendin
        of 20 seeds at tt end the same way.
      - high
      - Every local maximum within 20 dB of the peak counts, and two or more humps must
-       dip by at most 0.1 dB (wiltune.measure.humps). At ss_cold the search now rejects
-       code 30 (humps 11.5 dB apart) and trims at code 19, 79.5 MHz.
+       dip by at most 0.1 dB (wiltune.measure.humps).
      - tests/test_measure.py on known humps in both orders; tests/test_trim_modes.py on
-       two coupled tanks with series inductor loss whose humps are 10 dB apart; bw_mc row
-       (pending).
+       two coupled tanks with series inductor loss whose humps are 10 dB apart; the bw_mc
+       row over 20 seeds.
    * - 11
      - The in-phase mode is less damped than the antiphase mode by about 0.2 mS per side,
        so the passband tilts and a probe of each tank alone overstates the damping.
      - medium
-     - A code passes only when, two codes higher, both tanks keep 0.4 mS per side and the
-       in-phase probe (probe 3 of benches/rf_ac.inc) reads a positive conductance. The trim
-       bench prints gain at 2.44 GHz (gain_db) and at the peak (peak_db), 10.56 and
-       11.75 dB at tt.
+     - The tank probes, the in-phase probe among them, verify the trim two codes above it
+       (gnet_margin, finding 24). The trim bench prints the gain at 2.44 GHz (gain_db), at
+       the peak (peak_db) and the ripple over the channel +-20 MHz (finding 32).
      - tests/test_trim_modes.py against a model of both modes; stab's pulse ringing.
    * - 12
      - The last re-centre can undo the code search (ff_hot: dip from 0 to 1.43 dB).
@@ -151,9 +150,8 @@ each names its run. A finding whose row still misses is listed in signoff/pendin
        NT through a 60 kohm rppd from the DAC's line, which with the tails' 3 pF of gate
        makes a 0.2 us low-pass. Project rows tail_ramp and tail_step hold the tails within
        1% of final.
-     - wake bench in `signoff run`: at most 0.55%, 0.50% and 0.60% off in the ramp once
-       within 0.5% (tt, ss_cold, ff_hot), and at most 0.43% after TRIM is stepped down one
-       code while ON, where the differential output moves by less than 3 uV.
+     - wake bench in `signoff run` (README, Results): tail_ramp once within 0.5%, and
+       tail_step after TRIM is stepped down one code while ON.
    * - 14
      - Found in a second review of the plan. Capacitance-only extraction hides tank wiring
        resistance. At 2.44 GHz omega C is 43.5 mS per side, so 1 ohm adds 1.9 mS, about 31
@@ -166,8 +164,7 @@ each names its run. A finding whose row still misses is listed in signoff/pendin
        core's tank ports in every bench. Project row code_spare holds 63 less the trim
        code, 2 and the codes that the wiring costs (about 2) at zero or more.
      - `make layout` prints the resistances; the trim bench in `signoff run` prints
-       wire_codes (2.0, 1.9 and 2.2) and code_spare (29, 36 and 24 codes at tt, ss_cold
-       and ff_hot).
+       wire_codes and code_spare (README, Results).
    * - 15
      - A 0.1 mS equality rule fails good filters, since the cascode and follower leave
        0.07 mS of imbalance before layout.
@@ -188,15 +185,14 @@ each names its run. A finding whose row still misses is listed in signoff/pendin
        schematic still leaked 10.9 uA at ff_hot through the tails at zero VGS. Fixed with a
        switch on BIASEN in series with each buffer tail and each fixed DAC output, and VB
        pulled to VSS (doc/failures.md).
-     - pd bench in `signoff run`: 0.18, 0.14 and 0.87 uA at tt, ss_cold and ff_hot. At
-       ff_hot wt_buf draws 0.40 uA and wt_dac 0.02 uA from VDDA.
+     - pd bench in `signoff run` (README, Results), which prints the VDDA and IREF pin
+       currents apart.
    * - 18
      - Re-checks raise a search to about 47 runs.
      - medium
-     - Each damping check reads three probes at one frequency each, carried to the
-       resonance along the admittance slopes found at code 0. Later rounds start from the
-       last code. With the band-edge back-off and the extracted core, a search takes 51, 59
-       and 57 AC runs at tt, ss_cold and ff_hot in `signoff run`, about 10 s each.
+     - The probes left the search (finding 24), which reads one response per code. Later
+       rounds start from the last code and from any split already seen. A search takes 33
+       to 40 AC runs, about 25 s of one core.
      - The trim bench prints its run count (sweeps).
 
 A later finding, met on the balanced schematic:
@@ -216,13 +212,12 @@ A later finding, met on the balanced schematic:
        band splits between about 2.48 and 2.52 GHz, and tune_gap misses (16.4 MHz at tt
        with the critical code on the extracted core).
      - high
-     - The trim backs the flat code off by the codes that the tanks' loss drop from 2.44 to
-       2.50 GHz is worth, read from two one-point probes per tank at code 0 (3 to 4 codes).
-       The AC gain at 2.44 GHz falls by about 1.1 dB, to 7.0 to 7.5 dB, and the transient
-       gain at ss_cold to 6.24 dB, 0.24 dB over its row.
-     - tests/test_trim_modes.py (back-off on tanks with series inductor loss); tune bench in
-       `signoff run`: tune_gap 0 MHz at every corner, 2.188 to 2.372 GHz at the low end and
-       2.530 to 2.729 GHz at the high end.
+     - First fixed by a band-edge back-off of 3 or 4 codes from the flat code at 2.44 GHz,
+       which left 2.50 GHz split (finding 23). Replaced by a trim at each channel with no
+       back-off. The tune bench walks the banks at the 2.50 GHz trim code, the lowest of the
+       band, where every lower setting is damped too.
+     - tune bench in `signoff run`: tune_low, tune_high and tune_gap (README, Results);
+       channel bench at 2.40 and 2.50 GHz.
 
 Findings met with the model and the crossings:
 
@@ -269,3 +264,98 @@ Findings met with the model and the crossings:
        The datasheet says so.
      - model bench (mute_db); tests/seq/tb_wt_seq_model.sv checks the muted output as
        MUTE_GAIN times the unmuted one.
+
+Review of the built filter
+--------------------------
+
+With every row met on the extracted core, the built filter was read and re-run at ss_cold and tt
+from the seat of the circuit, of each figure's measurement, and of the radio that uses it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 30 29
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run that covers it
+   * - 23
+     - One trim code for the whole band leaves the top channels split: at tt code 31
+       centred at 2.497 GHz dips 2.3 dB (flat code there 28), at ss_cold code 23 at
+       2.50 GHz dips 2.1 dB.
+     - high
+     - Each channel is trimmed at its own frequency with no back-off, and the radio keeps a
+       TRIM per channel (doc/datasheet.md, Trim procedure).
+     - channel bench: project rows channel_bw_2400, channel_bw_2500, channel_gain_2400 and
+       channel_gain_2500 at every corner, with the ripple printed.
+   * - 24
+     - The trim read tank probes that the macro has no pins for, and its bisection tried
+       code 46 at tt, about two codes from oscillation.
+     - high
+     - The trim reads only the response at the pins and raises the code from 0 in steps of
+       4, never past the first split and never more than 4 above a flat code
+       (wiltune.trim.Trim). The probes verify the trim at the trim code + 2.
+     - tests/test_trim.py: the search lands on the known code at three couplings, never
+       runs past a split, and fails with its reason on a filter with no flat code and on a
+       garbled response; gnet_margin, code_spare and stab rows at trim + 2.
+   * - 25
+     - AC benches fed an ideal 20 uA and the transients the kit mirror (19.0 uA at
+       ss_cold), so the trim was found with another current than the transients saw.
+     - high
+     - Every bench includes benches/reference.inc, one kit-transistor reference whose
+       enable follows EN. The trim bench prints its on-current, and the main bench runs the
+       model at its own corner beside its transient.
+     - trim.iref_ua, main.model_err_db at every corner; `make drift` (doc/drift.md), on
+       which the datasheet's re-trim rule rests.
+   * - 26
+     - The mute attenuates 4.6 to 5.6 dB at the channel.
+     - medium
+     - See signoff/pending (mute_atten) and doc/failures.md for the attempts and where
+       they stand.
+     - project row mute_atten (trim.mute_db) at every corner.
+   * - 27
+     - The transconductor tail is in triode at ss_cold (VDS 0.111 V against VDSAT
+       0.165 V).
+     - medium
+     - See signoff/pending (gm_headroom) and doc/failures.md for the attempts and where
+       they stand.
+     - project row gm_headroom (wake.gm_headroom_mv, from the wake transient) at every
+       corner.
+   * - 28
+     - The trimmed width rides on the inductors' mutual coupling (ss_cold 90 MHz at
+       kl = 0, 67 and 110 MHz at kl = +-0.005).
+     - high
+     - Not built yet: the next stage adds kl to wt_ind, its record and the coupling trim.
+     - signoff/pending.
+   * - 29
+     - The fast, hot, 1.08 V crossing with worst-case passives gives the least AC gain
+       anywhere, with no row.
+     - medium
+     - See signoff/pending (gm_headroom) for the crossing's gain and where it stands.
+     - `make crossings`.
+   * - 30
+     - The measurements behind binding figures had no tests: the wake's settle time,
+       main's tone amplitude, the noise figure and pd's window average.
+     - medium
+     - They are product code in python/wiltune (waveform.settle_time, tone_amplitude and
+       average, linearity.emf, measure.noise_figure). pd is a plain deck whose windows are
+       ngspice's own averages.
+     - tests/test_waveform.py, tests/test_linearity.py and tests/test_measure.py with
+       known answers, both orders and garbled input.
+   * - 31
+     - CI took 51 minutes and 235 CPU minutes on 8 cores, past what a 2-core machine
+       finishes in 120 minutes.
+     - high
+     - The trim alters pin sources with no reset, the main bench wakes at a coarse step and
+       holds 10 ps once READY is high, pd is a plain deck with no trim, the stab pulse runs
+       at 5 ps, and each circuit fault runs on a short bench.
+     - .ci/run prints its wall and CPU time and a CPU table by bench (README,
+       Performance); doc/main_step.md compares the main bench with the fine-step one.
+   * - 32
+     - The passband tilts: 1.2 dB over the channel +-20 MHz at tt's trim code and 1.7 dB
+       at the flat code, where a flat response falls 0.26 dB.
+     - medium
+     - Not fixed in this stage: the coupling network's midpoint resistor that damps the
+       upper mode alone is the next stage.
+     - The trim prints ripple_db at every channel it trims (trim and channel benches).

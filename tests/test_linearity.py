@@ -6,7 +6,7 @@ import numpy as np
 import pytest
 
 from wiltune.envelope import tone_products
-from wiltune.linearity import LinearityError, dbm, intercept, odd_fit, peak_volts, tone
+from wiltune.linearity import LinearityError, dbm, emf, intercept, odd_fit, peak_volts, tone
 
 SPACING = 10e6
 STEP = 0.1e-9
@@ -135,3 +135,24 @@ def test_odd_fit_rejects_bad_input():
         odd_fit(x[::-1], x, 0.3)
     with pytest.raises(LinearityError):
         odd_fit(x, ["a"] * x.size, 0.3)
+
+
+def test_source_emf():
+    # 0 dBm available from 100 ohm: a matched load sees sqrt(2 R P) peak, half the EMF
+    assert emf(0.0) == pytest.approx(2.0 * math.sqrt(2.0 * 100.0 * 1e-3), rel=1e-12)
+    assert emf(-52.0) == pytest.approx(2.0 * peak_volts(-52.0), rel=1e-12)
+    assert emf(-52.0) == pytest.approx(2.2467e-3, rel=1e-4)
+    assert emf(0.0, resistance=50.0) == pytest.approx(2.0 * math.sqrt(2.0 * 50.0 * 1e-3), rel=1e-12)
+    load = emf(-30.0) / 2.0
+    assert dbm(load) == pytest.approx(-30.0, abs=1e-9)
+
+
+def test_source_emf_rejects_bad_input():
+    with pytest.raises(LinearityError):
+        emf(float("nan"))
+    with pytest.raises(LinearityError):
+        emf("-52 dBm")
+    with pytest.raises(LinearityError):
+        emf(None)
+    with pytest.raises(LinearityError):
+        emf(-52.0, resistance=0.0)

@@ -13,6 +13,7 @@ from wiltune import (
     coverage_gap,
     gnet,
     humps,
+    noise_figure,
 )
 
 L_TANK = 1.5e-9
@@ -314,3 +315,56 @@ def test_humps_rejects_bad_input():
         humps(freq, h, window_db=np.nan)
     with pytest.raises(NoEdgeError, match="end of the sweep"):
         humps(freq[freq < 2.40e9], h[freq < 2.40e9])
+
+
+# Noise figure from output densities
+BOLTZMANN = 1.380649e-23
+
+
+def source_share(kelvin, gain=2.7):
+    return 4.0 * BOLTZMANN * kelvin * 100.0 * gain**2
+
+
+@pytest.mark.parametrize("celsius", [-40.0, 16.85, 27.0, 85.0])
+def test_noise_figure_of_noiseless_device(celsius):
+    kelvin = celsius + 273.15
+    source = source_share(kelvin)
+    assert noise_figure(source, source, kelvin) == pytest.approx(0.0, abs=1e-12)
+
+
+def test_noise_figure_of_device_equal_to_source():
+    # At 290 K the device doubles the output noise, so NF is 3 dB
+    source = source_share(290.0)
+    device = np.sqrt(source)
+    output = np.sqrt(source + device**2) ** 2
+    found = noise_figure(output, source, 290.0)
+    print(f"device equal to the source at 290 K: NF {found:.4f} dB")
+    assert found == pytest.approx(10.0 * np.log10(2.0), abs=1e-9)
+
+
+def test_noise_figure_refers_source_to_290k():
+    # A hotter source makes more noise, so the same added noise counts for less at 290 K
+    kelvin = 358.15
+    source = source_share(kelvin)
+    added = source_share(290.0)
+    found = noise_figure(source + added, source, kelvin)
+    print(f"source at 85 C, device equal to a 290 K source: NF {found:.4f} dB")
+    assert found == pytest.approx(10.0 * np.log10(2.0), abs=1e-9)
+    assert noise_figure(2.0 * source, source, kelvin) == pytest.approx(
+        10.0 * np.log10(1.0 + kelvin / 290.0), abs=1e-9)
+
+
+def test_noise_figure_rejects_bad_input():
+    source = source_share(300.15)
+    with pytest.raises(MeasureError, match="below"):
+        noise_figure(0.5 * source, source, 300.15)
+    with pytest.raises(MeasureError, match="positive"):
+        noise_figure(source, 0.0, 300.15)
+    with pytest.raises(MeasureError, match="positive"):
+        noise_figure(source, source, -10.0)
+    with pytest.raises(MeasureError, match="finite"):
+        noise_figure(np.nan, source, 300.15)
+    with pytest.raises(MeasureError, match="not a number"):
+        noise_figure("8 dB", source, 300.15)
+    with pytest.raises(MeasureError, match="not a number"):
+        noise_figure([source, source], source, 300.15)

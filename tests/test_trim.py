@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 from wiltune import Session, SpiceError, Trim, TrimError, bandwidth, coverage_gap, kit_osdi
-from wiltune.trim import CODE_TOP
+from wiltune.trim import CLIMB_STEP, CODE_TOP
 
 TARGET = 2.44e9
 L_SIDE = 1.5e-9
@@ -76,6 +76,21 @@ def coupled(cases, **values):
     return session
 
 
+def assert_climbed_from_below(result):
+    """Every code tried is at most CLIMB_STEP above a flat code tried before it, and none above the first split."""
+    flat, split = 0, None
+    for code in result.tried:
+        assert code <= flat + CLIMB_STEP, f"code {code} tried with {flat} the highest flat code so far"
+        assert split is None or code < split, f"code {code} tried past the split at {split}"
+        if code == flat or code < flat:
+            continue
+        flat_now = code <= result.code
+        if flat_now:
+            flat = code
+        elif split is None:
+            split = code
+
+
 # Dip-limited trim at three coupling values
 @pytest.mark.parametrize("scale", [0.9, 1.0, 1.1])
 def test_trim_dip_limited(cases, dense, scale):
@@ -86,7 +101,9 @@ def test_trim_dip_limited(cases, dense, scale):
     assert abs(expected - estimate) < 1.5
 
     with coupled(cases, cc=coupling) as session:
-        result = Trim(session).run()
+        search = Trim(session)
+        result = search.run()
+        verified = search.verify(result)
     conductance = G_LOSS - result.code * STEP
     gain = reference_gain_db(dense, coupling, conductance, conductance)
     low, high = reference_band(dense, gain)
@@ -94,7 +111,7 @@ def test_trim_dip_limited(cases, dense, scale):
     k = coupling / (deck_capacitance(result.bank, result.vtune) + coupling)
     print(
         f"found code {result.code}, bw {result.bw / 1e6:.2f} MHz, reference {width / 1e6:.2f} MHz, "
-        f"1.41 k f0 {np.sqrt(2.0) * k * TARGET / 1e6:.2f} MHz"
+        f"1.41 k f0 {np.sqrt(2.0) * k * TARGET / 1e6:.2f} MHz, codes tried {result.tried}"
     )
     assert abs(result.code - expected) <= 1
     assert result.bank == reference_bank(coupling)
@@ -103,55 +120,80 @@ def test_trim_dip_limited(cases, dense, scale):
     assert result.bw == pytest.approx(np.sqrt(2.0) * k * TARGET, rel=0.03)
     assert abs(result.centre - TARGET) <= 2e6
     assert result.dip_db <= DIP_LIMIT_DB
-    assert result.gnet1 == pytest.approx(conductance / 2.0, rel=1e-4)
-    assert result.gnet2 == pytest.approx(conductance / 2.0, rel=1e-4)
-    assert result.sweeps > 20
+    assert verified.trim.gnet1 == pytest.approx(conductance / 2.0, rel=1e-4)
+    assert verified.trim.gnet2 == pytest.approx(conductance / 2.0, rel=1e-4)
+    assert verified.plus_two.code == result.code + 2
     assert result.rounds == 1
+    assert_climbed_from_below(result)
 
 
-# Margin-limited trim with either tank weaker
-@pytest.mark.parametrize("weak", [1, 2])
-def test_trim_stability_limited(cases, weak):
-    losses = {1: 8e-3, 2: 8e-3}
-    losses[weak] = 1.53e-3
-    with coupled(cases, gloss1=losses[1], gloss2=losses[2]) as session:
-        result = Trim(session).run()
-    print(f"tank {weak} weaker: code {result.code}, gnet1 {result.gnet1 * 1e3:.4f} mS, gnet2 {result.gnet2 * 1e3:.4f} mS")
-
-    # The weak tank keeps 0.4 mS per side two codes up: 1.53 - 18 x 0.06 = 0.45 mS, and 0.39 mS at code 17
-    assert result.code == 16
-    assert result.gnet1 == pytest.approx((losses[1] - 16 * STEP) / 2.0, rel=1e-4)
-    assert result.gnet2 == pytest.approx((losses[2] - 16 * STEP) / 2.0, rel=1e-4)
-    assert result.plus_two.code == 18
-    assert result.plus_two.gnet1 == pytest.approx((losses[1] - 18 * STEP) / 2.0, rel=1e-4)
-    assert result.plus_two.gnet2 == pytest.approx((losses[2] - 18 * STEP) / 2.0, rel=1e-4)
-    assert result.code0.gnet1 == pytest.approx(losses[1] / 2.0, rel=1e-4)
-    assert result.code0.gnet2 == pytest.approx(losses[2] / 2.0, rel=1e-4)
-    assert result.dip_db <= DIP_LIMIT_DB
-    assert abs(result.centre - TARGET) <= 2e6
+# A split case: coarse steps up to the split, then one code at a time from the last flat one
+def test_trim_never_runs_past_a_split(cases):
+    lines = []
+    with coupled(cases) as session:
+        result = Trim(session, log=lines.append).run()
+    checks = [line for line in lines if line.startswith("trim: code ") and (" passes " in line or " fails " in line)]
+    print("\n".join(checks))
+    index = next(index for index, code in enumerate(result.tried) if code > result.code)
+    first_split, last_flat = result.tried[index], result.tried[index - 1]
+    print(f"codes tried {result.tried}, trim code {result.code}, first split {first_split} after {last_flat}")
+    assert result.tried[:2] == (0, CLIMB_STEP)
+    assert first_split == last_flat + CLIMB_STEP
+    assert max(result.tried) == first_split
+    assert all(last_flat < code < first_split for code in result.tried[index + 1:])
+    assert_climbed_from_below(result)
 
 
 def test_trim_saturates(cases):
     with coupled(cases, gloss1=8e-3, gloss2=8e-3) as session:
-        result = Trim(session).run()
+        search = Trim(session)
+        result = search.run()
+        verified = search.verify(result)
+    print(f"lossy tanks: code {result.code}, tried {result.tried}")
     assert result.code == CODE_TOP == 61
-    assert result.plus_two.code == 63
+    assert verified.plus_two.code == 63
     assert result.saturated
+    assert_climbed_from_below(result)
 
 
-@pytest.mark.parametrize("unstable", [1, 2])
-def test_trim_unstable_at_code_zero(cases, unstable):
-    losses = {1: 4e-3, 2: 4e-3}
-    losses[unstable] = -0.2e-3
-    with coupled(cases, gloss1=losses[1], gloss2=losses[2]) as session:
-        with pytest.raises(TrimError, match=f"no code passes .* tank {unstable} unstable at code 0") as caught:
+# No flat code: the tanks are over-coupled at code 0
+def test_trim_no_flat_code(cases):
+    with coupled(cases, cc=284e-15) as session:
+        with pytest.raises(TrimError, match="no flat code") as caught:
             Trim(session).run()
     message = str(caught.value)
     print(message)
-    assert "code 0 per side" in message and f"tank {unstable} -0.2000 mS" in message
-    assert f"tank {3 - unstable} 4.0000 mS" in message
-    assert "Code 0 fails" in message and "1 hump (" in message
-    assert f"tank {unstable} -0.3200 mS" in message
+    assert "Code 0 fails: split, dip" in message and "2 humps" in message
+
+
+class _GarbledSession:
+    """Stand-in session whose response is noise, as a broken probe or deck gives."""
+
+    def __init__(self):
+        self.sweeps = 0
+        self.random = np.random.default_rng(7)
+
+    def set(self, **values):
+        pass
+
+    def run(self, analysis):
+        words = analysis.split()
+        self.freq = np.linspace(float(words[3].rstrip("g")) * 1e9, float(words[4].rstrip("g")) * 1e9,
+                                int(words[2]))
+        self.sweeps += 1
+
+    def scale(self):
+        return self.freq
+
+    def vector(self, expression):
+        return self.random.normal(size=self.freq.size) + 1j * self.random.normal(size=self.freq.size)
+
+
+def test_trim_garbled_response():
+    with pytest.raises(TrimError) as caught:
+        Trim(_GarbledSession(), log=lambda text: None).run()
+    print(caught.value)
+    assert str(caught.value)
 
 
 def test_trim_no_bank(cases):

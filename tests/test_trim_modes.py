@@ -13,7 +13,6 @@ R_HALF = 2.3
 C_COUPLING = 66e-15
 STEP = 0.06e-3
 G_FIX = 1.45e-3
-MARGIN = 0.4e-3
 DIP_LIMIT_DB = 0.1
 SWEEP_FREQ = np.linspace(2.15e9, 2.75e9, 501)
 
@@ -71,16 +70,12 @@ def reference_humps(freq, h):
 
 
 def reference_code(bank, vtune, gfix1=G_FIX, gfix2=G_FIX):
-    """Highest code that is flat on the sweep grid and keeps its margins two codes up."""
-    for code in range(CODE_TOP, -1, -1):
-        model = SeriesTanks(bank, vtune, code, gfix1, gfix2)
-        _, _, dip = reference_humps(SWEEP_FREQ, model.response(SWEEP_FREQ))
+    """Highest code below the first one that splits on the sweep grid."""
+    for code in range(CODE_TOP + 1):
+        _, _, dip = reference_humps(SWEEP_FREQ, SeriesTanks(bank, vtune, code, gfix1, gfix2).response(SWEEP_FREQ))
         if dip > DIP_LIMIT_DB:
-            continue
-        above = SeriesTanks(bank, vtune, code + 2, gfix1, gfix2)
-        if min(above.tank_resonance(1), above.tank_resonance(2)) >= MARGIN and above.upper_mode() > 0.0:
-            return code
-    return -1
+            return code - 1
+    return CODE_TOP
 
 
 def series(cases, **values):
@@ -110,14 +105,16 @@ def test_humps_ten_db_apart_rejected(cases):
     assert found.gain_db[1] - found.gain_db[0] == pytest.approx(10.2, abs=0.5)
     assert band.f_low > found.freq[0] + 30e6
     assert not check.passed
-    assert check.reason.startswith("not flat")
+    assert check.reason.startswith("split")
     assert check.damping is None
 
 
 # A filter past critical coupling whose upper mode runs away
 def test_trim_below_humps(cases):
     with series(cases) as session:
-        result = Trim(session, band_edge=None).run()
+        search = Trim(session)
+        result = search.run()
+        verified = search.verify(result)
     expected = reference_code(result.bank, result.vtune)
     above = SeriesTanks(result.bank, result.vtune, result.code + 2)
     print(f"code {result.code}, reference {expected}, bw {result.bw / 1e6:.2f} MHz, {result.humps.describe()}, "
@@ -131,10 +128,17 @@ def test_trim_below_humps(cases):
         20.0 * np.log10(np.abs(SeriesTanks(result.bank, result.vtune, result.code).response(TARGET))), abs=0.05)
 
     # One-point readings against the model's resonances
-    assert per_side(result.plus_two.gnet1) == pytest.approx(above.tank_resonance(1), abs=2e-6)
-    assert per_side(result.plus_two.gnet2) == pytest.approx(above.tank_resonance(2), abs=2e-6)
-    assert per_side(result.plus_two.in_phase) == pytest.approx(above.upper_mode(), abs=2e-6)
-    assert per_side(result.plus_two.in_phase) < per_side(result.plus_two.lesser) - 0.05e-3
+    assert per_side(verified.plus_two.gnet1) == pytest.approx(above.tank_resonance(1), abs=2e-6)
+    assert per_side(verified.plus_two.gnet2) == pytest.approx(above.tank_resonance(2), abs=2e-6)
+    assert per_side(verified.plus_two.in_phase) == pytest.approx(above.upper_mode(), abs=2e-6)
+    assert per_side(verified.plus_two.in_phase) < per_side(verified.plus_two.lesser) - 0.05e-3
+
+    # Ripple over the channel +-20 MHz against the model
+    inside = np.linspace(TARGET - 20e6, TARGET + 20e6, 401)
+    gain = 20.0 * np.log10(np.abs(SeriesTanks(result.bank, result.vtune, result.code).response(inside)))
+    print(f"ripple {result.ripple_db:.3f} dB, model {gain.max() - gain.min():.3f} dB")
+    assert result.ripple_db == pytest.approx(gain.max() - gain.min(), abs=0.03)
+    assert result.ripple_db > 0.3
 
 
 # Tanks 0.15 mS per side apart still trim
@@ -143,19 +147,20 @@ def test_trim_imbalance_passes(cases, lossier):
     fixed = {1: G_FIX, 2: G_FIX}
     fixed[lossier] = G_FIX - 0.15e-3
     with series(cases, gfix1=fixed[1], gfix2=fixed[2]) as session:
-        result = Trim(session, band_edge=None).run()
+        search = Trim(session)
+        result = search.run()
+        verified = search.verify(result)
     expected = reference_code(result.bank, result.vtune, fixed[1], fixed[2])
-    above = result.plus_two
+    above = verified.plus_two
     print(f"tank {lossier} lossier: code {result.code}, reference {expected}, bw {result.bw / 1e6:.2f} MHz, "
           f"dip {result.dip_db:.3f} dB, code {above.code}: {per_side(above.gnet1) * 1e3:.4f} and "
           f"{per_side(above.gnet2) * 1e3:.4f} mS per side, in phase {per_side(above.in_phase) * 1e3:.4f} mS")
     assert abs(result.code - expected) <= 1
     assert result.dip_db <= DIP_LIMIT_DB
-    assert per_side(above.lesser) >= MARGIN
     assert above.in_phase > 0.0
     lossy, other = (above.gnet1, above.gnet2) if lossier == 1 else (above.gnet2, above.gnet1)
     assert per_side(lossy - other) == pytest.approx(0.15e-3, abs=0.01e-3)
-    assert per_side(result.code0.gnet1 - result.code0.gnet2) == pytest.approx(
+    assert per_side(verified.code0.gnet1 - verified.code0.gnet2) == pytest.approx(
         0.15e-3 if lossier == 1 else -0.15e-3, abs=0.01e-3)
 
 
@@ -173,7 +178,7 @@ def test_trim_recentre_recheck(tmp_path, cases):
     deck.write_text(text)
     lines = []
     with Session(deck) as session:
-        result = Trim(session, band_edge=None, log=lines.append).run()
+        result = Trim(session, log=lines.append).run()
     print("\n".join(line for line in lines if "round" in line or "moved" in line))
 
     # Reference at the final VTUNE
@@ -218,26 +223,30 @@ def test_probe_per_side(cases):
     assert 2.5e-3 - 10 * STEP < per_side(both.real) < 2.9e-3 - 10 * STEP
 
 
-# A check that cannot run fails the search
-def test_trim_without_in_phase_probe(tmp_path, cases):
+# A probe that cannot be read fails the verification
+def test_verify_without_in_phase_probe(tmp_path, cases):
     text = (cases / "coupled_tanks.sp").read_text().replace("probe == 1 || probe == 3", "probe == 1")
     text = text.replace("probe == 2 || probe == 3", "probe == 2")
     deck = tmp_path / "no_in_phase.sp"
     deck.write_text(text)
     with Session(deck) as session:
+        search = Trim(session)
+        result = search.run()
         with pytest.raises(SpiceError, match="cannot be read"):
-            Trim(session).run()
+            search.verify(result)
     with Session(cases / "coupled_tanks.sp") as session:
         with pytest.raises(TrimError, match="in-phase"):
             Trim(session, in_phase=" ")
         with pytest.raises(TrimError, match="outside"):
             Trim(session).check(3, 0.6, CODE_TOP + 1)
+        search = Trim(session, in_phase="2/(v(nosuch))")
+        result = search.run()
         with pytest.raises(SpiceError, match="cannot be read"):
-            Trim(session, in_phase="2/(v(nosuch))").run()
+            search.verify(result)
 
 
-# A probe that finds no resonance fails its code
-def test_probe_without_resonance_fails_code(tmp_path, cases):
+# A probe that finds no resonance reads nothing
+def test_probe_without_resonance(tmp_path, cases):
     text = (cases / "coupled_tanks.sp").read_text()
     old = "ctank={cfix + (7 - bank)*85f + 0.2p*(1.1 - vtune)}"
     assert old in text
@@ -248,14 +257,11 @@ def test_probe_without_resonance_fails_code(tmp_path, cases):
         code0 = search.code0_probes(3, 0.6)
         near = search.damping(3, 0.6, 29)
         far = search.damping(3, 0.6, 30)
-        check = search.check(3, 0.6, 28)
-    print(f"{code0.describe()}; {near.describe()}; {far.describe()}; code 28: {check.reason}")
+    print(f"{code0.describe()}; {near.describe()}; {far.describe()}")
     assert per_side(code0.gnet1) == pytest.approx(2.9e-3, rel=1e-4)
     assert per_side(near.gnet1) == pytest.approx(2.9e-3 - 29 * STEP, rel=1e-4)
     assert near.freq[0] == pytest.approx(code0.freq[0], abs=1e3)
     assert far.gnet1 is None and far.gnet2 is None and far.lesser is None
-    assert not check.passed
-    assert check.reason == "tanks 1 and 2 show no resonance at code 30"
 
 
 class _SplitAbove:
@@ -291,27 +297,5 @@ def test_split_while_recentring_steps_code_down():
 
 def test_split_at_every_code_fails():
     print("re-centre splits at every code: the search fails without a figure")
-    with pytest.raises(TrimError, match="no code passes"):
+    with pytest.raises(TrimError, match="no flat code"):
         _bare_trim(_SplitAbove(-1))._recentre_below_split(3, 0.5, 3, 1e8)
-
-
-def series_loss_per_side(frequency):
-    """Parallel conductance of one inductor half with its series loss."""
-    reactance = 2.0 * np.pi * frequency * L_HALF
-    return R_HALF / (R_HALF**2 + reactance**2)
-
-
-# The trim backs off by the codes that the loss drop up to 2.50 GHz is worth
-def test_trim_backs_off_for_band_edge(cases):
-    with series(cases) as session:
-        result = Trim(session).run()
-    drop = series_loss_per_side(TARGET) - series_loss_per_side(2.50e9)
-    expected = int(round(drop / STEP))
-    print(f"flat code {result.critical}, backed off {result.edge_codes} codes (model {drop * 1e3:.4f} mS, "
-          f"{expected} codes), trim code {result.code}")
-    assert abs(result.critical - reference_code(result.bank, result.vtune)) <= 1
-    assert result.edge_codes == expected == 3
-    assert result.code == result.critical - result.edge_codes
-
-    _, _, dip = reference_humps(SWEEP_FREQ, SeriesTanks(result.bank, result.vtune, result.code).response(SWEEP_FREQ))
-    assert dip <= DIP_LIMIT_DB

@@ -13,6 +13,7 @@ from .measure import (
     coverage_gap,
     gnet,
     humps,
+    noise_figure,
     ring_ratio,
 )
 from .spice import Session, SpiceError, kit_osdi
@@ -39,5 +40,6 @@ __all__ = [
     "gnet",
     "humps",
     "kit_osdi",
+    "noise_figure",
     "ring_ratio",
 ]

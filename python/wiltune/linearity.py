@@ -102,6 +102,23 @@ def peak_volts(power_dbm, resistance=REFERENCE_OHM):
     return math.sqrt(2.0 * resistance * 1e-3 * 10.0 ** (power_dbm / 10.0))
 
 
+def emf(power_dbm, resistance=REFERENCE_OHM):
+    """Differential EMF amplitude of a source that has this available power.
+
+    A matched load takes half the EMF, so the peak EMF is twice peak_volts().
+    """
+    try:
+        power_dbm = float(power_dbm)
+        resistance = float(resistance)
+    except (TypeError, ValueError):
+        raise LinearityError(f"source power {power_dbm!r} and resistance {resistance!r} must be numbers") from None
+    if not math.isfinite(power_dbm):
+        raise LinearityError(f"source power {power_dbm!r} is not a number")
+    if not (math.isfinite(resistance) and resistance > 0.0):
+        raise LinearityError(f"source resistance {resistance!r} must be positive")
+    return math.sqrt(8.0 * resistance * 1e-3 * 10.0 ** (power_dbm / 10.0))
+
+
 def tone(time, envelope, frequency):
     """Complex amplitude of one tone of a complex envelope.
 

@@ -10,6 +10,9 @@ HUMP_WINDOW_DB = 20.0
 MIN_POINTS = 5
 MIN_WINDOW_SAMPLES = 16
 
+# Noise figure reference temperature, kelvin
+T0 = 290.0
+
 
 class MeasureError(ValueError):
     pass
@@ -328,3 +331,31 @@ def wiring_codes(resistance, frequency, inductance, lsb):
         raise MeasureError("frequency, inductance and the LSB conductance must be positive")
     reactance = 2.0 * np.pi * frequency * inductance
     return float(resistance / reactance**2 / lsb)
+
+
+def noise_figure(output, source, kelvin):
+    """Noise figure in dB from output noise power densities (V^2/Hz).
+
+    output is the total at the output and source is the share of the source
+    resistance in it, simulated at kelvin. The source share is referred to
+    T0 before the device's added noise is divided by it.
+    """
+    values = []
+    for name, value in (("output", output), ("source", source), ("kelvin", kelvin)):
+        try:
+            number = float(value)
+        except (TypeError, ValueError):
+            raise MeasureError(f"{name} {value!r} is not a number") from None
+        if not np.isfinite(number):
+            raise MeasureError(f"{name} is not finite")
+        values.append(number)
+    output, source, kelvin = values
+    if source <= 0.0 or kelvin <= 0.0:
+        raise MeasureError(f"source density and temperature must be positive, got {source!r} and {kelvin!r}")
+    if output < source:
+        raise MeasureError(f"output density {output:.6g} is below the source's share {source:.6g} in it")
+
+    # Refer the source to T0
+    added = output - source
+    factor = 1 + added / (source * T0 / kelvin)
+    return float(10 * np.log10(factor))

@@ -22,13 +22,13 @@ BANKS = tuple(range(8))
 CODE_MAX = 63
 MARGIN_CODES = 2
 CODE_TOP = CODE_MAX - MARGIN_CODES
-GNET_MARGIN = 0.4e-3
 VTUNE_MIN = 0.1
 VTUNE_MAX = 1.1
 TOLERANCE = 2e6
 DIP_LIMIT = 0.1
 SPLIT_STEP = 2
-BAND_EDGE = 2.50e9
+CLIMB_STEP = 4
+RIPPLE_SPAN = 20e6
 ROUNDS = 3
 WIDTH_MOVE = 0.02
 PROBE_SHIFT = 10e6
@@ -120,16 +120,21 @@ class TrimResult:
     gain_db: float
     peak_db: float
     dip_db: float
+    ripple_db: float
     humps: Humps
-    gnet1: float
-    gnet2: float
-    code0: Damping
-    plus_two: Damping
     rounds: int
     sweeps: int
     saturated: bool
-    critical: int = None
-    edge_codes: int = 0
+    tried: tuple = ()
+    target: float = TARGET
+
+
+class Verification(NamedTuple):
+    """Tank probes of a trimmed filter: code 0, the trim code and two codes above."""
+
+    code0: Damping
+    trim: Damping
+    plus_two: Damping
 
 
 @dataclass(frozen=True)
@@ -255,12 +260,16 @@ class Trim:
     admittance expression is read. With probe=3 both tanks are driven in
     phase, nothing is shorted, and the in-phase expression is read.
 
-    The centre is the midpoint of the -3 dB edges. At code 0 the band is
-    wide and its edges can fall outside the narrow sweep, so the bank
-    choice and the first VTUNE search use the wide sweep. The code search
-    and the final centring use the narrow sweep. A code passes when its
-    response is flat and both modes are damped two codes higher, and the
-    search assumes that this test only grows stricter with the code.
+    The search reads only the response at the pins, as a lab or the radio
+    can. The centre is the midpoint of the -3 dB edges. At code 0, where
+    every setting is damped, the bank whose VTUNE range holds the channel
+    is chosen on the wide sweep and VTUNE centres the band. The code then
+    rises from below in steps of CLIMB_STEP while the passband stays flat,
+    and past the first split only the codes between the last flat one and
+    that split are tried, so no code more than CLIMB_STEP above a flat one
+    is ever set. The highest flat code is kept, the band is centred again
+    and the code checked again, at most ROUNDS times. The tank probes are
+    read only by verify(), after the search.
     """
 
     def __init__(
@@ -274,8 +283,6 @@ class Trim:
         in_phase=IN_PHASE,
         tolerance=TOLERANCE,
         dip_limit=DIP_LIMIT,
-        margin=GNET_MARGIN,
-        band_edge=BAND_EDGE,
         controls=None,
         log=print,
     ):
@@ -292,8 +299,6 @@ class Trim:
         self.in_phase = in_phase
         self.tolerance = float(tolerance)
         self.dip_limit = float(dip_limit)
-        self.margin = float(margin)
-        self.band_edge = None if band_edge is None else float(band_edge)
         self.controls = controls or Parameters()
         self.log = log
         words = sweep.split()
@@ -303,6 +308,7 @@ class Trim:
         self._state = None
         self._responses = None
         self._checks = {}
+        self._tried = []
         self._probes = None
         self._probes_damping = None
 
@@ -466,12 +472,13 @@ class Trim:
         return None, None
 
     def check(self, bank, vtune, code):
-        """Flatness at code and damping at code + 2, the test of one code."""
+        """Flatness of the response at the pins, the test of one code."""
         key = (int(bank), float(vtune), int(code))
         if key in self._checks:
             return self._checks[key]
         if not (isinstance(code, (int, np.integer)) and 0 <= code <= CODE_TOP):
             raise TrimError(f"code {code!r} is outside 0..{CODE_TOP}, the codes with two above them")
+        self._tried.append(int(code))
         freq, h = self.response(bank, vtune, code)
         verdict = dict(code=int(code), vtune=float(vtune), humps=None, band=None, gain_db=None, damping=None)
 
@@ -500,32 +507,8 @@ class Trim:
         else:
             reason = None
         if reason is None and found.count > 1 and found.dip_db > self.dip_limit:
-            reason = f"not flat, dip {found.dip_db:.3f} dB over {self.dip_limit} dB"
-        if reason is not None:
-            result = Check(passed=False, reason=reason, **verdict)
-            self._checks[key] = result
-            return result
-
-        # Read the damping two codes higher
-        above = self.damping(bank, vtune, code + MARGIN_CODES, margin=self.margin)
-        verdict["damping"] = above
-        passed = False
-        missing = [str(tank) for tank, value in ((1, above.gnet1), (2, above.gnet2)) if value is None]
-        if missing:
-            names = "tanks 1 and 2 show" if len(missing) == 2 else f"tank {missing[0]} shows"
-            reason = f"{names} no resonance at code {above.code}"
-        elif per_side(above.lesser) < self.margin:
-            weak = 1 if above.gnet1 <= above.gnet2 else 2
-            reason = (f"tank {weak} keeps {_ms(above.lesser)} per side at code {above.code}, "
-                      f"under {self.margin * 1e3:.2f} mS")
-        elif above.in_phase is None:
-            reason = f"the in-phase probe shows no resonance at code {above.code}"
-        elif above.in_phase <= 0.0:
-            reason = f"in-phase probe not damped at code {above.code} ({_ms(above.in_phase)} per side)"
-        else:
-            passed = True
-            reason = f"flat, damped at code {above.code}"
-        result = Check(passed=passed, reason=reason, **verdict)
+            reason = f"split, dip {found.dip_db:.3f} dB over {self.dip_limit} dB"
+        result = Check(passed=reason is None, reason=reason or "flat", **verdict)
         self._checks[key] = result
         return result
 
@@ -537,58 +520,49 @@ class Trim:
                      f"{result.describe()}")
         return result
 
-    def _search(self, bank, vtune, start=None):
-        """Highest passing code, bisected, or bracketed outward from start first."""
-        passing, failing = -1, CODE_TOP + 1
-        if start is not None:
-            step = 1
-            if self._logged_check(bank, vtune, start).passed:
-                passing = start
-                while failing - passing > 1:
-                    trial = min(passing + step, failing - 1)
-                    if not self._logged_check(bank, vtune, trial).passed:
-                        failing = trial
-                        break
-                    passing = trial
-                    step *= 2
-            else:
-                failing = start
-                while failing - passing > 1:
-                    trial = max(failing - step, passing + 1)
-                    if self._logged_check(bank, vtune, trial).passed:
-                        passing = trial
-                        break
-                    failing = trial
-                    step *= 2
-        while failing - passing > 1:
-            trial = (passing + failing) // 2
+    def _climb(self, bank, vtune, start):
+        """Highest flat code, raised from a flat start, never more than CLIMB_STEP past a flat code.
+
+        Coarse steps run while the response stays flat. Past the first split,
+        only the codes between the last flat one and that split are tried,
+        from below. A start that is not flat steps down until a code is.
+        """
+        flat = start
+        while not self._logged_check(bank, vtune, flat).passed:
+            flat -= 1
+            if flat < 0:
+                raise self._no_code(bank, vtune)
+        # Start from a split already seen at this setting, if any
+        known = [code for (at_bank, at_vtune, code), check in self._checks.items()
+                 if at_bank == bank and at_vtune == vtune and not check.passed and code > flat]
+        split = min(known) if known else None
+        while flat < CODE_TOP and split is None:
+            trial = min(flat + CLIMB_STEP, CODE_TOP)
             if self._logged_check(bank, vtune, trial).passed:
-                passing = trial
+                flat = trial
             else:
-                failing = trial
-        return passing
+                split = trial
+        if split is not None:
+            for trial in range(flat + 1, split):
+                if not self._logged_check(bank, vtune, trial).passed:
+                    break
+                flat = trial
+        return flat
 
     def _no_code(self, bank, vtune):
-        code0 = self._probes_damping
         seen = sorted((check for (at_bank, at_vtune, _), check in self._checks.items()
                        if at_bank == bank and at_vtune == vtune), key=lambda check: check.code)
-        unstable = [str(tank) for tank, value in ((1, code0.gnet1), (2, code0.gnet2)) if value <= 0.0]
-        text = f"no code passes at bank {bank} VTUNE {vtune:.4f} V"
-        if unstable:
-            text += ", tanks 1 and 2" if len(unstable) == 2 else f", tank {unstable[0]}"
-            text += " unstable at code 0"
-        text += f". Conductances at {code0.describe()}."
+        text = f"no flat code at bank {bank} VTUNE {vtune:.4f} V"
         if seen:
-            text += f" Code {seen[0].code} fails: {seen[0].describe()}"
+            text += f". Code {seen[0].code} fails: {seen[0].describe()}"
         return TrimError(text)
 
     def run(self):
-        """Choose bank, VTUNE and code, and return the trimmed filter."""
+        """Choose bank, VTUNE and code at the channel, and return the trimmed filter."""
         start = self.session.sweeps
         self._responses = {}
         self._checks = {}
-        self._probes = None
-        self._probes_damping = None
+        self._tried = []
         try:
             return self._run(start)
         finally:
@@ -599,8 +573,7 @@ class Trim:
         self.log(f"trim: centre at code 0 on {_ghz(self.target)}")
         ranges = {}
         for bank in BANKS:
-            low = self._band(bank, VTUNE_MIN, 0, self.wide_sweep).centre
-            high = self._band(bank, VTUNE_MAX, 0, self.wide_sweep).centre
+            low, high = (self._code0_centre(bank, vtune) for vtune in (VTUNE_MIN, VTUNE_MAX))
             self.log(f"trim: bank {bank} centre {_ghz(low)} to {_ghz(high)}")
             if high <= low:
                 raise TrimError(f"centre does not rise with VTUNE on bank {bank} ({_ghz(low)} to {_ghz(high)})")
@@ -622,17 +595,12 @@ class Trim:
         vtune, band = self._solve_vtune(bank, 0, self.wide_sweep, (VTUNE_MIN, low), (VTUNE_MAX, high))
         self.log(f"trim: VTUNE {vtune:.4f} V centres code 0 at {_ghz(band.centre)}")
 
-        # Find the probe resonances at code 0
-        self.code0_probes(bank, vtune)
-
-        # Search the code, centre again and check the final setting
-        code = None
+        # Raise the code, centre again and check the final setting
+        code = 0
         for rounds in range(1, ROUNDS + 1):
-            code = self._search(bank, vtune, code)
-            if code < 0:
-                raise self._no_code(bank, vtune)
+            code = self._climb(bank, vtune, code)
             searched = self.check(bank, vtune, code)
-            self.log(f"trim: round {rounds} code {code}" + (" (the top code passes)" if code == CODE_TOP else ""))
+            self.log(f"trim: round {rounds} code {code}" + (" (the top code is flat)" if code == CODE_TOP else ""))
             vtune, code = self._recentre_below_split(bank, vtune, code, slope)
             final = self._logged_check(bank, vtune, code)
             moved = not final.passed or abs(final.band.bw - searched.band.bw) > WIDTH_MOVE * searched.band.bw
@@ -641,26 +609,10 @@ class Trim:
             self.log(f"trim: the re-centre moved the test of code {code}")
         else:
             if not final.passed:
-                raise TrimError(
-                    f"no setting passes after {ROUNDS} rounds: bank {bank} VTUNE {vtune:.4f} V "
-                    f"code {code}: {final.describe()}. At {self._probes_damping.describe()}"
-                )
+                raise TrimError(f"no setting is flat after {ROUNDS} rounds: bank {bank} VTUNE {vtune:.4f} V "
+                                f"code {code}: {final.describe()}")
             self.log(f"trim: code {code} kept after {ROUNDS} rounds, width still moving")
 
-        # Back off for the top of the band
-        critical = code
-        allowance = self.edge_codes(bank, final)
-        if allowance:
-            code = max(code - allowance, 0)
-            self.log(f"trim: code {critical} less {allowance} for the loss drop up to {_ghz(self.band_edge)}")
-            vtune, code = self._recentre_below_split(bank, vtune, code, slope)
-            final = self._logged_check(bank, vtune, code)
-            if not final.passed:
-                raise TrimError(f"code {code}, {allowance} under the flat code {critical}, fails: {final.describe()}")
-
-        # Read both tanks at the trim code
-        first = self.admittance(bank, vtune, code, 1)
-        second = self.admittance(bank, vtune, code, 2)
         band = final.band
         result = TrimResult(
             bank=bank,
@@ -671,25 +623,49 @@ class Trim:
             gain_db=final.gain_db,
             peak_db=band.peak_db,
             dip_db=band.dip_db,
+            ripple_db=self.ripple(bank, vtune, code),
             humps=final.humps,
-            gnet1=first.conductance,
-            gnet2=second.conductance,
-            code0=self._probes_damping,
-            plus_two=final.damping,
             rounds=rounds,
             sweeps=self.session.sweeps - start,
-            saturated=critical == CODE_TOP,
-            critical=critical,
-            edge_codes=critical - code,
+            saturated=code == CODE_TOP,
+            tried=tuple(self._tried),
+            target=self.target,
         )
         self.log(
             f"trim: bank {bank} VTUNE {vtune:.4f} V code {code} centre {_ghz(band.centre)} "
             f"bw {band.bw / 1e6:.2f} MHz dip {band.dip_db:.3f} dB gain {final.gain_db:.2f} dB at "
-            f"{_ghz(self.target)} (peak {band.peak_db:.2f} dB), tank 1 {_ms(first.conductance)} "
-            f"tank 2 {_ms(second.conductance)} per side, {rounds} round{'s' if rounds > 1 else ''}, "
-            f"{result.sweeps} sweeps"
+            f"{_ghz(self.target)} (peak {band.peak_db:.2f} dB), ripple {result.ripple_db:.3f} dB over "
+            f"+-{RIPPLE_SPAN / 1e6:.0f} MHz, {rounds} round{'s' if rounds > 1 else ''}, {result.sweeps} sweeps"
         )
         return result
+
+    def _code0_centre(self, bank, vtune):
+        try:
+            return self._band(bank, vtune, 0, self.wide_sweep).centre
+        except SplitBandError as error:
+            raise TrimError(f"bank {bank} VTUNE {vtune:.4f} V splits at code 0, where every setting "
+                            f"should give one band ({error})") from error
+
+    def ripple(self, bank, vtune, code, span=RIPPLE_SPAN):
+        """Largest less least gain over the channel +-span, in dB."""
+        freq, h = self.response(bank, vtune, code)
+        if not (freq[0] <= self.target - span and self.target + span <= freq[-1]):
+            raise TrimError(f"the sweep does not hold the channel +-{span / 1e6:.0f} MHz")
+        inside = np.linspace(self.target - span, self.target + span, 81)
+        gain_db = np.interp(inside, freq, 20.0 * np.log10(np.maximum(np.abs(h), 1e-300)))
+        return float(gain_db.max() - gain_db.min())
+
+    def verify(self, result):
+        """Both tanks and the in-phase probe at code 0, at the trim code and two codes above.
+
+        The macro has no pins for these probes, so they only verify a trim found at the pins.
+        """
+        code0 = self.code0_probes(result.bank, result.vtune)
+        trim = self.damping(result.bank, result.vtune, result.code)
+        plus_two = self.damping(result.bank, result.vtune, min(result.code + MARGIN_CODES, CODE_MAX))
+        for name, damping in (("trim", trim), ("trim + 2", plus_two)):
+            self.log(f"trim: verify at {name}, {damping.describe()}")
+        return Verification(code0=code0, trim=trim, plus_two=plus_two)
 
     def _solve_vtune(self, bank, code, sweep, lower, upper, steps=0):
         """Interpolate VTUNE inside a bracket until the centre is on target."""
@@ -714,36 +690,6 @@ class Trim:
             else:
                 upper = (guess, band.centre)
         raise TrimError(f"VTUNE did not centre bank {bank} code {code} within {TUNE_STEPS} steps")
-
-    def edge_codes(self, bank, check):
-        """Codes that the tanks' loss drop from the target to the band edge is worth.
-
-        The flat code is critical coupling at the target. The inductor's parallel
-        loss falls toward the top of the band while the code stays, so there the
-        tanks run over-coupled and the band splits. The drop is read at code 0 from
-        the real part of each tank probe at the target and at the edge, which is the
-        tanks' loss whatever their tuning, and one code is worth the mean fall of the
-        tank conductances from code 0 to the checked code + 2.
-        """
-        if self.band_edge is None or self.band_edge <= self.target:
-            return 0
-        if self._probes is None or check.damping is None:
-            raise TrimError("the band-edge allowance needs the code 0 probes and a damping check")
-        drops = []
-        for probe in (1, 2):
-            at_target = self.admittance_at(bank, check.vtune, 0, probe, self.target).real
-            at_edge = self.admittance_at(bank, check.vtune, 0, probe, self.band_edge).real
-            drops.append(at_target - at_edge)
-        above = check.damping
-        steps = [(start - end) / above.code for start, end in
-                 ((self._probes_damping.gnet1, above.gnet1), (self._probes_damping.gnet2, above.gnet2))]
-        step = float(np.mean(steps))
-        if not step > 0.0:
-            raise TrimError(f"the tank conductance does not fall with the code (step {_ms(step)} per side)")
-        codes = int(round(max(max(drops), 0.0) / step))
-        self.log(f"trim: tank loss falls by {_ms(max(drops))} per side up to {_ghz(self.band_edge)}, "
-                 f"{_ms(step)} per side per code, {codes} codes")
-        return codes
 
     def _recentre_below_split(self, bank, vtune, code, slope):
         """Re-centre, stepping the code down while the band splits on the way."""

@@ -131,17 +131,19 @@ You need the tools below on PATH, and `PDK_ROOT` pointing at a folder that holds
 
 | Command | What it does |
 |---|---|
-| `make` | netlists the cells, draws and extracts the core, compiles the sequencer, and trims the filter at tt (`CORNER=ss_cold` or `ff_hot` for the others), printing its figures |
+| `make` | installs the Python packages it imports, netlists the cells, draws and extracts the core, compiles the sequencer, and trims the filter at 2.44 GHz at tt (`CORNER=ss_cold` or `ff_hot` for the others), printing its figures |
 | `make layout` | draws the core (build/layout/wt_core.gds) and prints each tank side's wiring resistance |
 | `make crossings` | the trim, tune, stab, pd and wake benches once at each crossing of the ranges, outside CI (doc/crossings.md) |
 | `make layout-png` | redraws doc/wt_core.png from the built GDS |
-| `make test` | the product-code tests, the sequencer test and synthesis, then `signoff run` on each configuration in signoff/ (the CI test command) |
+| `make test` | installs the Python packages it imports, runs the product-code tests, the sequencer test and synthesis, then `signoff run` on each configuration in signoff/ (the CI test command) |
 | `signoff sim signoff/wiltune.toml BENCH --corner tt` | one bench at one corner |
 | `make iip3` | the two-tone IIP3 of the extracted core at tt beside the model's, outside CI (doc/iip3.md) |
 | `make seqflow` | the sequencer through the stock OpenROAD flow, printing its DRC count and slacks |
 | `make datasheet-runs`, `make plots` | the runs behind the datasheet's plots, then the plots (doc/*.png), outside CI |
 | `make main-levels` | the main transient at two tone levels 10 dB apart and two neighbour phases, outside CI (doc/main_levels.md) |
-| `.ci/run` | installs what the build uses and runs `make test` |
+| `make drift` | gain, width and ripple after a tt trim with IREF at -5% and +5% and the temperature 30 C either way, every setting held, outside CI (doc/drift.md) |
+| `python3 benches/deck.py benches/pd.sp` | a plain deck of signoff's run by hand at `WILTUNE_CORNER` (tt by default) |
+| `.ci/run` | installs what the build uses, runs `make test`, and prints its wall and CPU time with a CPU table by bench |
 
 `signoff run` prints one line per row and ends with its verdict. SIGNOFF OPEN means that all
 that failed is listed in signoff/pending. Only SIGNOFF PASS is signed off.
@@ -174,8 +176,8 @@ faulted copy.
 | model/ | wt_filter_model, the complex-envelope model of the filter |
 | flow/ | the stock-flow script for wt_seq, its ORFS configuration and constraints |
 | python/wiltune/ | product code: the ngspice session, the trim search, the measurements, the cubic fits and IIP3, and the model's parameters and runs |
-| benches/ | one bench per row group: trim, tune, stab, pd, wake, main, noise, model, and core for the drawn core alone; iip3 and the crossings outside CI |
+| benches/ | one bench per row group: trim, channel, tune, stab, pd (a plain deck), wake, main, noise, model, and core for the drawn core alone; reference.inc, the one bench reference; iip3, drift, main_levels and the crossings outside CI |
 | tests/ | product-code tests, the sequencer's testbenches (tests/seq/) and the planted faults (tests/faults/); tests/cases/ holds their decks |
 | signoff/ | the configurations (wiltune.toml for the macro, wt_core.toml for the drawn core), the locked limits and the pending list |
-| scripts/ | the xschem netlister and the layout picture |
+| scripts/ | the xschem netlister, the layout picture, the datasheet runs and plots, and the CPU ledger and table of the CI run |
 | doc/ | the datasheet (datasheet.md) and its plots, the design review (design_review.rst), design failures (failures.md), the sequencer notes and recorded runs outside CI |

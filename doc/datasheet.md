@@ -75,81 +75,77 @@ DC and low-frequency steps of the code ramp off the mixer, but it does not isola
 
 ## Trim procedure
 
-Trim each part once at power-on, or whenever the temperature has moved by more than about 30 C.
-You need a test tone at the channel centre (2.44 GHz in the examples) and a way to read the
-output level, for example the receiver's RSSI. The order matters: centre first, at TRIM 0 where
-both tanks are heavily damped and every setting is stable, then the bandwidth.
+Trim every channel that the radio uses, once at power-on, and keep one bank, VTUNE and TRIM per
+channel. The procedure uses only what a lab or the radio has: a test tone swept across the band
+at INP/INN and the output level at OUTP/OUTN, for example the receiver's RSSI. It never reaches
+the tank nodes, and it never sets a code that could bring the filter near oscillation. The
+order matters. Centre first at TRIM 0, where every setting is heavily damped, then raise TRIM.
 
-1. **Bank.** At TRIM 0, read the passband centre at VTUNE 0.1 V and 1.1 V for each bank code 0
-   to 7 (16 sweeps). Choose the bank whose range holds the channel with the largest margin to
-   both ends. A bank covers about 85 to 145 MHz at the trim code and neighbouring banks overlap.
-2. **VTUNE.** At TRIM 0 and that bank, interpolate VTUNE inside its bracket until the centre,
-   the midpoint of the two -3 dB edges, is within 2 MHz of the channel. It takes 2 to 5 steps.
-   Keep each step at least a quarter of the bracket inside its ends, so that the bracket shrinks.
-3. **TRIM.** Bisect TRIM from 0 to 61 for the highest code at which the passband is flat: one
-   hump, or two humps whose dip is at most 0.1 dB, counting every local maximum within 20 dB of
-   the peak. It takes about six sweeps. A hump more than 3 dB down counts as a second hump,
-   because a narrow band with a hidden second mode is a filter close to oscillation.
-4. **Damping check.** Two codes above that code, both tanks must still be damped. The search
-   reads each tank's net conductance at its resonance with the other tank shorted, and the upper
-   mode with both tanks driven in phase, and each must stay at least 0.4 mS per side. These
-   probes reach the tank nodes, so they belong to the bench, and the macro has no pins for them.
-   The codes that the bench finds at each corner (Results) are where a search on silicon should
-   land.
-5. **Re-centre.** The code moves the centre slightly. Re-centre with VTUNE (step 2 at the trim
-   code), and repeat steps 3 to 5 from the last code at most three times if the re-centre moved
-   the width by more than 2%.
-6. **Band-edge back-off.** Step TRIM down by 3 or 4 codes from the flat code. The inductor's
-   loss falls toward 2.50 GHz, so a code that is flat at 2.44 GHz is over-coupled at the top of
-   the band. The bench reads the back-off from the tanks' loss at 2.44 and 2.50 GHz at TRIM 0.
+1. **Bank.** At TRIM 0, read the passband centre (the midpoint of the two -3 dB edges) at VTUNE
+   0.1 V and 1.1 V for each bank code 0 to 7 (16 sweeps). Choose the bank whose range holds the
+   channel with the largest margin to both ends. Neighbouring banks overlap.
+2. **VTUNE.** At TRIM 0 and that bank, interpolate VTUNE inside its bracket until the centre is
+   within 2 MHz of the channel. Keep each step at least a quarter of the bracket inside its
+   ends, so that the bracket shrinks. It takes 2 to 6 steps.
+3. **TRIM.** Raise TRIM from 0 in steps of 4 while the passband stays flat: one hump, or two
+   humps whose dip is at most 0.1 dB, counting every local maximum within 20 dB of the peak. At
+   the first code that splits, go back to the last flat code and raise it one code at a time up
+   to the split. Keep the highest flat code. No code more than 4 above a flat one is ever set.
+4. **Re-centre.** TRIM pulls the centre down by 5 to 7 MHz. Re-centre with VTUNE as in step 2 at
+   the kept code, check flatness again, and step the code down while it splits. If the width
+   moved by more than 2%, repeat steps 3 and 4 from that code, at most three rounds in all.
 
-One search takes 50 to 59 AC sweeps on the bench (501 points from 2.15 to 2.75 GHz, 301 points
-from 1.6 to 3.4 GHz at TRIM 0) and about 10 s of simulator time on the extracted core. The trim
-codes found are 23 to 35 at the three corners, so at least 26 codes remain above the trim code
-+ 2 at every corner, and 23.8 once the tank wiring is paid for again as margin (code_spare).
+There is no back-off. The flat code falls toward the top of the band, because the inductor's
+parallel loss falls with frequency, so every channel gets its own code (at tt about 37 at
+2.40 GHz, 34 at 2.44 GHz and 28 at 2.50 GHz). One search takes 33 to 40 AC sweeps on the bench
+(501 points from 2.15 to 2.75 GHz, 301 points from 1.6 to 3.4 GHz at TRIM 0), about 25 s of one
+core on the extracted core.
 
-A failed search stops and names why, with the tanks' conductances and the humps it saw:
-no bank holds the channel at TRIM 0, VTUNE does not centre the bank within 12 steps, no code is
-flat and damped, or the back-off code is not flat. A filter that no code flattens is either
-mistuned (go back to step 1) or has a tank out of balance with the other, which no common code
-corrects.
+The centre moves with VTUNE by 0.02 to 0.56 GHz/V, steepest near the channel at tt and ss_cold
+(0.5 to 0.56 GHz/V) and flattest low on the varactor at ff_hot. Your VTUNE source therefore
+needs steps of 3.5 mV or finer to centre within 2 MHz, and 1 mV (0.6 MHz) is a comfortable
+choice. Its noise moves the centre by the same slope.
+
+A failed search stops and names why: no bank holds the channel at TRIM 0, a bank splits at TRIM
+0, VTUNE does not centre within 12 steps, or no code is flat. A filter that no code flattens is
+mistuned (go back to step 1), or its tanks are out of balance, which no common code corrects.
+
+The passband is not flat inside the channel. Over the channel +-20 MHz the gain varies by 1.5 to
+1.7 dB at the flat code, the peak above the centre, because the upper (in-phase) mode is less
+damped than the lower (Results). The trim prints this ripple at every channel that it trims.
+
+### Changing channel
+
+Lower TRIM first, then set the new bank and VTUNE, then raise TRIM to the new channel's code.
+CODE follows TRIM one LSB per cycle while READY is high. The tanks lose less toward the top of
+the band, so the low channel's code at the high channel's setting is the least damped state that
+a channel change can pass through. It stays damped even so (Results, wrong_order), but the right
+order keeps every intermediate state at or below the destination's own flat code.
+
+### When to trim again
+
+The trim is found with your own reference current and at the die temperature of the moment.
+With every setting held after a trim at tt, `make drift` (doc/drift.md) gives:
+
+| Change after the trim | Gain at the channel | Width | Ripple +-20 MHz |
+|---|---|---|---|
+| none | 9.58 dB | 80.0 MHz | 1.57 dB |
+| IREF -5% | -1.30 dB | 82.7 MHz | 1.19 dB |
+| IREF +5% | +1.22 dB | 76.5 MHz | 2.17 dB |
+| -30 C | +1.44 dB | 74.4 MHz | 1.44 dB |
+| +30 C | -1.79 dB | 83.3 MHz | 0.77 dB |
+
+The gain moves about 0.25 dB per percent of IREF and 0.05 to 0.06 dB per degree. Trim again when
+the die temperature has moved by more than 30 C since the trim, or when IREF may have moved by
+more than 5%, for example after a change of its own trim. Inside those bounds the gain stays
+within 1.8 dB of its trimmed value and the passband stays in one piece. A cooler or higher-current
+filter moves toward the split, so trim at the coldest expected temperature if you trim only once.
 
 ## Results
 
-The figures come from the clean-clone `signoff run signoff/wiltune.toml` of commit ba9ddb1
-(`.ci/run`), which ended SIGNOFF PASS. Extracted means the resonator core as extracted from the
-drawn layout, with the other blocks schematic. Model means model/wt_filter_model.sv, fed by that
-corner's block runs. The corners are tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C, worst-case
-passives) and ff_hot (1.32 V, 85 C, best-case passives).
-
-| Figure | Limit | tt | ss_cold | ff_hot | Source |
-|---|---|---|---|---|---|
-| Gain at 2.44 GHz, transient of the whole macro woken by its sequencer | at least 6 dB | 8.53 dB | 6.97 dB | 7.87 dB | extracted |
-| Rejection 100 MHz off, transient | at least 10 dB | 14.4 dB | 12.3 dB | 15.6 dB | extracted |
-| Gain at 2.44 GHz, AC | at least 6 dB | 8.77 dB | 8.19 dB | 7.81 dB | extracted |
-| -3 dB bandwidth, trimmed at 2.44 GHz | 60 to 100 MHz | 82.6 MHz | 90.1 MHz | 77.3 MHz | extracted |
-| Bandwidth over 20 mismatch seeds | 60 to 100 MHz | 82.2 to 84.1 MHz | | | extracted |
-| Lowest centre reached at the trim code | at most 2.40 GHz | 2.274 GHz | 2.188 GHz | 2.372 GHz | extracted |
-| Highest centre reached at the trim code | at least 2.50 GHz | 2.677 GHz | 2.530 GHz | 2.729 GHz | extracted |
-| Untuned stretch of 2.40 to 2.50 GHz | 0 MHz | 0 | 0 | 0 | extracted |
-| Net conductance at trim + 2, lesser tank, per side | above 0 (0.4 mS own margin) | 0.838 mS | 0.944 mS | 0.855 mS | extracted |
-| Ringing ratio after a pulse at trim + 2 | at most 1 | 0.0040 | 0.0020 | 0.0035 | extracted |
-| Trim code (bank, VTUNE) | | 31 (4, 0.860 V) | 23 (1, 0.624 V) | 35 (6, 0.963 V) | extracted |
-| Enabled power | at most 14 mW at tt | 10.77 mW | | | extracted |
-| Power-down current | at most 5 uA | 0.18 uA | 0.14 uA | 0.88 uA | extracted |
-| Wake-up time | at most 2.5 us | 1.236 us | 1.100 us | 1.336 us | extracted, sequencer RTL |
-| IIP3, referred to 100 ohm differential | at least -30 dBm | -17.2 dBm | -17.3 dBm | -15.9 dBm | model |
-| Model gain at 2.44 GHz | | 8.71 dB | 8.15 dB | 7.74 dB | model |
-| Model against transistors, gain | at most 1 dB at tt | 0.057 dB | 0.046 dB | 0.069 dB | model and extracted |
-| Noise figure, 100 ohm differential source | at most 15 dB (stretch) | 8.6 dB | 7.5 dB | 10.4 dB | extracted, .noise |
-| Mute attenuation at 2.44 GHz | | 5.4 dB | 4.6 dB | 5.6 dB | extracted, AC |
-| Sequencer: failed checks, unknown outputs | 0, 0 | 0, 0 | | | RTL in Icarus |
-| Sequencer through the stock flow: violations, setup and hold slack | 0, at least 0 | 0, 3.43 ns, 0.118 ns | | | routed netlist, slow and fast corners, 5% derate |
-
-The ranges of the specification that the three corners do not cross (slow and cold with
-best-case passives, fast and hot at low supply with worst-case passives, and both process corners
-hot at high supply) are run outside CI by `make crossings`, and doc/crossings.md records them.
-doc/iip3.md compares the model's IIP3 with a two-tone transient of the extracted core at tt.
+The results of the sign-off run, with the run that made them and their source (model, schematic
+or extracted layout), stand in one table in the README (Results). This guide does not repeat
+them.
 
 ## The model
 

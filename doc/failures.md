@@ -1,9 +1,11 @@
 # Design failures
 
-Each failure met while building the first schematic is kept here with its cause and its fix.
-A failure without a fix yet is also listed in signoff/pending. Every figure below is from the
-schematic. Unless a section names another command, it comes from `signoff run
-signoff/wiltune.toml` (run by `make test`).
+Each failure met while building the filter is kept here with its cause and its fix.
+A failure without a fix yet is also listed in signoff/pending. The figures of the sections up to
+"Mismatch samples stopped on a singular matrix" come from the first schematic, before the core
+was drawn. From "Drawn core tunes low at ss_cold" on, the resonator core is the extracted layout
+and the other blocks are schematic. Unless a section names another command, a figure comes from
+`signoff run signoff/wiltune.toml` (run by `make test`).
 
 ## Main transient stopped at the first code step
 
@@ -134,3 +136,39 @@ time step (4 ps with reltol 1e-5, and 2.5 ps) stopped with "timestep too small" 
 source during the wake-up, so numerical error of the transient is not ruled out. Not fixed: the
 IIP3 row is the model's, at -17.2 dBm at tt, and the transistor cross-check holds where the
 products stand above that floor.
+
+## CI past its budget
+
+A clean-clone `.ci/run` took 51 minutes on 8 cores and 235 CPU minutes, more than a 2-core
+machine finishes inside CI's 120 minutes. Three costs set it. Every trim step changed its
+settings by alterparam and a reset, and the reset parses the deck and the kit's models again,
+0.73 s a time against 0.5 s for the AC run itself. The main bench held a 10 ps step through the
+whole wake-up, 1.2 us of it with no RF. The pd bench trimmed the filter before a power-down in
+which EN low forces code 0 anyway. Fix: the trim alters the pin sources and never resets (one
+search at tt from 62 to 25 s of CPU, with the same figures to the last digit). The main bench
+wakes at the step that ngspice's error control picks, pauses 5 ns after READY and resumes with
+its step held at 10 ps, because ngspice reads its step limit again on a resume once
+nostepsizelimit is unset. pd is a plain deck with no trim. main falls from about 30 to 7 CPU
+minutes a corner, and doc/main_step.md compares it with the old bench.
+
+## Stale pin settings after the tune walk
+
+The tune bench failed at its first bank with "Im(Y) crosses zero more than once" on tank 1
+(`signoff sim signoff/wiltune.toml tune --corner tt --samples 0`, first clean-clone run of the
+faster CI). The trim now sets the pins by altering their sources, which the session applies
+again after every reset, and the tune walk still set bank, VTUNE and code by alterparam and a
+reset. After each reset the trim's last source values came back over the walk's parameters,
+so the walk read the trimmed setting at every point, with its probes in the wrong state. Fix:
+the walk drives the same pin sources, and the record of what each source holds lives in the
+session, so that two searches on one session never skip a change that the other made.
+
+## One code for the band split its top channels
+
+With one code trimmed at 2.44 GHz and backed off 3 or 4 codes for the band edge, the filter
+retuned to 2.50 GHz split by 2.3 dB at tt (code 31, flat code there 28), and the trim read each
+tank through probes that the macro has no pins for. Fix: the trim takes the channel as its input
+and reads only the pins. It raises the code from 0 in steps of 4 and never past the first split,
+keeps the highest flat code, and has no back-off, so every channel keeps its own code (at tt 37,
+34 and 28 at 2.40, 2.44 and 2.50 GHz). The probes now only verify the trim (stab bench and the
+gnet_margin and code_spare rows, at the trim code + 2). The flat code costs ripple: 1.5 to 1.7 dB
+over the channel +-20 MHz, which the trim prints.
