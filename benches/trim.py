@@ -5,6 +5,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "python"))
 
+import math
 import time
 
 from wiltune.bench import Bench, wiring_resistance
@@ -32,10 +33,22 @@ def trimmed(bench):
         raise
 
 
+def channel_gains(session, result):
+    """Unmuted and muted gain at the channel, dB, at the trimmed setting."""
+    point = f"{TARGET:.9g}"
+    gains = []
+    for mute in (0, 1):
+        session.set(bank=result.bank, vtune=result.vtune, code=result.code, probe=0, mute=mute)
+        session.run(f"ac lin 1 {point} {point}")
+        gains.append(20.0 * math.log10(abs(complex(session.vector(RESPONSE)[0]))))
+    return gains
+
+
 def main():
     bench = Bench("trim")
     start = time.process_time()
     session, search, result = trimmed(bench)
+    unmuted_db, muted_db = channel_gains(session, result)
     session.close()
     bench.progress(f"one search took {result.sweeps} AC runs and {time.process_time() - start:.1f} s CPU "
                    "with the deck load")
@@ -52,6 +65,8 @@ def main():
     bench.figure("edge_codes", result.edge_codes)
     bench.figure("bank", result.bank)
     bench.figure("vtune_v", result.vtune)
+    bench.figure("muted_gain_db", muted_db)
+    bench.figure("mute_db", unmuted_db - muted_db)
 
     # Net conductances per side
     bench.figure("gnet1_code0_ms", 1e3 * per_side(result.code0.gnet1))
