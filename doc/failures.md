@@ -134,3 +134,25 @@ time step (4 ps with reltol 1e-5, and 2.5 ps) stopped with "timestep too small" 
 source during the wake-up, so numerical error of the transient is not ruled out. Not fixed: the
 IIP3 row is the model's, at -17.2 dBm at tt, and the transistor cross-check holds where the
 products stand above that floor.
+
+## Mute by the follower tails kicks the tails at unmute
+
+The shunt mute on the mixer side of the output capacitors gives only 4.6 to 5.6 dB at 2.44 GHz
+(trim.mute_db), because the follower stays biased and drives the shunt from about 20 ohm. A
+buffer that opened each follower tail while muted reached 36.8 dB at tt and 35.7 dB at ss_cold
+with 40 um shunts, for 0.17 dB of gain. A dump leg (a copy of M1 and of the tail switch) took the
+tail current while muted, so that the tail node and the tail current held their values. The
+wake bench on that schematic then read tail_ramp 16.5% at tt (buffer tails 16.5%,
+transconductor tail 9.2%), all of it at the instant that MUTE falls.
+
+The cause is the follower's source. With the tail open it floats up to about 70 mV under VDDA,
+0.6 V above its biased level. At unmute the 10 pF output capacitor discharges through the tail
+switch, which runs saturated as a follower of its own gate for 1 to 2 ns and lifts the tail node
+by 30 to 90 mV. The buffer tails move with it, and their gate-drain charge kicks the 60 kohm
+tail gate line that the transconductor tail shares. In a 60 ns transient of the AC deck with
+MUTE stepped low, a tail switch without the dump leg let the tail node fall to VSS while muted,
+and the transconductor tail then dipped by 42%. Feeding the buffer tail gates from the line
+through their own 100 kohm kept the transconductor tail within 0.1%, but the buffer tails still
+moved by 13%. Not fixed yet, so mute_atten
+stands in signoff/pending. `signoff sim signoff/wiltune.toml wake --corner tt` showed it on the
+tail-gated schematic, which was not kept.
