@@ -3,7 +3,7 @@
 PYTHON ?= python3
 CORNER ?= tt
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-CELLS := wt_gm wt_ngm wt_var wt_bank wt_dac wt_buf
+CELLS := wt_gm wt_ngm wt_var wt_bank wt_dac wt_buf wt_mute
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 COSIM := build/seq/wt_seq_cosim.vvp
 

@@ -5,7 +5,7 @@ set -euo pipefail
 here="$(cd "$(dirname "${BASH_SOURCE[0]}")" && pwd)"
 root="$(cd "$here/.." && pwd)"
 build="$root/build/xschem"
-cells="wt_gm wt_ngm wt_var wt_bank wt_dac wt_buf"
+cells="wt_gm wt_ngm wt_var wt_bank wt_dac wt_buf wt_mute"
 
 # Check tools and kit
 if ! command -v xschem >/dev/null 2>&1; then

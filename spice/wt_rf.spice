@@ -12,4 +12,8 @@ RW2P T2P K2P {rw_t2p}
 RW2N T2N K2N {rw_t2n}
 XDAC IREF CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 BIASEN CS1 CS2 NT VB VDDA VSS wt_dac
 XBUF T2P T2N OUTP OUTN NT BIASEN MUTE VDDA VSS wt_buf
+
+* mute shunts, one across each tank so that both carry the same off-capacitance
+XMUTE1 T1P T1N MUTE VDDA VSS wt_mute
+XMUTE2 T2P T2N MUTE VDDA VSS wt_mute
 .ends wt_rf

@@ -7,7 +7,7 @@ from pathlib import Path
 from .spice import kit_osdi
 
 ROOT = Path(__file__).resolve().parents[2]
-LEAVES = ("wt_gm", "wt_core", "wt_dac", "wt_buf")
+LEAVES = ("wt_gm", "wt_core", "wt_dac", "wt_buf", "wt_mute")
 LEVELS = ("build/layout/wt_core_wires.spice", "spice/wt_ind.spice", "spice/wt_rf.spice")
 
 # Netlists of the leaves outside signoff: the drawn core as extracted, the rest from xschem
