@@ -153,6 +153,24 @@ tail gate line that the transconductor tail shares. In a 60 ns transient of the 
 MUTE stepped low, a tail switch without the dump leg let the tail node fall to VSS while muted,
 and the transconductor tail then dipped by 42%. Feeding the buffer tail gates from the line
 through their own 100 kohm kept the transconductor tail within 0.1%, but the buffer tails still
-moved by 13%. Not fixed yet, so mute_atten
-stands in signoff/pending. `signoff sim signoff/wiltune.toml wake --corner tt` showed it on the
-tail-gated schematic, which was not kept.
+moved by 13%. `signoff sim signoff/wiltune.toml wake --corner tt` showed it on the tail-gated
+schematic, which was not kept.
+
+Fix: the follower stays biased and the mute shorts the tanks instead. A new leaf, wt_mute, is a
+pMOS switch across one tank with its own inverter from MUTE, and wt_rf places one on each tank so
+that both tanks carry the same off-capacitance. The tank nodes sit at VDDA, so the switch must be
+a pMOS. Its width sets the attenuation through the square of its on-resistance, because both
+tanks are shorted. At 6 and 8 um, trim.mute_db read 27.5 and 31.6 dB at ss_cold. The switch was
+kept at 10 um (5 fingers, so that source and drain have equal junction areas), about 200 ohm
+across the tank at tt and 3.2 fF across it while off.
+
+| Corner | mute_db | AC gain | Trim code | tune_low, tune_high | tail_ramp, tail_step |
+|---|---|---|---|---|---|
+| tt | 40.5 dB | 8.77 dB | 31 | | 0.54%, 0.04% |
+| ss_cold | 34.8 dB | 8.20 dB | 23 | 2.186, 2.530 GHz | 0.50%, 0.76% |
+| ff_hot | 45.6 dB | 7.80 dB | 35 | 2.369, 2.725 GHz | |
+
+The figures come from `signoff sim signoff/wiltune.toml trim --corner tt --samples 0` and the
+same for the tune and wake benches at the corners shown. The tail figures are those from before
+the mute was added, to the digits shown, gnet_margin reads 0.837, 0.944 and 0.851 mS, and the pd
+bench reads 0.89 uA at ff_hot.
