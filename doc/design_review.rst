@@ -263,9 +263,10 @@ Findings met with the model and the crossings:
        (20 um, about 22 ohm) sit behind the follower's output impedance of about 20 ohm,
        and the follower stays biased while muted.
      - low
-     - None yet. The mute has no row of its own, and it keeps the code ramp's steps and
-       DC moves off the mixer, which is what the wake-up needs. Gating the follower tails
-       with MUTE as well would give about 30 dB more, at the cost of a step at the unmute.
-       The datasheet says so.
-     - model bench (mute_db); tests/seq/tb_wt_seq_model.sv checks the muted output as
-       MUTE_GAIN times the unmuted one.
+     - A 10 um pMOS switch (wt_mute) across each tank shorts both tanks while MUTE is
+       high, which gives 34.8 to 45.6 dB at 2.44 GHz. The follower stays biased, so the
+       unmute leaves the tails alone. Gating the follower tails instead kicked them by
+       16.5% at the unmute (doc/failures.md).
+     - mute_atten row (trim.mute_db, at least 30 dB); tail_ramp and tail_step rows of the
+       wake bench; model bench (mute_db); tests/seq/tb_wt_seq_model.sv checks the muted
+       output as MUTE_GAIN times the unmuted one.

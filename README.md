@@ -22,6 +22,11 @@ the two tanks carry the same loss and one DAC code serves both. The transconduct
 tails take their gate line through a 0.2 us low-pass from the DAC's line, so DAC code steps do
 not reach them.
 
+While MUTE is high, a pMOS switch (wt_mute) shorts each tank across its two sides. Tank 1 has a
+switch identical to the one on tank 2, so both tanks carry the same off-capacitance. The
+follower stays biased, so the unmute does not disturb the tail gate line. The switches also
+hold both tanks well damped while the code ramps.
+
 ![Drawn resonator core, 256 x 107 um](doc/wt_core.png)
 
 ```
@@ -29,7 +34,8 @@ not reach them.
                  |            centre tap to VDDA             centre tap to VDDA
   INP  --||--+--[wt_gm]-----T1P/T1N----Cc 70 fF----T2P/T2N-----[wt_buf]--||-- OUTP  mixer,
   INN  --||--+   tail          |                     |          mute    --||-- OUTN  100 ohm || 0.3 pF
-             cascode      [wt_core, drawn: wt_ngm, wt_var, wt_bank per tank, fixed MIM, Cc]
+             cascode       [wt_mute]             [wt_mute]  <- MUTE
+                 |        [wt_core, drawn: wt_ngm, wt_var, wt_bank per tank, fixed MIM, Cc]
                  |             CS1 |   VTUNE  BANK[2:0]  | CS2
                  +----NT------[wt_dac: IREF diode, 6-bit binary mirror, two equal outputs]
                                     ^ CODE[5:0], BIASEN
@@ -89,6 +95,25 @@ The corners are tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C, worst-case passives) a
 | code_spare (project) | at least 0 codes | 27.9 | 36.1 | 23.8 | extracted | |
 | tail_ramp, tail_step (project) | at most 1% | 0.54%, 0.04% | 0.50%, 0.76% | 0.51%, 0.05% | extracted | 0.24% at ss_cold |
 | model_gain_corners (project) | at least 6 dB | 8.71 dB | 8.15 dB | 7.74 dB | model | 1.7 dB at ff_hot |
+
+The tank mute shunts (wt_mute) came after those runs, and the whole sign-off has not been rerun
+on them. `signoff sim` of the trim bench at the three corners, the tune bench at ss_cold and
+ff_hot, the wake bench at tt and ss_cold, the pd bench at ff_hot and the model bench at tt gives
+the mute row below. The figures of those runs that moved are in the second table, and every other
+figure that they give holds to the digits shown above.
+
+| Row | Limit | tt | ss_cold | ff_hot | Source | Least margin |
+|---|---|---|---|---|---|---|
+| mute_atten (project) | at least 30 dB | 40.5 dB | 34.8 dB | 45.6 dB | extracted | 4.8 dB at ss_cold |
+
+| Row | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| gain (AC at 2.44 GHz) | 8.77 dB | 8.20 dB | 7.80 dB |
+| tune_low | | 2.186 GHz | 2.369 GHz |
+| tune_high | | 2.530 GHz | 2.725 GHz |
+| gnet_margin | 0.837 mS | 0.944 mS | 0.851 mS |
+| ipd | | | 0.89 uA |
+| model_gain_corners | 8.72 dB | | |
 
 The trim codes are 31, 23 and 35 at tt, ss_cold and ff_hot: the flat codes 34, 26 and 39, less
 3, 3 and 4 codes for the tanks' loss drop up to 2.50 GHz. The model's gain is within 0.05 to
@@ -167,7 +192,7 @@ faulted copy.
 
 | Path | Contents |
 |---|---|
-| xschem/ | leaf cells wt_gm, wt_ngm, wt_var, wt_bank, wt_dac, wt_buf |
+| xschem/ | leaf cells wt_gm, wt_ngm, wt_var, wt_bank, wt_dac, wt_buf, wt_mute |
 | layout/ | the Magic Tcl script that draws wt_core, and the EXTBlock step |
 | spice/ | wt_ind, wt_core, wt_rf, wiltune, and wt_seq_io (the sequencer under d_cosim with kit buffers) |
 | rtl/ | the sequencer wt_seq and its co-simulation wrapper |

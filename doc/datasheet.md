@@ -42,7 +42,7 @@ The sequencer (wt_seq) holds the only state in the macro. You reach it through i
 | state | 2 | OFF | OFF, BIAS, RAMP or ON |
 | bias counter | 4 | 0 | counts the 16 cycles of BIAS |
 | BIASEN | 1 | 0 | bias enable of the DAC, transconductor and follower tails |
-| MUTE | 1 | 1 | follower output mute |
+| MUTE | 1 | 1 | mute, shorts both tanks across |
 | READY | 1 | 0 | high in ON |
 
 ## Power-up and power-down
@@ -69,9 +69,9 @@ move by more than 1% while it does.
 To power down, drop EN and switch IREF off. EN resets the sequencer asynchronously, so BIASEN,
 CODE, MUTE and READY take their OFF values at once, without a clock. You can stop CLK after that.
 
-Note that the mute attenuates the output by only about 5 dB at 2.44 GHz. It is a shunt switch on
-the mixer side of the output capacitors and the follower stays biased while muted. It keeps the
-DC and low-frequency steps of the code ramp off the mixer, but it does not isolate the RF path.
+While MUTE is high, a pMOS switch shorts each tank across its two sides and the output falls by
+34.8 to 45.6 dB at 2.44 GHz. The follower stays biased, so its tails do not move when MUTE
+falls. The shunts also hold both tanks damped while CODE ramps.
 
 ## Trim procedure
 
@@ -142,7 +142,7 @@ passives) and ff_hot (1.32 V, 85 C, best-case passives).
 | Model gain at 2.44 GHz | | 8.71 dB | 8.15 dB | 7.74 dB | model |
 | Model against transistors, gain | at most 1 dB at tt | 0.057 dB | 0.046 dB | 0.069 dB | model and extracted |
 | Noise figure, 100 ohm differential source | at most 15 dB (stretch) | 8.6 dB | 7.5 dB | 10.4 dB | extracted, .noise |
-| Mute attenuation at 2.44 GHz | | 5.4 dB | 4.6 dB | 5.6 dB | extracted, AC |
+| Mute attenuation at 2.44 GHz (trim.mute_db, added after that run) | at least 30 dB | 40.5 dB | 34.8 dB | 45.6 dB | extracted, AC |
 | Sequencer: failed checks, unknown outputs | 0, 0 | 0, 0 | | | RTL in Icarus |
 | Sequencer through the stock flow: violations, setup and hold slack | 0, at least 0 | 0, 3.43 ns, 0.118 ns | | | routed netlist, slow and fast corners, 5% derate |
 
