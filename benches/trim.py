@@ -5,6 +5,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "python"))
 
+import math
 import time
 
 from wiltune.bench import Bench, wiring_resistance
@@ -39,6 +40,19 @@ def reference_current(search, result):
     return float(search.session.vector("i(viref)")[0].real)
 
 
+def channel_gains(search, result):
+    """Unmuted and muted gain at the channel, dB, at the trimmed setting."""
+    point = f"{result.target:.9g}"
+    gains = []
+    for mute in (0, 1):
+        search.controls.apply(search.session, bank=result.bank, vtune=result.vtune, code=result.code,
+                              probe=0, mute=mute)
+        search.session.run(f"ac lin 1 {point} {point}")
+        gains.append(20.0 * math.log10(abs(complex(search.session.vector(RESPONSE)[0]))))
+    search.controls.apply(search.session, mute=0)
+    return gains
+
+
 def main():
     bench = Bench("trim")
     start = time.process_time()
@@ -48,6 +62,7 @@ def main():
     try:
         verified = search.verify(result)
         iref = reference_current(search, result)
+        unmuted_db, muted_db = channel_gains(search, result)
     finally:
         session.close()
 
@@ -64,6 +79,8 @@ def main():
     bench.figure("bank", result.bank)
     bench.figure("vtune_v", result.vtune)
     bench.figure("iref_ua", 1e6 * iref)
+    bench.figure("muted_gain_db", muted_db)
+    bench.figure("mute_db", unmuted_db - muted_db)
 
     # Net conductances per side, read by the tank probes after the search
     bench.figure("gnet1_code0_ms", 1e3 * per_side(verified.code0.gnet1))

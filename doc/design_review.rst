@@ -258,12 +258,13 @@ Findings met with the model and the crossings:
        (20 um, about 22 ohm) sit behind the follower's output impedance of about 20 ohm,
        and the follower stays biased while muted.
      - low
-     - None yet. The mute has no row of its own, and it keeps the code ramp's steps and
-       DC moves off the mixer, which is what the wake-up needs. Gating the follower tails
-       with MUTE as well would give about 30 dB more, at the cost of a step at the unmute.
-       The datasheet says so.
-     - model bench (mute_db); tests/seq/tb_wt_seq_model.sv checks the muted output as
-       MUTE_GAIN times the unmuted one.
+     - A 10 um pMOS switch (wt_mute) across each tank shorts both tanks while MUTE is
+       high, which gives 34.8 to 45.6 dB at 2.44 GHz. The follower stays biased, so the
+       unmute leaves the tails alone. Gating the follower tails instead kicked them by
+       16.5% at the unmute (doc/failures.md).
+     - mute_atten row (trim.mute_db, at least 30 dB); tail_ramp and tail_step rows of the
+       wake bench; model bench (mute_db); tests/seq/tb_wt_seq_model.sv checks the muted
+       output as MUTE_GAIN times the unmuted one.
 
 Review of the built filter
 --------------------------
@@ -311,9 +312,10 @@ from the seat of the circuit, of each figure's measurement, and of the radio tha
    * - 26
      - The mute attenuates 4.6 to 5.6 dB at the channel.
      - medium
-     - See signoff/pending (mute_atten) and doc/failures.md for the attempts and where
-       they stand.
-     - project row mute_atten (trim.mute_db) at every corner.
+     - Fixed. Gating the follower tails kicked them by 16.5% at the unmute. A pMOS switch
+       across each tank (wt_mute) shorts both tanks while MUTE is high and leaves the
+       follower biased (finding 22, doc/failures.md).
+     - project row mute_atten (trim.mute_db, at least 30 dB) at every corner.
    * - 27
      - The transconductor tail is in triode at ss_cold (VDS 0.111 V against VDSAT
        0.165 V).

@@ -42,7 +42,7 @@ The sequencer (wt_seq) holds the only state in the macro. You reach it through i
 | state | 2 | OFF | OFF, BIAS, RAMP or ON |
 | bias counter | 4 | 0 | counts the 16 cycles of BIAS |
 | BIASEN | 1 | 0 | bias enable of the DAC, transconductor and follower tails |
-| MUTE | 1 | 1 | follower output mute |
+| MUTE | 1 | 1 | mute, shorts both tanks across |
 | READY | 1 | 0 | high in ON |
 
 ## Power-up and power-down
@@ -69,9 +69,9 @@ move by more than 1% while it does.
 To power down, drop EN and switch IREF off. EN resets the sequencer asynchronously, so BIASEN,
 CODE, MUTE and READY take their OFF values at once, without a clock. You can stop CLK after that.
 
-Note that the mute attenuates the output by only about 5 dB at 2.44 GHz. It is a shunt switch on
-the mixer side of the output capacitors and the follower stays biased while muted. It keeps the
-DC and low-frequency steps of the code ramp off the mixer, but it does not isolate the RF path.
+While MUTE is high, a pMOS switch shorts each tank across its two sides and the output falls by
+34.8 to 45.6 dB at 2.44 GHz. The follower stays biased, so its tails do not move when MUTE
+falls. The shunts also hold both tanks damped while CODE ramps.
 
 ## Trim procedure
 
@@ -146,6 +146,11 @@ filter moves toward the split, so trim at the coldest expected temperature if yo
 The results of the sign-off run, with the run that made them and their source (model, schematic
 or extracted layout), stand in one table in the README (Results). This guide does not repeat
 them.
+
+The ranges of the specification that the three corners do not cross (slow and cold with
+best-case passives, fast and hot at low supply with worst-case passives, and both process corners
+hot at high supply) are run outside CI by `make crossings`, and doc/crossings.md records them.
+doc/iip3.md compares the model's IIP3 with a two-tone transient of the extracted core at tt.
 
 ## The model
 
