@@ -18,6 +18,8 @@ QUIET = 0.01
 TAIL = 50e-9
 STEP_WINDOW = 400e-9
 BIAS_TAILS = ("gm_tail", "buf_tail_p", "buf_tail_n")
+GM_DEVICES = ("xm1", "xm2", "xm3", "xm4", "xm5")
+GM_HEADROOM = [f"@n.xwt.xrf.xgm.{name}.nsg13_lv_nmos[{item}]" for name in GM_DEVICES for item in ("vds", "vdss")]
 
 
 def last_outside(time, value, final, share):
@@ -30,12 +32,23 @@ def last_outside(time, value, final, share):
     return time[np.nonzero(outside)[0][-1] + 1]
 
 
+def gm_headroom(bench, time, columns, late):
+    """Least VDS - VDSAT over the transconductor's devices in the late window, V."""
+    margins = {}
+    for index, name in enumerate(GM_DEVICES):
+        vds, vdsat = columns[2 * index], columns[2 * index + 1]
+        margins[name] = float(np.min(vds[late] - vdsat[late]))
+    bench.progress("wt_gm VDS - VDSAT " + ", ".join(f"{name} {1e3 * value:.1f} mV" for name, value in margins.items()))
+    return min(margins.values())
+
+
 def wake(bench, result):
     t_step = ready_time(result.code) + 400e-9
     stop = t_step + STEP_WINDOW
     params = macro_params(result, t_step=t_step, trim_next=max(result.code - 1, 0) if result.code else 1)
     devices = tail_vectors()
     vectors = ["i(vdda)", "i(vddd)", "i(viref)", "v(ready)", "v(xwt.mute)", "v(outp)", "v(outn)"] + devices
+    vectors += GM_HEADROOM
     control = recorded(vectors, f"tran 20p {stop:.4g} 0 40p", "wake.txt")
     run = Transient(bench, "wake", params, control)
     run.run()
@@ -109,6 +122,7 @@ def wake(bench, result):
     power = bench.vdd * (-i_vdda[late].mean() - i_vddd[late].mean()) + bench.vdd * i_iref[late].mean()
     kicks = dict(ramp_pct=100 * ramp_worst, step_pct=100 * step_worst, out_step_mv=1e3 * out_after,
                  out_quiet_mv=1e3 * out_before)
+    kicks["gm_headroom_mv"] = 1e3 * gm_headroom(bench, time, columns[-len(GM_HEADROOM):], late)
     return done - T_EN, t_ready - T_EN, power, kicks
 
 
@@ -124,6 +138,7 @@ def main():
     bench.figure("tail_step_pct", kicks["step_pct"])
     bench.figure("out_step_mv", kicks["out_step_mv"])
     bench.figure("out_quiet_mv", kicks["out_quiet_mv"])
+    bench.figure("gm_headroom_mv", kicks["gm_headroom_mv"])
     bench.figure("code", result.code)
 
 
