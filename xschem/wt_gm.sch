@@ -8,15 +8,17 @@ T {1 pF input coupling, 16 MHz corner
 with 10 kohm} -40 85 0 0 0.25 0.25 {}
 T {10 kohm gate bias, far above the
 50 ohm source} 340 85 0 0 0.25 0.25 {}
-T {gm 10 mS at 1 mA, gm/Id near 10} 700 85 0 0 0.25 0.25 {}
+T {80 um for gm 12 mS at 1 mA and a
+VDSAT of 0.15 to 0.20 V} 700 85 0 0 0.25 0.25 {}
 T {matched to M1} 1080 85 0 0 0.25 0.25 {}
 T {10 kohm gate bias} 1480 85 0 0 0.25 0.25 {}
 T {1 pF input coupling} 1860 85 0 0 0.25 0.25 {}
 T {cascode at VDDA, keeps the input
-device's gds off tank 1} -60 385 0 0 0.25 0.25 {}
+device's gds off tank 1, 80 um for
+a VGS of 0.67 V at ss_cold} -60 385 0 0 0.25 0.25 {}
 T {matched to M4} 320 385 0 0 0.25 0.25 {}
-T {tail 2.5 mA, 125 x the 20 uA
-reference diode} 700 385 0 0 0.25 0.25 {}
+T {tail 1.8 mA, 90 x the 20 uA reference
+diode, sized to stay saturated at ss_cold} 700 385 0 0 0.25 0.25 {}
 T {estimated wire load to tank 1} -40 685 0 0 0.25 0.25 {}
 T {estimated wire load to tank 1} 340 685 0 0 0.25 0.25 {}
 T {estimated wire load} 720 685 0 0 0.25 0.25 {}
@@ -94,8 +96,8 @@ C {devices/lab_pin.sym} 780 60 0 1 {name=l7 sig_type=std_logic lab=S}
 C {devices/lab_pin.sym} 870 0 0 1 {name=l8 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 760 0 0 0 {name=M1
 l=0.13u
-w=40u
-ng=20
+w=80u
+ng=40
 m=1
 model=sg13_lv_nmos
 spiceprefix=X}
@@ -105,8 +107,8 @@ C {devices/lab_pin.sym} 1160 60 0 1 {name=l11 sig_type=std_logic lab=S}
 C {devices/lab_pin.sym} 1250 0 0 1 {name=l12 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1140 0 0 0 {name=M2
 l=0.13u
-w=40u
-ng=20
+w=80u
+ng=40
 m=1
 model=sg13_lv_nmos
 spiceprefix=X}
@@ -134,8 +136,8 @@ C {devices/lab_pin.sym} 20 360 0 1 {name=l19 sig_type=std_logic lab=DP}
 C {devices/lab_pin.sym} 110 300 0 1 {name=l20 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 300 0 0 {name=M4
 l=0.13u
-w=40u
-ng=20
+w=80u
+ng=40
 m=1
 model=sg13_lv_nmos
 spiceprefix=X}
@@ -145,8 +147,8 @@ C {devices/lab_pin.sym} 400 360 0 1 {name=l23 sig_type=std_logic lab=DN}
 C {devices/lab_pin.sym} 490 300 0 1 {name=l24 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 380 300 0 0 {name=M5
 l=0.13u
-w=40u
-ng=20
+w=80u
+ng=40
 m=1
 model=sg13_lv_nmos
 spiceprefix=X}
@@ -156,8 +158,8 @@ C {devices/lab_pin.sym} 780 360 0 1 {name=l27 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 870 300 0 1 {name=l28 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 760 300 0 0 {name=M3
 l=0.5u
-w=250u
-ng=50
+w=180u
+ng=36
 m=1
 model=sg13_lv_nmos
 spiceprefix=X}
