@@ -134,3 +134,27 @@ time step (4 ps with reltol 1e-5, and 2.5 ps) stopped with "timestep too small" 
 source during the wake-up, so numerical error of the transient is not ruled out. Not fixed: the
 IIP3 row is the model's, at -17.2 dBm at tt, and the transistor cross-check holds where the
 products stand above that floor.
+
+## Transconductor devices below their saturation voltage
+
+The wake bench reads VDS less VDSAT (the PSP model's vdss) of every wt_gm device just before the
+TRIM step, and project row gm_headroom asks for 50 mV on each. With the 2.5 mA transconductor
+(40 um input and cascode devices, 250 um tail) the block operating point put the tail 54 mV under
+its VDSAT at ss_cold, where it carried 2.27 mA, and the input devices 7 and 37 mV under theirs at
+tt and ff_hot. At 1.08 V the cascode's VGS leaves 0.335 V at ss_cold for the input device and
+the tail, whose VDSATs add up to 0.36 V. The tail's VDSAT (0.165 V at ss_cold, 0.22 V at ff_hot)
+is set by the current density of the DAC's reference diode, which it mirrors, so widening the tail
+alone does not lower it. Input and cascode devices of 160 and 200 um with a 1.4 mA tail gave every
+device more than 60 mV at every corner in the block operating point. The wide input devices then
+loaded tank 1 with 0.19 to 0.25 mS per side, 0.24 mS more than tank 2 at tt, and the trimmed gain
+at 2.44 GHz fell to 6.79 dB at tt and 6.37 dB at ff_hot.
+
+Fix, in part: the input pair and the cascode are 80 um wide and the tail 180 um (1.8 mA). Every
+device is now above its VDSAT at every corner, and the trimmed gain at 2.44 GHz rose to 9.25,
+9.07 and 8.54 dB at tt, ss_cold and ff_hot. The least margins are 40.3, 32.8 (the tail) and
+13.0 mV (the input devices) at tt, ss_cold and ff_hot (`signoff sim signoff/wiltune.toml wake
+--corner ff_hot`), so gm_headroom is listed in signoff/pending. A fixed VB drop under VDDA cannot
+serve both ends, because ss_cold needs VB higher for the tail and ff_hot needs it lower for the
+input devices. Meeting the row without
+loading tank 1 needs a gate line of lower current density for the tail and a VB that follows the
+input devices' VGS.
