@@ -26,10 +26,10 @@ VBIASEN BIASEN 0 {vdd}
 VMUTE MUTE 0 0
 VD VD 0 dc 0 ac 1
 
-XDAC IREF CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 BIASEN CS1 CS2 NT VB VDDA 0 wt_dac
+XDAC IREF CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 BIASEN CS1 CS2 NT NG VB VDDA 0 wt_dac
 
 * transconductor: gates driven around VB, drains held at the tank's DC level
-XGM INP INN GOP GON NT VB VDDA 0 wt_gm
+XGM INP INN GOP GON NG VB VDDA 0 wt_gm
 RINP INP 0 50
 RINN INN 0 50
 EGP XGM.GP VB VD 0 0.5

@@ -23,7 +23,8 @@ LEVELS = ["v(en)", "v(xwt.biasen)", "v(xwt.mute)", "v(ready)", "v(xwt.xrf.nt)", 
 SUPPLIES = ["i(vdda)", "i(vddd)", "i(viref)"]
 DEVICE = "@n.xwt.xrf.{}.nsg13_lv_{}[ids]"
 BLOCK_SUPPLY = {
-    "dac": [("xdac.xmp0", "pmos"), ("xdac.xmh", "pmos")],
+    "dac": [("xdac.xmp0", "pmos"), ("xdac.xmu", "pmos"), ("xdac.xmq", "pmos"), ("xdac.xmqt", "pmos"),
+            ("xdac.xmqv", "pmos")],
     "buf": [("xbuf.xm1", "nmos"), ("xbuf.xm2", "nmos")],
 }
 

@@ -1,7 +1,7 @@
 * wt_rf analog macro
 .subckt wt_rf INP INN OUTP OUTN VTUNE IREF BANK0 BANK1 BANK2
 + CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 BIASEN MUTE VDDA VSS
-XGM INP INN T1P T1N NT VB VDDA VSS wt_gm
+XGM INP INN T1P T1N NG VB VDDA VSS wt_gm
 XL1 T1P T1N VDDA wt_ind
 XL2 T2P T2N VDDA wt_ind
 XCORE K1P K1N K2P K2N CS1 CS2 VTUNE BANK0 BANK1 BANK2 VDDA VSS wt_core
@@ -10,6 +10,6 @@ RW1P T1P K1P {rw_t1p}
 RW1N T1N K1N {rw_t1n}
 RW2P T2P K2P {rw_t2p}
 RW2N T2N K2N {rw_t2n}
-XDAC IREF CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 BIASEN CS1 CS2 NT VB VDDA VSS wt_dac
+XDAC IREF CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 BIASEN CS1 CS2 NT NG VB VDDA VSS wt_dac
 XBUF T2P T2N OUTP OUTN NT BIASEN MUTE VDDA VSS wt_buf
 .ends wt_rf

@@ -12,13 +12,16 @@ T {gate-line pass switch, open in
 power-down} 1080 85 0 0 0.25 0.25 {}
 T {holds the gate line at VSS in
 power-down} 1460 85 0 0 0.25 0.25 {}
-T {tail line low-pass, 60 kohm with the
-tails' 3 pF, so code steps stay off it} -40 385 0 0 0.25 0.25 {}
-T {VB header, open in power-down} 320 385 0 0 0.25 0.25 {}
-T {VB 0.25 V under VDDA, so the
-cascode keeps 0.2 V on the input pair} 720 385 0 0 0.25 0.25 {}
-T {20 uA for the transconductor gate
-bias} 1080 385 0 0 0.25 0.25 {}
+T {tail line low-pass, 76 kohm with the
+buffer tails' 1.9 pF (0.14 us), so code
+steps stay off every tail} -40 385 0 0 0.25 0.25 {}
+T {holds PB at VDDA in power-down,
+so every PMOS mirror is off} 320 385 0 0 0.25 0.25 {}
+T {PMOS diode for the transconductor's
+bias lines, 2 um fingers at 2.5 uA/um
+for a low VDSAT under VB at ss_cold} 700 385 0 0 0.25 0.25 {}
+T {20 uA from the filtered tail line,
+so VB and NG follow NT} 1080 385 0 0 0.25 0.25 {}
 T {holds VB at VSS in power-down, so
 the transconductor is off} 1460 385 0 0 0.25 0.25 {}
 T {fixed-part switch, open in
@@ -56,6 +59,22 @@ T {480 uA} 2220 1585 0 0 0.25 0.25 {}
 T {estimated wire load to the pair} -40 1885 0 0 0.25 0.25 {}
 T {estimated wire load to the pair} 340 1885 0 0 0.25 0.25 {}
 T {estimated gate-line wire load} 720 1885 0 0 0.25 0.25 {}
+T {estimated gate-line wire load} 1100 1885 0 0 0.25 0.25 {}
+T {20 uA into MT} -60 2185 0 0 0.25 0.25 {}
+T {transconductor tail reference, 20 uA
+in one 4 um finger: half the density of
+MR, so the tail's VDSAT is 35 mV lower} 320 2185 0 0 0.25 0.25 {}
+T {holds NG at VSS in power-down, so
+the wide tail does not leak when hot} 700 2185 0 0 0.25 0.25 {}
+T {25 uA into the VB replica} 1080 2185 0 0 0.25 0.25 {}
+T {one finger of the input device M1
+near its current density, so VB follows
+the input VGS over process and heat} 1460 2185 0 0 0.25 0.25 {}
+T {5.7 kohm, the part of the tail
+allowance that holds with heat} 1860 2185 0 0 0.25 0.25 {}
+T {triode part of the tail allowance,
+gate at VB: rises with heat and slow
+NMOS as the tail's VDSAT does} 2220 2185 0 0 0.25 0.25 {}
 T {wt_dac bias and Q-tuning current DAC} -460 -200 0 0 0.6 0.6 {}
 T {Pins in subcircuit order} -460 -110 0 0 0.3 0.3 {}
 N -20 0 -60 0 {lab=BIASEN}
@@ -80,14 +99,16 @@ N 1540 30 1540 60 {lab=VSS}
 N 1540 0 1630 0 {lab=VSS}
 N 0 270 0 240 {lab=NB}
 N 0 330 0 360 {lab=NT}
-N 360 300 320 300 {lab=BIASENB}
+N 360 300 320 300 {lab=BIASEN}
 N 400 270 400 240 {lab=VDDA}
-N 400 330 400 360 {lab=VH}
+N 400 330 400 360 {lab=PB}
 N 400 300 490 300 {lab=VDDA}
-N 760 270 760 240 {lab=VH}
-N 760 330 760 360 {lab=VB}
+N 740 300 700 300 {lab=PB}
+N 780 270 780 240 {lab=VDDA}
+N 780 330 780 360 {lab=PB}
+N 780 300 870 300 {lab=VDDA}
 N 1120 300 1080 300 {lab=NT}
-N 1160 270 1160 240 {lab=VB}
+N 1160 270 1160 240 {lab=PB}
 N 1160 330 1160 360 {lab=VSS}
 N 1160 300 1250 300 {lab=VSS}
 N 1500 300 1460 300 {lab=BIASENB}
@@ -212,6 +233,34 @@ N 380 1770 380 1740 {lab=CS2}
 N 380 1830 380 1860 {lab=VSS}
 N 760 1770 760 1740 {lab=NT}
 N 760 1830 760 1860 {lab=VSS}
+N 1140 1770 1140 1740 {lab=NG}
+N 1140 1830 1140 1860 {lab=VSS}
+N -20 2100 -60 2100 {lab=PB}
+N 20 2070 20 2040 {lab=VDDA}
+N 20 2130 20 2160 {lab=NG}
+N 20 2100 110 2100 {lab=VDDA}
+N 360 2100 320 2100 {lab=NG}
+N 400 2070 400 2040 {lab=NG}
+N 400 2130 400 2160 {lab=VSS}
+N 400 2100 490 2100 {lab=VSS}
+N 740 2100 700 2100 {lab=BIASENB}
+N 780 2070 780 2040 {lab=NG}
+N 780 2130 780 2160 {lab=VSS}
+N 780 2100 870 2100 {lab=VSS}
+N 1120 2100 1080 2100 {lab=PB}
+N 1160 2070 1160 2040 {lab=VDDA}
+N 1160 2130 1160 2160 {lab=VB}
+N 1160 2100 1250 2100 {lab=VDDA}
+N 1500 2100 1460 2100 {lab=VB}
+N 1540 2070 1540 2040 {lab=VB}
+N 1540 2130 1540 2160 {lab=X}
+N 1540 2100 1630 2100 {lab=VSS}
+N 1900 2070 1900 2040 {lab=X}
+N 1900 2130 1900 2160 {lab=Y}
+N 2260 2100 2220 2100 {lab=VB}
+N 2300 2070 2300 2040 {lab=Y}
+N 2300 2130 2300 2160 {lab=VSS}
+N 2300 2100 2390 2100 {lab=VSS}
 C {devices/iopin.sym} -420 -60 0 0 {name=p1 lab=IREF sim_pinnumber=1}
 C {devices/ipin.sym} -420 -20 0 0 {name=p2 lab=CODE0 sim_pinnumber=2}
 C {devices/ipin.sym} -420 20 0 0 {name=p3 lab=CODE1 sim_pinnumber=3}
@@ -223,9 +272,10 @@ C {devices/ipin.sym} -420 220 0 0 {name=p8 lab=BIASEN sim_pinnumber=8}
 C {devices/opin.sym} -420 260 0 0 {name=p9 lab=CS1 sim_pinnumber=9}
 C {devices/opin.sym} -420 300 0 0 {name=p10 lab=CS2 sim_pinnumber=10}
 C {devices/opin.sym} -420 340 0 0 {name=p11 lab=NT sim_pinnumber=11}
-C {devices/opin.sym} -420 380 0 0 {name=p12 lab=VB sim_pinnumber=12}
-C {devices/iopin.sym} -420 420 0 0 {name=p13 lab=VDDA sim_pinnumber=13}
-C {devices/iopin.sym} -420 460 0 0 {name=p14 lab=VSS sim_pinnumber=14}
+C {devices/opin.sym} -420 380 0 0 {name=p12 lab=NG sim_pinnumber=12}
+C {devices/opin.sym} -420 420 0 0 {name=p13 lab=VB sim_pinnumber=13}
+C {devices/iopin.sym} -420 460 0 0 {name=p14 lab=VDDA sim_pinnumber=14}
+C {devices/iopin.sym} -420 500 0 0 {name=p15 lab=VSS sim_pinnumber=15}
 C {devices/lab_pin.sym} -60 0 0 0 {name=l1 sig_type=std_logic lab=BIASEN}
 C {devices/lab_pin.sym} 20 -60 0 1 {name=l2 sig_type=std_logic lab=BIASENB}
 C {devices/lab_pin.sym} 20 60 0 1 {name=l3 sig_type=std_logic lab=VSS}
@@ -285,35 +335,36 @@ C {devices/lab_pin.sym} 0 240 0 1 {name=l21 sig_type=std_logic lab=NB}
 C {devices/lab_pin.sym} 0 360 0 1 {name=l22 sig_type=std_logic lab=NT}
 C {sg13g2_pr/rppd.sym} 0 300 0 0 {name=RT
 w=0.5u
-l=104u
+l=148u
 model=rppd
 body=VSS
 spiceprefix=X
 b=0
 m=1}
-C {devices/lab_pin.sym} 320 300 0 0 {name=l23 sig_type=std_logic lab=BIASENB}
+C {devices/lab_pin.sym} 320 300 0 0 {name=l23 sig_type=std_logic lab=BIASEN}
 C {devices/lab_pin.sym} 400 240 0 1 {name=l24 sig_type=std_logic lab=VDDA}
-C {devices/lab_pin.sym} 400 360 0 1 {name=l25 sig_type=std_logic lab=VH}
+C {devices/lab_pin.sym} 400 360 0 1 {name=l25 sig_type=std_logic lab=PB}
 C {devices/lab_pin.sym} 490 300 0 1 {name=l26 sig_type=std_logic lab=VDDA}
-C {sg13g2_pr/sg13_lv_pmos.sym} 380 300 0 0 {name=MH
+C {sg13g2_pr/sg13_lv_pmos.sym} 380 300 0 0 {name=MU
 l=0.13u
-w=4u
-ng=2
+w=1u
+ng=1
 m=1
 model=sg13_lv_pmos
 spiceprefix=X}
-C {devices/lab_pin.sym} 760 240 0 1 {name=l27 sig_type=std_logic lab=VH}
-C {devices/lab_pin.sym} 760 360 0 1 {name=l28 sig_type=std_logic lab=VB}
-C {sg13g2_pr/rppd.sym} 760 300 0 0 {name=RB
-w=0.5u
-l=16u
-model=rppd
-body=VSS
-spiceprefix=X
-b=0
-m=1}
+C {devices/lab_pin.sym} 700 300 0 0 {name=l27 sig_type=std_logic lab=PB}
+C {devices/lab_pin.sym} 780 240 0 1 {name=l28 sig_type=std_logic lab=VDDA}
+C {devices/lab_pin.sym} 780 360 0 1 {name=l155 sig_type=std_logic lab=PB}
+C {devices/lab_pin.sym} 870 300 0 1 {name=l156 sig_type=std_logic lab=VDDA}
+C {sg13g2_pr/sg13_lv_pmos.sym} 760 300 0 0 {name=MQ
+l=1u
+w=8u
+ng=4
+m=1
+model=sg13_lv_pmos
+spiceprefix=X}
 C {devices/lab_pin.sym} 1080 300 0 0 {name=l29 sig_type=std_logic lab=NT}
-C {devices/lab_pin.sym} 1160 240 0 1 {name=l30 sig_type=std_logic lab=VB}
+C {devices/lab_pin.sym} 1160 240 0 1 {name=l30 sig_type=std_logic lab=PB}
 C {devices/lab_pin.sym} 1160 360 0 1 {name=l31 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1250 300 0 1 {name=l32 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1140 300 0 0 {name=MB
@@ -655,5 +706,86 @@ value=10f}
 C {devices/lab_pin.sym} 760 1740 0 1 {name=l153 sig_type=std_logic lab=NT}
 C {devices/lab_pin.sym} 760 1860 0 1 {name=l154 sig_type=std_logic lab=VSS}
 C {devices/capa.sym} 760 1800 0 0 {name=Cwire3
+m=1
+value=20f}
+C {devices/lab_pin.sym} -60 2100 0 0 {name=l157 sig_type=std_logic lab=PB}
+C {devices/lab_pin.sym} 20 2040 0 1 {name=l158 sig_type=std_logic lab=VDDA}
+C {devices/lab_pin.sym} 20 2160 0 1 {name=l159 sig_type=std_logic lab=NG}
+C {devices/lab_pin.sym} 110 2100 0 1 {name=l160 sig_type=std_logic lab=VDDA}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 2100 0 0 {name=MQT
+l=1u
+w=8u
+ng=4
+m=1
+model=sg13_lv_pmos
+spiceprefix=X}
+C {devices/lab_pin.sym} 320 2100 0 0 {name=l161 sig_type=std_logic lab=NG}
+C {devices/lab_pin.sym} 400 2040 0 1 {name=l162 sig_type=std_logic lab=NG}
+C {devices/lab_pin.sym} 400 2160 0 1 {name=l163 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 490 2100 0 1 {name=l164 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 380 2100 0 0 {name=MT
+l=0.5u
+w=4u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X}
+C {devices/lab_pin.sym} 700 2100 0 0 {name=l165 sig_type=std_logic lab=BIASENB}
+C {devices/lab_pin.sym} 780 2040 0 1 {name=l166 sig_type=std_logic lab=NG}
+C {devices/lab_pin.sym} 780 2160 0 1 {name=l167 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 870 2100 0 1 {name=l168 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 760 2100 0 0 {name=MDT
+l=0.13u
+w=1u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X}
+C {devices/lab_pin.sym} 1080 2100 0 0 {name=l169 sig_type=std_logic lab=PB}
+C {devices/lab_pin.sym} 1160 2040 0 1 {name=l170 sig_type=std_logic lab=VDDA}
+C {devices/lab_pin.sym} 1160 2160 0 1 {name=l171 sig_type=std_logic lab=VB}
+C {devices/lab_pin.sym} 1250 2100 0 1 {name=l172 sig_type=std_logic lab=VDDA}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1140 2100 0 0 {name=MQV
+l=1u
+w=10u
+ng=5
+m=1
+model=sg13_lv_pmos
+spiceprefix=X}
+C {devices/lab_pin.sym} 1460 2100 0 0 {name=l173 sig_type=std_logic lab=VB}
+C {devices/lab_pin.sym} 1540 2040 0 1 {name=l174 sig_type=std_logic lab=VB}
+C {devices/lab_pin.sym} 1540 2160 0 1 {name=l175 sig_type=std_logic lab=X}
+C {devices/lab_pin.sym} 1630 2100 0 1 {name=l176 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1520 2100 0 0 {name=MVR
+l=0.13u
+w=2u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X}
+C {devices/lab_pin.sym} 1900 2040 0 1 {name=l177 sig_type=std_logic lab=X}
+C {devices/lab_pin.sym} 1900 2160 0 1 {name=l178 sig_type=std_logic lab=Y}
+C {sg13g2_pr/rppd.sym} 1900 2100 0 0 {name=RX
+w=0.5u
+l=11u
+model=rppd
+body=VSS
+spiceprefix=X
+b=0
+m=1}
+C {devices/lab_pin.sym} 2220 2100 0 0 {name=l179 sig_type=std_logic lab=VB}
+C {devices/lab_pin.sym} 2300 2040 0 1 {name=l180 sig_type=std_logic lab=Y}
+C {devices/lab_pin.sym} 2300 2160 0 1 {name=l181 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 2390 2100 0 1 {name=l182 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2280 2100 0 0 {name=MX
+l=1u
+w=1u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X}
+C {devices/lab_pin.sym} 1140 1740 0 1 {name=l200 sig_type=std_logic lab=NG}
+C {devices/lab_pin.sym} 1140 1860 0 1 {name=l201 sig_type=std_logic lab=VSS}
+C {devices/capa.sym} 1140 1800 0 0 {name=Cwire4
 m=1
 value=20f}

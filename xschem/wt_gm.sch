@@ -17,8 +17,9 @@ T {cascode at VDDA, keeps the input
 device's gds off tank 1, 80 um for
 a VGS of 0.67 V at ss_cold} -60 385 0 0 0.25 0.25 {}
 T {matched to M4} 320 385 0 0 0.25 0.25 {}
-T {tail 1.8 mA, 90 x the 20 uA reference
-diode, sized to stay saturated at ss_cold} 700 385 0 0 0.25 0.25 {}
+T {tail 1.8 to 2.8 mA, 120 copies of the
+4 um reference MT in wt_dac, whose half
+density keeps the VDSAT 0.13 V at ss_cold} 700 385 0 0 0.25 0.25 {}
 T {estimated wire load to tank 1} -40 685 0 0 0.25 0.25 {}
 T {estimated wire load to tank 1} 340 685 0 0 0.25 0.25 {}
 T {estimated wire load} 720 685 0 0 0.25 0.25 {}
@@ -158,8 +159,8 @@ C {devices/lab_pin.sym} 780 360 0 1 {name=l27 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 870 300 0 1 {name=l28 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 760 300 0 0 {name=M3
 l=0.5u
-w=180u
-ng=36
+w=480u
+ng=120
 m=1
 model=sg13_lv_nmos
 spiceprefix=X}
