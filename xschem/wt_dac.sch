@@ -12,14 +12,18 @@ T {gate-line pass switch, open in
 power-down} 1080 85 0 0 0.25 0.25 {}
 T {holds the gate line at VSS in
 power-down} 1460 85 0 0 0.25 0.25 {}
-T {tail line low-pass, 76 kohm with the
-buffer tails' 1.9 pF (0.14 us), so code
-steps stay off every tail} -40 385 0 0 0.25 0.25 {}
+T {tail line low-pass, 54 kohm with the
+tails' 2.6 pF, so code steps stay off
+every tail} -40 385 0 0 0.25 0.25 {}
+T {0.75 pF in place of the transconductor
+tail's gate, which now sits on NG: holds
+the line as stiff against kicks from
+the buffer tails' drains as before} 1840 385 0 0 0.25 0.25 {}
 T {holds PB at VDDA in power-down,
 so every PMOS mirror is off} 320 385 0 0 0.25 0.25 {}
-T {PMOS diode for the transconductor's
-bias lines, 2 um fingers at 2.5 uA/um
-for a low VDSAT under VB at ss_cold} 700 385 0 0 0.25 0.25 {}
+T {PMOS diode for NG and VB, 1 um long
+so its copies match with little VSD
+(0.21 V under VB at ss_cold)} 700 385 0 0 0.25 0.25 {}
 T {20 uA from the filtered tail line,
 so VB and NG follow NT} 1080 385 0 0 0.25 0.25 {}
 T {holds VB at VSS in power-down, so
@@ -70,11 +74,11 @@ T {25 uA into the VB replica} 1080 2185 0 0 0.25 0.25 {}
 T {one finger of the input device M1
 near its current density, so VB follows
 the input VGS over process and heat} 1460 2185 0 0 0.25 0.25 {}
-T {5.7 kohm, the part of the tail
-allowance that holds with heat} 1860 2185 0 0 0.25 0.25 {}
-T {triode part of the tail allowance,
-gate at VB: rises with heat and slow
-NMOS as the tail's VDSAT does} 2220 2185 0 0 0.25 0.25 {}
+T {5.8 kohm, the part of the tail's VDS
+that stays flat with heat} 1860 2185 0 0 0.25 0.25 {}
+T {triode part of the tail's VDS, gate
+at VB: rises with heat and slow NMOS
+as the tail's VDSAT does} 2220 2185 0 0 0.25 0.25 {}
 T {wt_dac bias and Q-tuning current DAC} -460 -200 0 0 0.6 0.6 {}
 T {Pins in subcircuit order} -460 -110 0 0 0.3 0.3 {}
 N -20 0 -60 0 {lab=BIASEN}
@@ -261,6 +265,8 @@ N 2260 2100 2220 2100 {lab=VB}
 N 2300 2070 2300 2040 {lab=Y}
 N 2300 2130 2300 2160 {lab=VSS}
 N 2300 2100 2390 2100 {lab=VSS}
+N 1900 270 1900 240 {lab=NT}
+N 1900 330 1900 360 {lab=VSS}
 C {devices/iopin.sym} -420 -60 0 0 {name=p1 lab=IREF sim_pinnumber=1}
 C {devices/ipin.sym} -420 -20 0 0 {name=p2 lab=CODE0 sim_pinnumber=2}
 C {devices/ipin.sym} -420 20 0 0 {name=p3 lab=CODE1 sim_pinnumber=3}
@@ -335,7 +341,7 @@ C {devices/lab_pin.sym} 0 240 0 1 {name=l21 sig_type=std_logic lab=NB}
 C {devices/lab_pin.sym} 0 360 0 1 {name=l22 sig_type=std_logic lab=NT}
 C {sg13g2_pr/rppd.sym} 0 300 0 0 {name=RT
 w=0.5u
-l=148u
+l=104u
 model=rppd
 body=VSS
 spiceprefix=X
@@ -789,3 +795,11 @@ C {devices/lab_pin.sym} 1140 1860 0 1 {name=l201 sig_type=std_logic lab=VSS}
 C {devices/capa.sym} 1140 1800 0 0 {name=Cwire4
 m=1
 value=20f}
+C {devices/lab_pin.sym} 1900 240 0 1 {name=l202 sig_type=std_logic lab=NT}
+C {devices/lab_pin.sym} 1900 360 0 1 {name=l203 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/cap_cmim.sym} 1900 300 0 0 {name=CT
+model=cap_cmim
+w=22.5u
+l=22.5u
+m=1
+spiceprefix=X}

@@ -19,7 +19,7 @@ a VGS of 0.67 V at ss_cold} -60 385 0 0 0.25 0.25 {}
 T {matched to M4} 320 385 0 0 0.25 0.25 {}
 T {tail 1.8 to 2.8 mA, 120 copies of the
 4 um reference MT in wt_dac, whose half
-density keeps the VDSAT 0.13 V at ss_cold} 700 385 0 0 0.25 0.25 {}
+density keeps its VDSAT at 0.12 V at ss_cold} 700 385 0 0 0.25 0.25 {}
 T {estimated wire load to tank 1} -40 685 0 0 0.25 0.25 {}
 T {estimated wire load to tank 1} 340 685 0 0 0.25 0.25 {}
 T {estimated wire load} 720 685 0 0 0.25 0.25 {}

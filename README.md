@@ -18,9 +18,12 @@ as extracted in every bench, with its tank wiring resistance added at its ports.
 
 The transconductor is cascoded so that its output conductance does not load tank 1, and one
 rppd across the follower inputs cancels the follower's negative input conductance on tank 2, so
-the two tanks carry the same loss and one DAC code serves both. The transconductor and buffer
-tails take their gate line through a 0.2 us low-pass from the DAC's line, so DAC code steps do
-not reach them.
+the two tanks carry the same loss and one DAC code serves both. The buffer tails take their gate
+line NT through a 0.2 us low-pass from the DAC's line, so DAC code steps do not reach them. The
+transconductor tail mirrors a reference diode of its own, fed from NT at half the DAC's current
+density, which keeps its saturation voltage low at 1.08 V. The transconductor's gate bias VB is
+one input-device finger stacked on an rppd and a triode NMOS, so it follows the input devices'
+VGS and the tail's saturation voltage over process and temperature.
 
 ![Drawn resonator core, 256 x 107 um](doc/wt_core.png)
 
@@ -31,7 +34,7 @@ not reach them.
   INN  --||--+   tail          |                     |          mute    --||-- OUTN  100 ohm || 0.3 pF
              cascode      [wt_core, drawn: wt_ngm, wt_var, wt_bank per tank, fixed MIM, Cc]
                  |             CS1 |   VTUNE  BANK[2:0]  | CS2
-                 +----NT------[wt_dac: IREF diode, 6-bit binary mirror, two equal outputs]
+                 +--NG, VB----[wt_dac: IREF diode, 6-bit binary mirror, two equal outputs]
                                     ^ CODE[5:0], BIASEN
   EN, CLK 40 MHz, TRIM[5:0] ---> [wt_seq] ---> MUTE, READY
 ```

@@ -158,3 +158,25 @@ serve both ends, because ss_cold needs VB higher for the tail and ff_hot needs i
 input devices. Meeting the row without
 loading tank 1 needs a gate line of lower current density for the tail and a VB that follows the
 input devices' VGS.
+
+Fix: the tail mirrors a reference of its own, and VB is built from replicas. In wt_dac, MB copies
+20 uA from the filtered line NT into a PMOS diode, whose copies feed MT and the VB branch. MT is
+a 4 um diode at half the current density of MR, and the tail M3 is 120 copies of it (480 um), so
+the tail's VDSAT falls by about 35 mV (0.124 V at ss_cold) and it carries 1.80, 2.32 and 2.76 mA
+at ss_cold, tt and ff_hot. The VB branch carries 25 uA through one 2 um finger of the input device,
+an 11 um rppd and a 1 by 1 um NMOS in triode with its gate at VB. The finger follows the input
+devices' VGS, and the two lower parts give the tail 0.19 V at ss_cold and 0.31 V at ff_hot,
+because the triode part rises with heat and slow NMOS as the tail's VDSAT does while the rppd does
+not. A triode part alone rose too fast with heat and left the input devices 20 mV at fast
+transistors, 85 C and 1.08 V (block operating point). The transconductor tail's gate left NT, so a
+0.75 pF MIM on NT keeps the low-pass and the line's stiffness as before. Without it, and with RT
+lengthened to hold the time constant instead, kicks from the buffer tails' drains moved the buffer
+tails by 0.91% in the ramp at tt.
+
+The least margins are now 91.2, 64.0 and 118.2 mV at tt, ss_cold and ff_hot (`signoff sim
+signoff/wiltune.toml wake --corner tt`, and the same at the other corners), and the block
+operating point gives 55, 111 and 53 mV at the crossings ff_hot_low_wcs, ss_hot_high and
+ss_cold_bcs. The trimmed gain at 2.44 GHz rose to 10.49, 9.13 and 10.77 dB (`signoff sim
+signoff/wiltune.toml trim`), and the block operating point loads tank 1 with 0.095, 0.064 and
+0.122 mS per side against 0.108, 0.064 and 0.154 mS before. The bias branches add 26 uA, and pon
+at tt rose from 9.96 to 10.39 mW with the larger tail current.
