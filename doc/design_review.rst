@@ -248,9 +248,10 @@ Findings met with the model and the crossings:
        2.44 GHz is 5.92 dB, under the 6 dB row (`make crossings`), and main_gain at ss_cold
        has 0.24 dB of margin.
      - high
-     - The transconductor tail goes from 2.0 to 2.5 mA (M3 250 um), +0.6 mW. The trim at
-       that crossing then gives 6.82 dB, and 8.77, 8.19 and 7.81 dB at tt, ss_cold and
-       ff_hot. The tail keeps 0.11 V across it at ss_cold.
+     - The transconductor tail went from 2.0 to 2.5 mA, which put it in triode at ss_cold.
+       It now has its own reference diode and VB branch (finding 27), and the trim at the
+       flat code of each channel (finding 23) raises the gain further. The crossing's gain
+       stands in signoff/pending (gain_crossing).
      - trim bench at the crossing (`make crossings`); gain and main_gain rows in
        `signoff run`.
    * - 22
@@ -320,8 +321,10 @@ from the seat of the circuit, of each figure's measurement, and of the radio tha
      - The transconductor tail is in triode at ss_cold (VDS 0.111 V against VDSAT
        0.165 V).
      - medium
-     - See signoff/pending (gm_headroom) and doc/failures.md for the attempts and where
-       they stand.
+     - Fixed. The input pair and cascode are 80 um wide. The tail (480 um) mirrors its own
+       reference diode at half the density of the DAC's, through a gate line NG of its own,
+       and VB comes from a branch that tracks the input devices' VGS plus the tail's VDSAT
+       (wt_dac). Re-sizing wt_gm alone left 13 mV at ff_hot (doc/failures.md).
      - project row gm_headroom (wake.gm_headroom_mv, from the wake transient) at every
        corner.
    * - 28
@@ -334,8 +337,10 @@ from the seat of the circuit, of each figure's measurement, and of the radio tha
      - The fast, hot, 1.08 V crossing with worst-case passives gives the least AC gain
        anywhere, with no row.
      - medium
-     - See signoff/pending (gm_headroom) for the crossing's gain and where it stands.
-     - `make crossings`.
+     - Listed in signoff/pending (gain_crossing) with its figure. The locked corners are
+       the three of the specification, and a corner added in the project would run every row
+       there, so the crossing is run by hand with the trim bench at its own header.
+     - `WILTUNE_CORNER=ff_hot_low_wcs python3 benches/trim.py`; `make crossings`.
    * - 30
      - The measurements behind binding figures had no tests: the wake's settle time,
        main's tone amplitude, the noise figure and pd's window average.

@@ -212,3 +212,49 @@ The figures come from `signoff sim signoff/wiltune.toml trim --corner tt --sampl
 same for the tune and wake benches at the corners shown. The tail figures are those from before
 the mute was added, to the digits shown, gnet_margin reads 0.837, 0.944 and 0.851 mS, and the pd
 bench reads 0.89 uA at ff_hot.
+
+## Transconductor devices below their saturation voltage
+
+The wake bench reads VDS less VDSAT (the PSP model's vdss) of every wt_gm device just before the
+TRIM step, and project row gm_headroom asks for 50 mV on each. With the 2.5 mA transconductor
+(40 um input and cascode devices, 250 um tail) the block operating point put the tail 54 mV under
+its VDSAT at ss_cold, where it carried 2.27 mA, and the input devices 7 and 37 mV under theirs at
+tt and ff_hot. At 1.08 V the cascode's VGS leaves 0.335 V at ss_cold for the input device and
+the tail, whose VDSATs add up to 0.36 V. The tail's VDSAT (0.165 V at ss_cold, 0.22 V at ff_hot)
+is set by the current density of the DAC's reference diode, which it mirrors, so widening the tail
+alone does not lower it. Input and cascode devices of 160 and 200 um with a 1.4 mA tail gave every
+device more than 60 mV at every corner in the block operating point. The wide input devices then
+loaded tank 1 with 0.19 to 0.25 mS per side, 0.24 mS more than tank 2 at tt, and the trimmed gain
+at 2.44 GHz fell to 6.79 dB at tt and 6.37 dB at ff_hot.
+
+Fix, in part: the input pair and the cascode are 80 um wide and the tail 180 um (1.8 mA). Every
+device is now above its VDSAT at every corner, and the trimmed gain at 2.44 GHz rose to 9.25,
+9.07 and 8.54 dB at tt, ss_cold and ff_hot. The least margins are 40.3, 32.8 (the tail) and
+13.0 mV (the input devices) at tt, ss_cold and ff_hot (`signoff sim signoff/wiltune.toml wake
+--corner ff_hot`), so gm_headroom is listed in signoff/pending. A fixed VB drop under VDDA cannot
+serve both ends, because ss_cold needs VB higher for the tail and ff_hot needs it lower for the
+input devices. Meeting the row without
+loading tank 1 needs a gate line of lower current density for the tail and a VB that follows the
+input devices' VGS.
+
+Fix: the tail mirrors a reference of its own, and VB is built from replicas. In wt_dac, MB copies
+20 uA from the filtered line NT into a PMOS diode, whose copies feed MT and the VB branch. MT is
+a 4 um diode at half the current density of MR, and the tail M3 is 120 copies of it (480 um), so
+the tail's VDSAT falls by about 35 mV (0.124 V at ss_cold) and it carries 1.80, 2.32 and 2.76 mA
+at ss_cold, tt and ff_hot. The VB branch carries 25 uA through one 2 um finger of the input device,
+an 11 um rppd and a 1 by 1 um NMOS in triode with its gate at VB. The finger follows the input
+devices' VGS, and the two lower parts give the tail 0.19 V at ss_cold and 0.31 V at ff_hot,
+because the triode part rises with heat and slow NMOS as the tail's VDSAT does while the rppd does
+not. A triode part alone rose too fast with heat and left the input devices 20 mV at fast
+transistors, 85 C and 1.08 V (block operating point). The transconductor tail's gate left NT, so a
+0.75 pF MIM on NT keeps the low-pass and the line's stiffness as before. Without it, and with RT
+lengthened to hold the time constant instead, kicks from the buffer tails' drains moved the buffer
+tails by 0.91% in the ramp at tt.
+
+The least margins are now 91.2, 64.0 and 118.2 mV at tt, ss_cold and ff_hot (`signoff sim
+signoff/wiltune.toml wake --corner tt`, and the same at the other corners), and the block
+operating point gives 55, 111 and 53 mV at the crossings ff_hot_low_wcs, ss_hot_high and
+ss_cold_bcs. The trimmed gain at 2.44 GHz rose to 10.49, 9.13 and 10.77 dB (`signoff sim
+signoff/wiltune.toml trim`), and the block operating point loads tank 1 with 0.095, 0.064 and
+0.122 mS per side against 0.108, 0.064 and 0.154 mS before. The bias branches add 26 uA, and pon
+at tt rose from 9.96 to 10.39 mW with the larger tail current.
