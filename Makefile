@@ -90,6 +90,7 @@ datasheet-runs: build
 	$(PYTHON) scripts/datasheet_runs.py
 
 plots:
+	$(PYTHON) -m pip install -q --disable-pip-version-check --root-user-action=ignore "matplotlib>=3.7"
 	$(PYTHON) scripts/plot_datasheet.py
 
 # Product-code tests, sequencer test and the sign-off

@@ -260,7 +260,7 @@ Findings met with the model and the crossings:
        and the follower stays biased while muted.
      - low
      - A 10 um pMOS switch (wt_mute) across each tank shorts both tanks while MUTE is
-       high, which gives 34.8 to 45.6 dB at 2.44 GHz. The follower stays biased, so the
+       high, which gives 35.9 to 47.0 dB at 2.44 GHz. The follower stays biased, so the
        unmute leaves the tails alone. Gating the follower tails instead kicked them by
        16.5% at the unmute (doc/failures.md).
      - mute_atten row (trim.mute_db, at least 30 dB); tail_ramp and tail_step rows of the

@@ -22,7 +22,8 @@ from wiltune.trim import TARGET, Pins, Trim, TrimError  # noqa: E402
 
 from trim import ADMITTANCES, IN_PHASE, RESPONSE, trimmed  # noqa: E402
 from tune import SWEEP as TUNE_SWEEP  # noqa: E402
-from wake import SETTLE, STEP_WINDOW, TAIL, last_outside  # noqa: E402
+from wiltune.waveform import settle_time  # noqa: E402
+from wake import SETTLE, STEP_WINDOW, TAIL  # noqa: E402
 
 DATA = ROOT / "build" / "datasheet"
 CORNERS = ("tt", "ss_cold", "ff_hot")
@@ -222,7 +223,7 @@ def wake_job(corner):
     moments = [times[rising[0]], times[released[0]]]
     for name, current in currents.items():
         final = float(current[late].mean())
-        moment = last_outside(times[before], current[before], final, SETTLE)
+        moment = settle_time(times[before], current[before], final, SETTLE)
         if moment is None:
             raise BenchError(f"{name} is not within {100 * SETTLE:.0f}% of its final value before the TRIM step")
         figures[f"{name}_ma"] = final * 1e3

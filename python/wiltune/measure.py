@@ -333,6 +333,17 @@ def wiring_codes(resistance, frequency, inductance, lsb):
     return float(resistance / reactance**2 / lsb)
 
 
+def number(name, value):
+    """A finite real number, or MeasureError naming it."""
+    try:
+        found = float(value)
+    except (TypeError, ValueError):
+        raise MeasureError(f"{name} {value!r} is not a number") from None
+    if not np.isfinite(found):
+        raise MeasureError(f"{name} is not finite")
+    return found
+
+
 def noise_figure(output, source, kelvin):
     """Noise figure in dB from output noise power densities (V^2/Hz).
 
@@ -340,16 +351,8 @@ def noise_figure(output, source, kelvin):
     resistance in it, simulated at kelvin. The source share is referred to
     T0 before the device's added noise is divided by it.
     """
-    values = []
-    for name, value in (("output", output), ("source", source), ("kelvin", kelvin)):
-        try:
-            number = float(value)
-        except (TypeError, ValueError):
-            raise MeasureError(f"{name} {value!r} is not a number") from None
-        if not np.isfinite(number):
-            raise MeasureError(f"{name} is not finite")
-        values.append(number)
-    output, source, kelvin = values
+    output, source, kelvin = (number(name, value) for name, value in
+                              (("output", output), ("source", source), ("kelvin", kelvin)))
     if source <= 0.0 or kelvin <= 0.0:
         raise MeasureError(f"source density and temperature must be positive, got {source!r} and {kelvin!r}")
     if output < source:

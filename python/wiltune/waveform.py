@@ -2,20 +2,10 @@
 
 import numpy as np
 
-from .measure import MeasureError
+from .measure import MeasureError, number
 
 # Fewest samples per cycle of a tone over its window
 CYCLE_SAMPLES = 20
-
-
-def _number(name, value):
-    try:
-        number = float(value)
-    except (TypeError, ValueError):
-        raise MeasureError(f"{name} {value!r} is not a number") from None
-    if not np.isfinite(number):
-        raise MeasureError(f"{name} is not finite")
-    return number
 
 
 def _waveform(time, value):
@@ -48,8 +38,8 @@ def settle_time(time, value, final, share):
     none is outside. None means the waveform ends outside the band.
     """
     time, value = _waveform(time, value)
-    final = _number("final value", final)
-    share = _number("share", share)
+    final = number("final value", final)
+    share = number("share", share)
     if share <= 0.0:
         raise MeasureError(f"share must be positive, got {share!r}")
     if final == 0.0:
@@ -71,9 +61,9 @@ def tone_amplitude(time, value, frequency, start, window):
     other tones leak into the sum.
     """
     time, value = _waveform(time, value)
-    frequency = _number("frequency", frequency)
-    start = _number("start", start)
-    window = _number("window", window)
+    frequency = number("frequency", frequency)
+    start = number("start", start)
+    window = number("window", window)
     if frequency <= 0.0 or window <= 0.0:
         raise MeasureError("frequency and window must be positive")
     if start < time[0] or start + window > time[-1]:

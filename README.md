@@ -63,78 +63,92 @@ hold both tanks well damped while the code ramps.
 
 ## Results
 
-The figures below come from one `signoff run signoff/wiltune.toml`, run by `.ci/run` (`make
-test`) in a clean clone of commit ba9ddb1, which ended SIGNOFF PASS. A second clean-clone run on
-commit 64166be gave the same figures to the last digit and SIGNOFF PASS. The resonator core is the
-extracted layout with its tank wiring resistance added, wt_gm, wt_dac and wt_buf are xschem
-schematics with estimated wire loads, and the sequencer runs as RTL under ngspice's d_cosim with
-kit output buffers (signoff's own table calls these rows "met on the schematic", because the
-configuration also holds schematic cells). Rows marked model come from the complex-envelope model
-(model/wt_filter_model.sv) in Icarus, fed by that corner's block runs on the same netlists.
-The corners are tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C, worst-case passives) and ff_hot
-(1.32 V, 85 C, best-case passives). The run leaves its table in build/signoff/wiltune/spec/table.md.
+The table below comes from one `signoff run signoff/wiltune.toml`, run by `.ci/run` (`make
+test`) in a clean clone of commit 6f4caf9 with an empty HOME, which ended SIGNOFF PASS. It is written into this file
+by `python3 scripts/results_table.py build/signoff/wiltune/spec/values.csv README.md` from that
+run's values.csv, so edit the run, not the table. The resonator core is the extracted layout with
+its tank wiring resistance added, and wt_gm, wt_dac, wt_buf and wt_mute are xschem schematics with
+estimated wire loads (signoff's own table calls these rows "met on the schematic", because the
+configuration also holds schematic cells). The sequencer runs as RTL under ngspice's d_cosim with
+kit output buffers. Rows marked model come from the complex-envelope model
+(model/wt_filter_model.sv) in Icarus, fed by that corner's block runs on the same netlists. The
+corners are tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C, worst-case passives) and ff_hot (1.32 V,
+85 C, best-case passives). Rows from the specification come first, then the project's own.
 
-| Row | Limit | tt | ss_cold | ff_hot | Source | Least margin |
-|---|---|---|---|---|---|---|
-| main_gain_tt, main_gain | at least 6 dB | 8.53 dB | 6.97 dB | 7.87 dB | extracted | 0.97 dB at ss_cold |
-| main_reject_tt, main_reject | at least 10 dB | 14.43 dB | 12.33 dB | 15.62 dB | extracted | 2.3 dB |
-| tune_low | at most 2.40 GHz | 2.274 GHz | 2.188 GHz | 2.372 GHz | extracted | 28 MHz at ff_hot |
-| tune_high | at least 2.50 GHz | 2.677 GHz | 2.530 GHz | 2.729 GHz | extracted | 30 MHz at ss_cold |
-| tune_gap | at most 0 MHz | 0 | 0 | 0 | extracted | met |
-| bw | 60 to 100 MHz | 82.6 MHz | 90.1 MHz | 77.3 MHz | extracted | 9.9 MHz at ss_cold |
-| bw_mc, 20 seeds at tt | 60 to 100 MHz | 82.2 to 84.1 MHz | | | extracted | 15.9 MHz |
-| stab_gnet, trim + 2 | above 0 mS | 0.838 mS | 0.944 mS | 0.855 mS | extracted | 0.84 mS |
-| stab_decay, trim + 2 | at most 1 | 0.0040 | 0.0020 | 0.0035 | extracted | |
-| gain (AC at 2.44 GHz) | at least 6 dB | 8.77 dB | 8.19 dB | 7.81 dB | extracted | 1.8 dB at ff_hot |
-| pon | at most 14 mW at tt | 10.77 mW | | | extracted | 3.2 mW |
-| ipd | at most 5 uA | 0.18 uA | 0.14 uA | 0.88 uA | extracted | 4.1 uA |
-| wake | at most 2.5 us | 1.236 us | 1.100 us | 1.336 us | extracted | 1.16 us |
-| iip3 | at least -30 dBm | -17.2 dBm | -17.3 dBm | -15.9 dBm | model | 12.7 dB at ss_cold |
-| model_gain (model against transistors) | at most 1 dB at tt | 0.057 dB | | | model and extracted | 0.94 dB |
-| nf (stretch) | at most 15 dB | 8.63 dB | 7.49 dB | 10.35 dB | extracted, estimated from .noise | |
-| seq_bench, seq_reset | 0 failures, 0 unknown outputs | 0, 0 | | | RTL in Icarus | |
-| seq_drc, seq_setup, seq_hold | 0, at least 0 ns, at least 0 ns | 0, 3.43 ns, 0.118 ns | | | routed netlist, slow and fast | |
-| gnet_margin (project), 20 seeds at tt too | at least 0.4 mS per side | 0.838 mS | 0.944 mS | 0.855 mS | extracted | seeds 0.803 to 0.918 mS |
-| code_spare (project) | at least 0 codes | 27.9 | 36.1 | 23.8 | extracted | |
-| tail_ramp, tail_step (project) | at most 1% | 0.54%, 0.04% | 0.50%, 0.76% | 0.51%, 0.05% | extracted | 0.24% at ss_cold |
-| model_gain_corners (project) | at least 6 dB | 8.71 dB | 8.15 dB | 7.74 dB | model | 1.7 dB at ff_hot |
+<!-- results: written by scripts/results_table.py from a run's values.csv -->
 
-The tank mute shunts (wt_mute) came after those runs, and the whole sign-off has not been rerun
-on them. `signoff sim` of the trim bench at the three corners, the tune bench at ss_cold and
-ff_hot, the wake bench at tt and ss_cold, the pd bench at ff_hot and the model bench at tt gives
-the mute row below. The figures of those runs that moved are in the second table, and every other
-figure that they give holds to the digits shown above.
+| Row | Limit | tt | ss_cold | ff_hot | Source |
+|---|---|---|---|---|---|
+| main_gain_tt | at least 6 dB | 11.43 |  |  | extracted core |
+| main_gain | at least 6 dB | 11.43 | 10.43 | 12.57 | extracted core |
+| main_reject_tt | at least 10 dB | 15.49 |  |  | extracted core |
+| main_reject | at least 10 dB | 15.49 | 13.84 | 16.96 | extracted core |
+| tune_low | at most 2.4 GHz | 2.267 | 2.182 | 2.363 | extracted core |
+| tune_high | at least 2.5 GHz | 2.664 | 2.534 | 2.738 | extracted core |
+| tune_gap | at most 0 MHz | 0 | 0 | 0 | extracted core |
+| bw | at least 60 and at most 100 MHz | 80.32 | 86.13 | 73.11 | extracted core |
+| bw_mc | at least 60 and at most 100 MHz | 79.03 to 80.71 over 20 samples |  |  | extracted core |
+| stab_gnet | at least 0 mS | 0.7149 | 0.7473 | 0.6551 | extracted core |
+| stab_decay | at most 1 | 0.008651 | 0.007441 | 0.01265 | extracted core |
+| gain | at least 6 dB | 11.23 | 10.25 | 12.32 | extracted core |
+| pon | at most 14 mW | 10.5 |  |  | extracted core |
+| ipd | at most 5 uA | 0.1846 | 0.1453 | 1.048 | extracted core |
+| wake | at most 2.5 us | 1.286 | 1.186 | 1.436 | extracted core |
+| iip3 | at least -30 dBm | -19.44 | -19.35 | -20.32 | model |
+| model_gain | at most 1 dB | 0.1157 |  |  | model |
+| nf | at most 15 dB (stretch) | 7.284 | 6.753 | 7.909 | extracted core |
+| seq_bench | at most 0 | 0 |  |  | RTL in Icarus |
+| seq_reset | at most 0 | 0 |  |  | RTL in Icarus |
+| seq_drc | at most 0 | 0 |  |  | routed netlist |
+| seq_setup | at least 0 ns | 3.43 |  |  | routed netlist |
+| seq_hold | at least 0 ns | 0.1179 |  |  | routed netlist |
+| tail_ramp | at most 1 % | 0.9068 | 0.5 | 0.6194 | extracted core |
+| tail_step | at most 1 % | 0.04914 | 0.1094 | 0.06262 | extracted core |
+| gnet_margin | at least 0.4 mS | 0.7149 | 0.7473 | 0.6551 | extracted core |
+| gnet_margin_mc | at least 0.4 mS | 0.6559 to 0.7394 over 20 samples |  |  | extracted core |
+| gm_headroom | at least 50 mV | 91.24 | 64.06 | 118.3 | extracted core |
+| code_spare | at least 0 codes | 25.89 | 29.9 | 19.75 | extracted core |
+| mute_atten | at least 30 dB | 41.08 | 35.86 | 47 | extracted core |
+| model_gain_corners | at least 6 dB | 11.11 | 10.17 | 12.15 | model |
+| channel_bw_2400 | at least 60 and at most 100 MHz | 75.18 | 82.19 | 69.14 | extracted core |
+| channel_bw_2500 | at least 60 and at most 100 MHz | 85.3 | 93.9 | 78.02 | extracted core |
+| channel_gain_2400 | at least 6 dB | 11.75 | 10.35 | 12.6 | extracted core |
+| channel_gain_2500 | at least 6 dB | 11.37 | 9.723 | 12.29 | extracted core |
+| wrong_order | at least 0 mS | 0.2521 | 0.2967 | 0.2338 | extracted core |
 
-| Row | Limit | tt | ss_cold | ff_hot | Source | Least margin |
-|---|---|---|---|---|---|---|
-| mute_atten (project) | at least 30 dB | 40.5 dB | 34.8 dB | 45.6 dB | extracted | 4.8 dB at ss_cold |
+<!-- end of results -->
 
-| Row | tt | ss_cold | ff_hot |
-|---|---|---|---|
-| gain (AC at 2.44 GHz) | 8.77 dB | 8.20 dB | 7.80 dB |
-| tune_low | | 2.186 GHz | 2.369 GHz |
-| tune_high | | 2.530 GHz | 2.725 GHz |
-| gnet_margin | 0.837 mS | 0.944 mS | 0.851 mS |
-| ipd | | | 0.89 uA |
-| model_gain_corners | 8.72 dB | | |
+Every bench feeds IREF from one kit-transistor reference (benches/reference.inc), so the trim is
+found with the current that the transients see. Each channel is trimmed at its own frequency
+from the pins alone (doc/datasheet.md, Trim procedure): the rows bw, bw_mc and gain at 2.44 GHz,
+the channel rows at 2.40 and 2.50 GHz. The tank probes verify each trim at its code + 2
+(gnet_margin, code_spare, stab rows), and wrong_order reads the damping with the 2.40 GHz code
+left in place at the 2.50 GHz setting. The tune rows walk the banks at the 2.50 GHz trim code,
+the lowest of the band. The passband keeps 1.5 to 1.7 dB of ripple over the channel +-20 MHz
+(trim.ripple_db, channel.ripple_*: 1.48 to 1.78 dB), because the upper mode is less damped than
+the lower.
 
-The trim codes are 31, 23 and 35 at tt, ss_cold and ff_hot: the flat codes 34, 26 and 39, less
-3, 3 and 4 codes for the tanks' loss drop up to 2.50 GHz. The model's gain is within 0.05 to
-0.07 dB of the extracted transistors' at every corner. With linear tanks the model's IIP3 would
-be +0.7 to +2.0 dBm, so the pairs' compression sets it. The tank wiring is 0.054 ohm on tank 1
-and 0.055 ohm on tank 2 per side, worth about 2 codes. The three planted faults of this
-configuration (transconductor tail at a tenth of its width, mute switch on the wrong rail, ramp
-that wraps) are each caught, and the drawn core passes `signoff run signoff/wt_core.toml` (DRC,
-LVS, its planted layout fault caught, core_tune_gap 0 MHz at every corner) with SIGNOFF PASS.
-doc/datasheet.md is the user guide, and doc/failures.md gives the design failures met on the way.
+The trim codes at 2.40, 2.44 and 2.50 GHz are 38, 33 and 29 at tt, 33, 29 and 23 at ss_cold, and
+43, 39 and 34 at ff_hot. The least margins are tail_ramp at tt (0.91% against 1%), tune_high at
+ss_cold (34 MHz) and tune_low at ff_hot (37 MHz), mute_atten at ss_cold (5.9 dB) and gm_headroom
+at ss_cold (14 mV). The main bench also runs the model at its own corner: the model's
+small-signal gain is 0.26 to 0.42 dB under the transient's (main.model_err_db), and 0.12 dB from
+the AC gain at tt (model_gain). The three planted faults of this configuration (the
+transconductor tail drawn at a tenth of its width, caught by model_gain_corners; the output
+shunt's source on VDDA, caught by ipd; a ramp that wraps, caught by seq_bench) are each caught,
+and the drawn core passes `signoff run signoff/wt_core.toml` (DRC, LVS, its planted layout fault
+caught, core_tune_gap 0 MHz at every corner) with SIGNOFF PASS. doc/datasheet.md is the user
+guide, and doc/failures.md gives the design failures met on the way.
 
-`make iip3` (outside CI, doc/iip3.md) runs the two-tone transient on the extracted core beside
-the model. At tt they agree level by level within 0.3 dB at -36 and -30 dBm (-17.2 and -16.4 dBm
-from the core). At -42 dBm the core's IM3 products sit on a floor about 10 dB above the cubic, so
-no line through all three levels has the slope of 3 that the intercept needs, and the run ends
-with that failure. doc/failures.md gives what was tried. `make crossings` (outside CI, doc/crossings.md) runs the trim, tune, stab, pd and wake
-benches at the other crossings of the ranges. Every figure holds there, the least AC gain being
-6.82 dB at fast transistors, 85 C and 1.08 V with worst-case passives.
+Records outside CI, each a make target whose run writes its file:
+
+| Record | Run | State |
+|---|---|---|
+| doc/main_step.md | the main bench with the coarse wake against the old fine step, every corner | within 0.0001 dB, on the design before this stage |
+| doc/drift.md | `make drift`: gain, width and ripple after a tt trim with IREF at +-5% and the temperature 30 C either way | DRIFT_STATE |
+| doc/crossings.md | `make crossings`: trim, tune, stab, pd and wake at the other crossings of the ranges | CROSSINGS_STATE |
+| doc/iip3.md | `make iip3`: two-tone IIP3 of the extracted core beside the model | on the design before this stage; ends with a failure, listed in signoff/pending |
+| doc/main_levels.md | `make main-levels`: the main transient at three tone levels and two phases | on the first schematic; listed in signoff/pending |
 
 A row that is not met stands in signoff/pending with its reason, and `signoff run` then ends
 with SIGNOFF OPEN. Only SIGNOFF PASS is signed off.
@@ -178,20 +192,37 @@ that failed is listed in signoff/pending. Only SIGNOFF PASS is signed off.
 
 ## Performance
 
-| Run | Time |
-|---|---|
-| One trim search at tt on the extracted core, 50 AC runs in one ngspice session | about 10 s |
-| The model bench at one corner: a trim, 70 AC runs, one DC sweep and 8 model runs in Icarus | about 3 min CPU |
-| The tune bench at one corner, about 570 AC runs | about 12 min CPU |
-| The main bench at one corner, a trim and two 1.5 us transients of the whole macro with its sequencer and the extracted core | about 30 min CPU |
-| The seq bench (two Icarus runs) and the seqflow bench (the stock flow and two timing runs) | about 80 s and 60 s |
-| `signoff run signoff/wiltune.toml`, its spec group and its three faults | 32.5 min and 13.9 min wall (1949 s and 835 s) |
-| The whole of `.ci/run` in a clean clone with an empty HOME | 50.0 and 48.3 min wall (2997 s and 2900 s, two runs) on 8 cores |
+The clean-clone `.ci/run` of commit 6f4caf9, with an empty HOME on 8 cores, took 1450 s (24.2
+min) of wall time and 6590 s (109.8 min) of CPU time, all that it started counted. It prints the
+table below itself (scripts/cpu_table.py, from the CPU that each bench prints and a ledger of
+each `signoff run`). A 2-core machine needs about 55 minutes of wall time for the same CPU.
 
-CI misses its aim of 30 minutes on 8 cores by 18 to 20 minutes. The spec group alone takes 32.5
-minutes, set by the main transients on the extracted core, and the planted circuit faults add
-14 minutes, because signoff reruns the model bench and the pd bench at every corner on the
-faulted copy.
+| Part of the CI run | CPU minutes |
+|---|---|
+| wiltune: spec/wake, the wake-up transient at 3 corners | 18.3 |
+| wiltune: spec/main, two tone transients and the model at 3 corners | 21.9 |
+| wiltune: spec/tune, the bank walk at 3 corners | 17.6 |
+| wiltune: spec/trim, 3 corners and 20 mismatch samples | 10.6 |
+| wiltune: spec/stab, probes, the wrong-order change and the pulse at 3 corners | 9.0 |
+| wiltune: spec/pd, plain deck at 3 corners (wall time) | 5.3 |
+| wiltune: spec/channel, 2.40 and 2.50 GHz at 3 corners | 2.0 |
+| wiltune: spec/model | 1.8 |
+| wiltune: spec/noise | 1.1 |
+| wiltune: spec/seq | 1.1 |
+| wiltune: spec/seqflow | 0.9 |
+| wiltune: faults/mute_switch_rail, pd at 3 corners (wall time) | 8.8 |
+| wiltune: faults/gm_tail_width, model at 3 corners | 2.4 |
+| wiltune: faults/seq_ramp_wrap, seq | 1.8 |
+| signoff-wiltune: its own work, less the plain decks' wait for a core | 0.3 |
+| wt_core: spec/core | 4.8 |
+| signoff-wt_core: its own work | 0.4 |
+| installs, build, unit tests, sequencer test and synthesis | 1.7 |
+| total | 109.8 |
+
+ngspice prints no CPU time for a plain deck, so the pd rows give its one thread's wall time,
+which is more than its CPU time when the machine is loaded. The spec group took 893 s, the
+faults 341 s and the core's configuration about 2 minutes. One trim search takes 35 to 43 AC
+runs and about 25 s of one core.
 
 ## Files
 

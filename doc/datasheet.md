@@ -9,7 +9,7 @@ about 80 MHz wide with a single hump. A 3-bit capacitor bank and a MOS varactor 
 from 2.40 to 2.50 GHz. A small sequencer powers the filter up in a fixed order, so that you can
 duty-cycle it.
 
-The macro runs from 1.2 V (1.08 to 1.32 V) over -40 to 85 C and draws about 11 mW enabled and
+The macro runs from 1.2 V (1.08 to 1.32 V) over -40 to 85 C and draws about 10.5 mW enabled and
 under 1 uA disabled. The inductors (two 1.5 nH halves per tank, centre tap to VDDA) sit outside
 the drawn resonator core.
 
@@ -59,8 +59,9 @@ CLK rising edges from the first one after EN rises:
 | 19 + TRIM | CODE equals the registered TRIM, MUTE falls and READY rises |
 
 At 40 MHz, READY rises 0.475 us + TRIM x 25 ns after EN, at most 2.05 us for TRIM 63. With the
-trim codes found at the three corners (23 to 35) the wake-up, from EN until every bias current is
-within 2% of its final value and the output is unmuted, takes 1.10 to 1.34 us (Results).
+2.44 GHz trim codes found at the three corners (29 to 39) the wake-up, from EN until every bias
+current is within 2% of its final value and the output is unmuted, takes 1.19 to 1.44 us (README,
+Results).
 
 While READY is high you can change TRIM. CODE follows it one LSB per cycle with the output
 unmuted, which a calibration loop can use. The tails of the transconductor and follower do not
@@ -70,7 +71,7 @@ To power down, drop EN and switch IREF off. EN resets the sequencer asynchronous
 CODE, MUTE and READY take their OFF values at once, without a clock. You can stop CLK after that.
 
 While MUTE is high, a pMOS switch shorts each tank across its two sides and the output falls by
-34.8 to 45.6 dB at 2.44 GHz. The follower stays biased, so its tails do not move when MUTE
+35.9 to 47.0 dB at 2.44 GHz (README, Results). The follower stays biased, so its tails do not move when MUTE
 falls. The shunts also hold both tanks damped while CODE ramps.
 
 ## Trim procedure
@@ -96,8 +97,8 @@ order matters. Centre first at TRIM 0, where every setting is heavily damped, th
    moved by more than 2%, repeat steps 3 and 4 from that code, at most three rounds in all.
 
 There is no back-off. The flat code falls toward the top of the band, because the inductor's
-parallel loss falls with frequency, so every channel gets its own code (at tt about 37 at
-2.40 GHz, 34 at 2.44 GHz and 28 at 2.50 GHz). One search takes 33 to 40 AC sweeps on the bench
+parallel loss falls with frequency, so every channel gets its own code (at tt 38 at 2.40 GHz,
+33 at 2.44 GHz and 29 at 2.50 GHz). One search takes 35 to 43 AC sweeps on the bench
 (501 points from 2.15 to 2.75 GHz, 301 points from 1.6 to 3.4 GHz at TRIM 0), about 25 s of one
 core on the extracted core.
 
@@ -111,15 +112,15 @@ A failed search stops and names why: no bank holds the channel at TRIM 0, a bank
 mistuned (go back to step 1), or its tanks are out of balance, which no common code corrects.
 
 The passband is not flat inside the channel. Over the channel +-20 MHz the gain varies by 1.5 to
-1.7 dB at the flat code, the peak above the centre, because the upper (in-phase) mode is less
-damped than the lower (Results). The trim prints this ripple at every channel that it trims.
+1.8 dB at the flat code, the peak above the centre, because the upper (in-phase) mode is less
+damped than the lower (README, Results). The trim prints this ripple at every channel that it trims.
 
 ### Changing channel
 
 Lower TRIM first, then set the new bank and VTUNE, then raise TRIM to the new channel's code.
 CODE follows TRIM one LSB per cycle while READY is high. The tanks lose less toward the top of
 the band, so the low channel's code at the high channel's setting is the least damped state that
-a channel change can pass through. It stays damped even so (Results, wrong_order), but the right
+a channel change can pass through. It stays damped even so (README, Results, wrong_order), but the right
 order keeps every intermediate state at or below the destination's own flat code.
 
 ### When to trim again
