@@ -130,16 +130,16 @@ With every setting held after a trim at tt, `make drift` (doc/drift.md) gives:
 
 | Change after the trim | Gain at the channel | Width | Ripple +-20 MHz |
 |---|---|---|---|
-| none | 9.58 dB | 80.0 MHz | 1.57 dB |
-| IREF -5% | -1.30 dB | 82.7 MHz | 1.19 dB |
-| IREF +5% | +1.22 dB | 76.5 MHz | 2.17 dB |
-| -30 C | +1.44 dB | 74.4 MHz | 1.44 dB |
-| +30 C | -1.79 dB | 83.3 MHz | 0.77 dB |
+| none | 11.23 dB | 80.3 MHz | 1.54 dB |
+| IREF -5% | -1.25 dB | 83.0 MHz | 1.24 dB |
+| IREF +5% | +1.16 dB | 76.9 MHz | 2.03 dB |
+| -30 C | +1.29 dB | 75.1 MHz | 1.67 dB |
+| +30 C | -1.59 dB | 83.8 MHz | 0.98 dB |
 
-The gain moves about 0.25 dB per percent of IREF and 0.05 to 0.06 dB per degree. Trim again when
+The gain moves about 0.24 dB per percent of IREF and 0.04 to 0.05 dB per degree. Trim again when
 the die temperature has moved by more than 30 C since the trim, or when IREF may have moved by
 more than 5%, for example after a change of its own trim. Inside those bounds the gain stays
-within 1.8 dB of its trimmed value and the passband stays in one piece. A cooler or higher-current
+within 1.6 dB of its trimmed value and the passband stays in one piece. A cooler or higher-current
 filter moves toward the split, so trim at the coldest expected temperature if you trim only once.
 
 ## Results

@@ -20,17 +20,17 @@ Both commands run outside CI.
 `make datasheet-runs` prints the progress of each run and ends with the headline figures below.
 It exits non-zero when a run fails, and `make plots` exits non-zero on a missing or unreadable
 CSV file. The CSV files are build outputs and are not committed. The figures here come from
-`make datasheet-runs` started on Wed Dec 23 00:52 UTC 2026 (about 8 min wall) and `make plots`
-at 01:01 UTC, with the 2.5 mA transconductor.
+`make datasheet-runs` and `make plots` run on commit 922ac46 (the design of the clean-clone run
+in the README, about 6 min wall for the runs).
 
 ## Figures
 
 | Figure | Shows | Run | Corner | Netlists |
 |---|---|---|---|---|
 | doc/gain_corners.png | differential gain, OUT over IN at the pins, 2.2 to 2.7 GHz in 1 MHz steps, at the trimmed bank, VTUNE and code | `ac` run of each corner | tt, ss_cold, ff_hot | extracted core, schematic wt_gm, wt_dac and wt_buf |
-| doc/tuning.png | passband centre against VTUNE, 0.1 to 1.1 V in 0.1 V steps, for every bank at the tt trim code 31 | `ac` run at tt | tt | extracted core, schematic wt_gm, wt_dac and wt_buf |
+| doc/tuning.png | passband centre against VTUNE, 0.1 to 1.1 V in 0.1 V steps, for every bank at the tt trim code 33 | `ac` run at tt | tt | extracted core, schematic wt_gm, wt_dac and wt_buf |
 | doc/bw_code.png | -3 dB bandwidth against DAC code from 0 to 33 (trim code + 2), at the trimmed bank 4 and VTUNE 0.860 V | `ac` run at tt | tt | extracted core, schematic wt_gm, wt_dac and wt_buf |
-| doc/wake.png | EN, BIASEN, MUTE, READY, CODE and the tail currents of the transconductor, the buffer and both pairs, from power-down to past a TRIM step from 31 to 30 | `wake` run, the transient of benches/wake.py with more signals saved | tt | extracted core, schematic wt_gm, wt_dac and wt_buf, sequencer RTL |
+| doc/wake.png | EN, BIASEN, MUTE, READY, CODE and the tail currents of the transconductor, the buffer and both pairs, from power-down to past a TRIM step from 33 to 32 | `wake` run, the transient of benches/wake.py with more signals saved | tt | extracted core, schematic wt_gm, wt_dac and wt_buf, sequencer RTL |
 
 The centre and the bandwidth are those of python/wiltune/measure.py, the midpoint and the
 distance of the -3 dB edges referred to the highest point of the sweep.
@@ -39,40 +39,39 @@ distance of the -3 dB edges referred to the highest point of the sweep.
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| Bank, VTUNE and code after the trim | 4, 0.860 V, 31 | 1, 0.624 V, 23 | 6, 0.963 V, 35 |
-| Gain at 2.44 GHz | 8.77 dB | 8.19 dB | 7.81 dB |
-| -3 dB bandwidth at the trim | 82.6 MHz | 90.1 MHz | 77.3 MHz |
+| Bank, VTUNE and code after the trim at 2.44 GHz | 3, 0.804 V, 33 | 1, 0.641 V, 29 | 6, 0.991 V, 39 |
+| Gain at 2.44 GHz | 11.23 dB | 10.25 dB | 12.32 dB |
+| -3 dB bandwidth at the trim | 80.3 MHz | 86.1 MHz | 73.1 MHz |
 
-| Bank at tt, code 31 | Lowest centre | Highest centre |
+| Bank at tt, code 33 | Lowest centre | Highest centre |
 |---|---|---|
-| 0 | 2.549 GHz | 2.677 GHz |
-| 1 | 2.484 GHz | 2.628 GHz |
-| 2 | 2.443 GHz | 2.576 GHz |
-| 3 | 2.407 GHz | 2.511 GHz |
-| 4 | 2.371 GHz | 2.469 GHz |
-| 5 | 2.337 GHz | 2.431 GHz |
-| 6 | 2.304 GHz | 2.393 GHz |
-| 7 | 2.274 GHz | 2.360 GHz |
+| 0 | 2.539 GHz | 2.665 GHz |
+| 1 | 2.474 GHz | 2.617 GHz |
+| 2 | 2.433 GHz | 2.566 GHz |
+| 3 | 2.398 GHz | 2.489 GHz |
+| 4 | 2.362 GHz | 2.459 GHz |
+| 5 | 2.329 GHz | 2.421 GHz |
+| 6 | 2.296 GHz | 2.384 GHz |
+| 7 | 2.267 GHz | 2.351 GHz |
 
 | Figure at tt | Value |
 |---|---|
-| Bandwidth at code 0 | 120.7 MHz |
-| First code with the bandwidth at or under 100 MHz | 13 (100.5 MHz at code 12, 99.3 MHz at code 13) |
-| First code with the bandwidth at or under 60 MHz | none up to code 33, where it is 80.4 MHz |
-| Wake time, EN to every tail within 2% and the output unmuted | 1.236 us (READY at 1.235 us) |
+| First code with the bandwidth at or under 100 MHz | 13 |
+| First code with the bandwidth at or under 60 MHz | none up to code 35, where it is 77.5 MHz |
+| Wake time, EN to every tail within 2% and the output unmuted | 1.286 us (READY at 1.285 us) |
 
 ## Reading the figures
 
 A tuning point whose response does not form one band above the -3 dB level has no centre in the
-data, and it is drawn as a cross on the VTUNE axis in its bank's colour. At code 31 this is
-bank 1 at 0.7 V, where the band splits in two. Beyond the split only the upper hump stays
-above the -3 dB level, so the centre steps up and the band narrows. This happens above
-2.50 GHz only, where banks 0 to 2 are 4 to 32 MHz wide, because the trim code is over-coupled
-there. Every counted point inside 2.40 to 2.50 GHz is 79.3 to 83.1 MHz wide. The tuning run reads 11 VTUNE
-points per bank without the halving of the tune bench, and its overall reach of 2.274 to
-2.677 GHz is the same as tune_low and tune_high in the README.
+data, and it is drawn as a cross on the VTUNE axis in its bank's colour. The tuning plot is
+taken at the 2.44 GHz trim code, which is over-coupled above about 2.48 GHz, so the top banks
+show such crosses. A channel there is trimmed at its own lower code (doc/datasheet.md, Trim
+procedure), and the tune rows walk the banks at the 2.50 GHz code.
 
-Every code from 0 to 33 gave one band, so no bandwidth point is missing. The bandwidth falls by
+The gain plot shows the tilt of the passband: the upper hump, 20 MHz above the centre, stands
+1.5 to 1.8 dB above the lower edge of the channel, because the upper mode is less damped.
+
+Every code from 0 to 35 gave one band, so no bandwidth point is missing. The bandwidth falls by
 about 1 MHz per code near the trim code and stays well above the 60 MHz floor, as expected close
 to critical coupling, where the coupling capacitor sets the width.
 
