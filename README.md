@@ -145,8 +145,8 @@ Records outside CI, each a make target whose run writes its file:
 | Record | Run | State |
 |---|---|---|
 | doc/main_step.md | the main bench with the coarse wake against the old fine step, every corner | within 0.0001 dB, on the design before this stage |
-| doc/drift.md | `make drift`: gain, width and ripple after a tt trim with IREF at +-5% and the temperature 30 C either way | DRIFT_STATE |
-| doc/crossings.md | `make crossings`: trim, tune, stab, pd and wake at the other crossings of the ranges | CROSSINGS_STATE |
+| doc/drift.md | `make drift`: gain, width and ripple after a tt trim with IREF at +-5% and the temperature 30 C either way | this design, tt |
+| doc/crossings.md | `make crossings`: trim, tune, stab, pd and wake at the other crossings of the ranges | this design; every figure holds but tail_ramp at ss_cold_bcs (1.54%), listed in signoff/pending |
 | doc/iip3.md | `make iip3`: two-tone IIP3 of the extracted core beside the model | on the design before this stage; ends with a failure, listed in signoff/pending |
 | doc/main_levels.md | `make main-levels`: the main transient at three tone levels and two phases | on the first schematic; listed in signoff/pending |
 
