@@ -7,7 +7,7 @@ CELLS := wt_gm wt_ngm wt_var wt_bank wt_dac wt_buf wt_mute
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 COSIM := build/seq/wt_seq_cosim.vvp
 
-.PHONY: all build packages netlist seq-build layout layout-png core extract main main-levels drift iip3 blocks crossings datasheet-runs plots test unit seq seq-cosim seq-synth seqflow signoff lock clean
+.PHONY: all build packages netlist seq-build layout layout-png core extract main main-levels drift inductor-coupling narrow-change iip3 blocks crossings datasheet-runs plots test unit seq seq-cosim seq-synth seqflow signoff lock clean
 
 all: build main
 
@@ -72,6 +72,18 @@ main-levels: build
 # Gain, width and ripple after a tt trim with the reference and temperature moved, outside CI (doc/drift.md)
 drift: build
 	$(PYTHON) benches/drift.py
+
+# Trimmed width and gain against the inductors' mutual coupling, outside CI (doc/inductor_coupling.md)
+inductor-coupling: build
+	$(PYTHON) benches/inductor_coupling.py
+
+# Band edges and the wrong-order channel change in the 40 MHz range at every corner, outside CI
+narrow-change: build
+	mkdir -p build/narrow_change
+	for corner in tt ss_cold ff_hot; do \
+	    WILTUNE_CORNER=$$corner $(PYTHON) benches/channel.py narrow > build/narrow_change/$$corner.log || exit 1; \
+	    echo "$$corner"; cat build/narrow_change/$$corner.log; \
+	done
 
 # Two-tone IIP3 of the extracted core beside the model's, outside CI (doc/iip3.md)
 iip3: build

@@ -25,15 +25,14 @@ BODY = """\
 .param bank=0 vtune=0.6 probe=1 iref_ua=20
 .param bank0v={{vdd*(bank-2*floor(bank/2))}} bank1v={{vdd*(floor(bank/2)-2*floor(bank/4))}}
 .param bank2v={{vdd*floor(bank/4)}}
-XCORE T1P T1N T2P T2N CS1 CS2 VTUNE B0 B1 B2 VDDA 0 wt_core
+XCORE T1P T1N T2P T2N CS1 CS2 VTUNE B0 B1 B2 BW CW0 CW1 VDDA 0 wt_core
 
 * wiring resistance of the drawn core, between its ports and the inductors
 RW1P L1P T1P {{rw_t1p}}
 RW1N L1N T1N {{rw_t1n}}
 RW2P L2P T2P {{rw_t2p}}
 RW2N L2N T2N {{rw_t2n}}
-XL1 L1P L1N VDDA wt_ind
-XL2 L2P L2N VDDA wt_ind
+XL L1P L1N L2P L2N VDDA wt_ind
 
 * supply and static controls
 VDDA VDDA 0 {{vdd}}
@@ -41,6 +40,11 @@ VTUNE VTUNE 0 {{vtune}}
 VB0 B0 0 {{bank0v}}
 VB1 B1 0 {{bank1v}}
 VB2 B2 0 {{bank2v}}
+
+* the 80 MHz range at coupling code 2
+VBW BW 0 {{vdd}}
+VCW0 CW0 0 0
+VCW1 CW1 0 {{vdd}}
 
 * code-0 tail current of each pair from a kit mirror, fixed device as in the DAC
 IREF VDDA NB {{iref_ua*1e-6}}

@@ -10,7 +10,7 @@
 .param next2v={vdd*(floor(trim_next/4)-2*floor(trim_next/8))} next3v={vdd*(floor(trim_next/8)-2*floor(trim_next/16))}
 .param next4v={vdd*(floor(trim_next/16)-2*floor(trim_next/32))} next5v={vdd*floor(trim_next/32)}
 
-XWT INP INN OUTP OUTN VTUNE IREF BANK0 BANK1 BANK2 TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5
+XWT INP INN OUTP OUTN VTUNE IREF BANK0 BANK1 BANK2 BW CW0 CW1 TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5
 + EN CLK READY VDDA VDDD 0 wiltune
 
 * supplies, apart so that each is counted
@@ -36,6 +36,12 @@ VBANK1 BK1 0 {bank1v}
 RBANK1 BK1 BANK1 1k
 VBANK2 BK2 0 {bank2v}
 RBANK2 BK2 BANK2 1k
+VBW BWS 0 {bw*vdd}
+RBW BWS BW 1k
+VCW0 CWS0 0 {vdd*(cw-2*floor(cw/2))}
+RCW0 CWS0 CW0 1k
+VCW1 CWS1 0 {vdd*floor(cw/2)}
+RCW1 CWS1 CW1 1k
 VTRIM0 TR0 0 pwl(0 {trim0v} {t_step} {trim0v} {t_step+100p} {next0v})
 RTRIM0 TR0 TRIM0 1k
 VTRIM1 TR1 0 pwl(0 {trim1v} {t_step} {trim1v} {t_step+100p} {next1v})

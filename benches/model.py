@@ -7,8 +7,8 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "python"))
 
 from wiltune.bench import Bench
-from wiltune.envelope import (Run, code_slopes, coupling, fit_tank, linear_gain, parameters, simulate,
-                              tone_products, two_tone_runs)
+from wiltune.envelope import (Run, code_slopes, coupling, coupling_conductance, fit_tank, linear_gain,
+                              parameters, simulate, tone_products, two_tone_runs)
 from wiltune.linearity import intercept, odd_fit, peak_volts, tone
 from wiltune.spice import Session
 from wiltune.trim import CODE_MAX, TARGET
@@ -47,7 +47,7 @@ def one_point(session, expression):
 
 def filter_runs(bench, session, search, result):
     """Tank admittances, coupling and code slopes on the trimmed filter."""
-    settings = dict(bank=result.bank, vtune=result.vtune, code=result.code)
+    settings = dict(bank=result.bank, vtune=result.vtune, bw=result.bw_range, cw=result.cw, code=result.code)
     pins = search.controls
 
     # Net conductance at the carrier against the code, through the search while it owns the settings
@@ -85,7 +85,7 @@ def block_runs(bench, result):
     """Transconductor and follower gains, then DC sweeps of every block."""
     deck = bench.deck(["benches/model_blocks.inc"])
     with Session(deck, osdi=bench.osdi) as session:
-        session.set(bank=result.bank, vtune=result.vtune, code=result.code)
+        session.set(bank=result.bank, vtune=result.vtune, bw=result.bw_range, cw=result.cw, code=result.code)
         point = f"{TARGET:.9g}"
         session.run(f"ac lin 1 {point} {point}")
         gm_gate = complex(session.vector("(i(vgop)-i(vgon))/2")[0])
@@ -133,6 +133,7 @@ def extract(bench, trim=None):
         tank1=tank1,
         tank2=tank2,
         k=k,
+        g12=coupling_conductance(y21),
         trim=result.code,
         slopes1=slopes[0],
         slopes2=slopes[1],
@@ -194,6 +195,7 @@ def main():
     bench.figure("q1", params["Q1"])
     bench.figure("q2", params["Q2"])
     bench.figure("coupling", params["K"])
+    bench.figure("g12_us", params["G12"] * 1e6)
     bench.figure("gm_ms", abs(complex(params["GM_RE"], params["GM_IM"])) * 1e3)
     bench.figure("buffer_gain", abs(complex(params["AB_RE"], params["AB_IM"])))
     bench.figure("mute_db", 20.0 * math.log10(params["MUTE_GAIN"]))

@@ -1,7 +1,7 @@
 * Blocks of wt_rf apart, for the model's gains and DC-sweep fits
 * One source VD drives every block at once: 1 V in AC, swept in DC. Each block is
 * driven differentially around its own operating point by E sources.
-.param bank=0 vtune=0.6 code=0 iref_ua=20
+.param bank=0 vtune=0.6 code=0 iref_ua=20 bw=1 cw=2
 
 * bit levels from the codes
 .param bank0v={vdd*(bank-2*floor(bank/2))} bank1v={vdd*(floor(bank/2)-2*floor(bank/4))} bank2v={vdd*floor(bank/4)}
@@ -17,6 +17,9 @@ VTUNE VTUNE 0 {vtune}
 VBANK0 BANK0 0 {bank0v}
 VBANK1 BANK1 0 {bank1v}
 VBANK2 BANK2 0 {bank2v}
+VBW BW 0 {bw*vdd}
+VCW0 CW0 0 {vdd*(cw-2*floor(cw/2))}
+VCW1 CW1 0 {vdd*floor(cw/2)}
 VCODE0 CODE0 0 {code0v}
 VCODE1 CODE1 0 {code1v}
 VCODE2 CODE2 0 {code2v}
@@ -57,7 +60,7 @@ RDOP DOP 0 100
 RDON DON 0 100
 
 * core: both tanks driven around the supply, where the inductors hold them
-XCORE K1P K1N K2P K2N CS1 CS2 VTUNE BANK0 BANK1 BANK2 VDDA 0 wt_core
+XCORE K1P K1N K2P K2N CS1 CS2 VTUNE BANK0 BANK1 BANK2 BW CW0 CW1 VDDA 0 wt_core
 EK1P K1P VDDA VD 0 0.5
 EK1N K1N VDDA VD 0 -0.5
 EK2P K2P VDDA VD 0 0.5

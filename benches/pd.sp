@@ -9,7 +9,7 @@ wiltune power-down bench
 .include $ROOT/spice/wiltune.spice
 
 * awake at code 31 from 20 ns, EN falls once READY has been high 400 ns
-.param bank=4 vtune=0.86 trim=31 trim_next=31 t_step=1
+.param bank=4 vtune=0.86 bw=1 cw=2 trim=31 trim_next=31 t_step=1
 .param t_en=20n t_ready={t_en+(2+16+trim+1)*25n} t_off={t_ready+400n} t_stop={t_off+4u}
 .param t_rf=1 a1=0 a2=0 f1=2.44g f2=2.34g phase2=0 iref_ua=20
 .include $ROOT/benches/macro_tran.inc

@@ -1,6 +1,6 @@
 * wt_rf in its AC bench
 * The trim search sets bank, vtune, code, probe and mute by altering the sources below, with no reset.
-.param bank=0 vtune=0.6 code=0 probe=0 mute=0 iref_ua=20
+.param bank=0 vtune=0.6 code=0 probe=0 mute=0 iref_ua=20 bw=1 cw=2 kl=0
 
 * bit levels from the codes
 .param bank0v={vdd*(bank-2*floor(bank/2))} bank1v={vdd*(floor(bank/2)-2*floor(bank/4))} bank2v={vdd*floor(bank/4)}
@@ -8,7 +8,7 @@
 .param code2v={vdd*(floor(code/4)-2*floor(code/8))} code3v={vdd*(floor(code/8)-2*floor(code/16))}
 .param code4v={vdd*(floor(code/16)-2*floor(code/32))} code5v={vdd*floor(code/32)}
 
-XRF INP INN OUTP OUTN VTUNE IREF BANK0 BANK1 BANK2 CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 BIASEN MUTE VDDA 0 wt_rf
+XRF INP INN OUTP OUTN VTUNE IREF BANK0 BANK1 BANK2 BW CW0 CW1 CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 BIASEN MUTE VDDA 0 wt_rf kl={kl}
 
 * supply, reference and static controls
 VDDA VDDA 0 {vdd}
@@ -18,6 +18,9 @@ VTUNE VTUNE 0 {vtune}
 VBANK0 BANK0 0 {bank0v}
 VBANK1 BANK1 0 {bank1v}
 VBANK2 BANK2 0 {bank2v}
+VBW BW 0 {bw*vdd}
+VCW0 CW0 0 {vdd*(cw-2*floor(cw/2))}
+VCW1 CW1 0 {vdd*floor(cw/2)}
 VCODE0 CODE0 0 {code0v}
 VCODE1 CODE1 0 {code1v}
 VCODE2 CODE2 0 {code2v}

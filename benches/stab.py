@@ -16,7 +16,6 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 from trim import trimmed  # noqa: E402
 
 MARGIN = 2
-CHANNELS = (2.40e9, 2.50e9)
 T_PULSE = 20e-9
 PULSE = 1e-9
 EDGE = 100e-12
@@ -47,22 +46,7 @@ def conductances(bench, search, result, code):
     return trim, above
 
 
-def wrong_order(bench, session):
-    """Lesser damping with the low channel's code kept while the filter is tuned to the high channel."""
-    _, _, low = trimmed(bench, target=CHANNELS[0], session=session)
-    _, search, high = trimmed(bench, target=CHANNELS[1], session=session)
-    try:
-        values = [search.admittance(high.bank, high.vtune, low.code, probe).conductance for probe in (1, 2, 3)]
-    except TrimError as error:
-        raise BenchError(f"no resonance with code {low.code} at the {CHANNELS[1] / 1e9:.2f} GHz setting: {error}") from error
-    bench.progress(f"code {low.code} of {CHANNELS[0] / 1e9:.2f} GHz at the {CHANNELS[1] / 1e9:.2f} GHz setting "
-                   f"(bank {high.bank}, VTUNE {high.vtune:.4f} V, its own code {high.code}): tank 1 "
-                   f"{per_side(values[0]):.4f} mS, tank 2 {per_side(values[1]):.4f} mS, in phase "
-                   f"{per_side(values[2]):.4f} mS per side")
-    return dict(low_code=low.code, high_code=high.code, gnet=min(values))
-
-
-def ringing(bench, result, code, beat):
+def ringing(bench, result, code, beat, step=STEP):
     """Pulse tank 1 and return late over early ringing of both tanks."""
     # Bound the windows, because a trim far from critical coupling has a narrow width and so a long beat estimate
     window = max(MIN_WINDOW, np.ceil(2.0 * beat / 1e-9) * 1e-9)
@@ -77,9 +61,9 @@ def ringing(bench, result, code, beat):
     bench.progress(f"pulse transient at code {code}, {stop * 1e9:.0f} ns")
     try:
         with Session(deck, osdi=bench.osdi) as session:
-            session.set(bank=result.bank, vtune=result.vtune, code=code, t_pulse=T_PULSE,
+            session.set(bank=result.bank, vtune=result.vtune, bw=result.bw_range, cw=result.cw, code=code, t_pulse=T_PULSE,
                         w_pulse=PULSE, t_edge=EDGE, i_pulse=KICK)
-            session.run(f"tran {STEP:.3g} {stop:.4g} 0 {STEP:.3g}")
+            session.run(f"tran {step:.3g} {stop:.4g} 0 {step:.3g}")
             time = session.scale()
             first = session.vector(TANKS[0])
             second = session.vector(TANKS[1])
@@ -127,10 +111,9 @@ def main():
         session.close()
         raise BenchError(f"trim code {result.code} + {MARGIN} is past the last code {CODE_MAX}")
 
-    # Read both tanks at the trim and two codes above, then change channel in the wrong order
+    # Read both tanks at the trim and two codes above
     try:
         trim, above = conductances(bench, search, result, code)
-        wrong = wrong_order(bench, session)
     finally:
         session.close()
 
@@ -155,9 +138,6 @@ def main():
     bench.figure("late_ns", late * 1e9)
     bench.figure("window_ns", window * 1e9)
     bench.figure("peak_mv", peak * 1e3)
-    bench.figure("wrong_order_gnet_ms", per_side(wrong["gnet"]))
-    bench.figure("wrong_order_code", wrong["low_code"])
-    bench.figure("wrong_order_own_code", wrong["high_code"])
 
 
 if __name__ == "__main__":

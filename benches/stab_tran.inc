@@ -1,6 +1,6 @@
 * wt_rf in its pulse bench
 * The stab bench sets bank, vtune and code with alterparam and reset.
-.param bank=0 vtune=0.6 code=0 iref_ua=20
+.param bank=0 vtune=0.6 code=0 iref_ua=20 bw=1 cw=2
 .param t_pulse=20n w_pulse=1n i_pulse=0.5m t_edge=100p
 
 * bit levels from the codes
@@ -9,7 +9,7 @@
 .param code2v={vdd*(floor(code/4)-2*floor(code/8))} code3v={vdd*(floor(code/8)-2*floor(code/16))}
 .param code4v={vdd*(floor(code/16)-2*floor(code/32))} code5v={vdd*floor(code/32)}
 
-XRF INP INN OUTP OUTN VTUNE IREF BANK0 BANK1 BANK2 CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 BIASEN MUTE VDDA 0 wt_rf
+XRF INP INN OUTP OUTN VTUNE IREF BANK0 BANK1 BANK2 BW CW0 CW1 CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 BIASEN MUTE VDDA 0 wt_rf
 
 * supply and reference as in the AC bench, so the bias matches the trim
 VDDA VDDA 0 {vdd}
@@ -25,6 +25,12 @@ VBANK1 BK1 0 {bank1v}
 RBANK1 BK1 BANK1 1k
 VBANK2 BK2 0 {bank2v}
 RBANK2 BK2 BANK2 1k
+VBW BWS 0 {bw*vdd}
+RBW BWS BW 1k
+VCW0 CWS0 0 {vdd*(cw-2*floor(cw/2))}
+RCW0 CWS0 CW0 1k
+VCW1 CWS1 0 {vdd*floor(cw/2)}
+RCW1 CWS1 CW1 1k
 VCODE0 CD0 0 {code0v}
 RCODE0 CD0 CODE0 1k
 VCODE1 CD1 0 {code1v}

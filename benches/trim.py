@@ -11,7 +11,7 @@ import time
 from wiltune.bench import Bench, wiring_resistance
 from wiltune.measure import wiring_codes
 from wiltune.spice import Session
-from wiltune.trim import CODE_MAX, TARGET, Pins, Trim, TrimError, per_side
+from wiltune.trim import CODE_MAX, TARGET, WIDE, Pins, Trim, TrimError, per_side
 
 INDUCTANCE = 1.5e-9
 
@@ -20,12 +20,15 @@ ADMITTANCES = ("1/(v(xrf.t1p)-v(xrf.t1n))", "1/(v(xrf.t2p)-v(xrf.t2n))")
 IN_PHASE = "2/((v(xrf.t1p)-v(xrf.t1n))+(v(xrf.t2p)-v(xrf.t2n)))"
 
 
-def trimmed(bench, target=TARGET, session=None):
-    """Load the AC bench, or take the open session, and run the trim search at the channel."""
+def trimmed(bench, target=TARGET, session=None, bw=WIDE, cw=None):
+    """Load the AC bench, or take the open session, and run the trim search at the channel.
+
+    With cw None the search chooses the coupling code in the range bw.
+    """
     if session is None:
         session = Session(bench.deck(["benches/rf_ac.inc"]), osdi=bench.osdi)
     search = Trim(session, target=target, response=RESPONSE, admittances=ADMITTANCES, in_phase=IN_PHASE,
-                  controls=Pins(bench.vdd), log=bench.progress)
+                  controls=Pins(bench.vdd), log=bench.progress, bw_range=bw, cw=cw)
     try:
         return session, search, search.run()
     except BaseException:
@@ -78,6 +81,9 @@ def main():
     bench.figure("highest_tried", max(result.tried))
     bench.figure("bank", result.bank)
     bench.figure("vtune_v", result.vtune)
+    bench.figure("cw", result.cw)
+    for tried in result.widths:
+        bench.figure(f"bw_cw{tried.cw}_mhz", tried.bw / 1e6)
     bench.figure("iref_ua", 1e6 * iref)
     bench.figure("muted_gain_db", muted_db)
     bench.figure("mute_db", unmuted_db - muted_db)

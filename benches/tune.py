@@ -16,7 +16,7 @@ BAND = (2.40e9, 2.50e9)
 
 # Sweep wider than the trim's, so that the outer banks' tank resonances
 # and band edges stay inside it at every corner
-SWEEP = "ac lin 601 1.9g 3.1g"
+SWEEP = "ac lin 301 1.9g 3.1g"
 
 
 def main():

@@ -331,8 +331,13 @@ from the seat of the circuit, of each figure's measurement, and of the radio tha
      - The trimmed width rides on the inductors' mutual coupling (ss_cold 90 MHz at
        kl = 0, 67 and 110 MHz at kl = +-0.005).
      - high
-     - Not built yet: the next stage adds kl to wt_ind, its record and the coupling trim.
-     - signoff/pending.
+     - Tank 1's ports leave the core on its left edge and tank 2's on its right, so that the
+       inductors sit on opposite sides of the macro. wt_ind holds both inductors with kl
+       between them (0 by default), and the coupling trim CW[1:0] chooses the coupling for
+       the width at every channel (finding 36).
+     - `make inductor-coupling` (doc/inductor_coupling.md): trims at kl from -0.005 to
+       +0.005 at ss_cold and ff_hot, 2.40 and 2.50 GHz, with and without the coupling trim;
+       the datasheet states the largest abs(kl) that keeps every row.
    * - 29
      - The fast, hot, 1.08 V crossing with worst-case passives gives the least AC gain
        anywhere, with no row.
@@ -363,6 +368,29 @@ from the seat of the circuit, of each figure's measurement, and of the radio tha
      - The passband tilts: 1.2 dB over the channel +-20 MHz at tt's trim code and 1.7 dB
        at the flat code, where a flat response falls 0.26 dB.
      - medium
-     - Not fixed in this stage: the coupling network's midpoint resistor that damps the
-       upper mode alone is the next stage.
-     - The trim prints ripple_db at every channel it trims (trim and channel benches).
+     - Fixed. The tanks are coupled through T-sections whose midpoint rppd to VSS damps the
+       upper mode alone, each section with the same arm area times resistor length. An off
+       section's midpoints are shorted together by one NMOS, whose in-phase current damps the
+       upper mode too, so the switches are sized with their arms and the fixed section's
+       resistor is lengthened to give that back (doc/failures.md).
+     - Project rows ripple_2440, ripple_2400 and ripple_2500 (at most 1 dB over the channel
+       +-20 MHz) and narrow_ripple at every corner; the fault coupling_resistor_slip.
+   * - 34
+     - The 40 MHz range halves the damping margin: at critical coupling the net
+       conductance is about omega Cc, and a wrong-order channel change removes more.
+     - high
+     - In the 40 MHz range the trim estimates both modes' damping from two pole pairs
+       fitted to the pin response, and backs off from the flat code as far as a margin of
+       0.2 mS per side at trim + 2 needs. The wrong-order change in that range is recorded,
+       and the datasheet gives the rule for it.
+     - Project rows narrow_margin (tank and in-phase probes at trim + 2), narrow_stab_gnet
+       and narrow_stab_decay at every corner; tests/test_trim_coupling.py for the back-off
+       and the pole fit; `make narrow-change` for the wrong-order change.
+   * - 36
+     - With the coupling fixed, the width grows as f0 cubed across the band, so one
+       inductor-coupling budget taken at 2.44 GHz is wrong at the band edges.
+     - high
+     - The trim sets CW for the width at each channel, and the kl record is taken at 2.40
+       and 2.50 GHz.
+     - Project rows width_2440, channel_bw_2400 and channel_bw_2500 (72 to 88 MHz) at every
+       corner; `make inductor-coupling`.

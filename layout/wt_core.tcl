@@ -24,7 +24,6 @@ proc netlist_size {path instance key} {
 # Sizes from the schematic
 set fixed(1) [netlist_size spice/wt_core.spice XF1P w]
 set fixed(2) [netlist_size spice/wt_core.spice XF2P w]
-set couple [netlist_size spice/wt_core.spice XCC1 w]
 set pair_w [netlist_size build/xschem/wt_ngm.spice XM1 w]
 set pair_l [netlist_size build/xschem/wt_ngm.spice XM1 l]
 set pair_ng [expr {int([netlist_size build/xschem/wt_ngm.spice XM1 ng])}]
@@ -43,20 +42,101 @@ set inv_nw [netlist_size build/xschem/wt_bank.spice XMN0 w]
 set inv_pw [netlist_size build/xschem/wt_bank.spice XMP0 w]
 set inv_l [netlist_size build/xschem/wt_bank.spice XMN0 l]
 
+# Coupling sections: arms per side and tank, midpoint resistors, switch and its driver
+set sections {A B C0 C1}
+set tags [dict create A A B B C0 0 C1 1]
+set drivers [dict create B BW C0 CW0 C1 CW1]
+foreach section $sections {
+    set tag [dict get $tags $section]
+    foreach side {P N} {
+        foreach tank {1 2} {
+            set arm($section$side$tank) [netlist_size spice/wt_core.spice X$section$side$tank w]
+        }
+        set res_len($section$side) [netlist_size spice/wt_core.spice XR$tag$side l]
+        set res_width($section$side) [netlist_size spice/wt_core.spice XR$tag$side w]
+    }
+    if {[dict exists $drivers $section]} {
+        set switch_width($section) [netlist_size spice/wt_core.spice XS$tag w]
+        set switch_length($section) [netlist_size spice/wt_core.spice XS$tag l]
+        set driver_nw($section) [netlist_size spice/wt_core.spice XMN$tag w]
+        set driver_pw($section) [netlist_size spice/wt_core.spice XMP$tag w]
+        set driver_l($section) [netlist_size spice/wt_core.spice XMN$tag l]
+    }
+}
+
 # Floor plan, um from the centre (d outward along x, h outward along y)
 set row 2.9              ;# middle-band device rows at y = +-row
 set pair_pitch 4.0       ;# pair array, one half device per slot
 set bar_h {8.0 30.0}     ;# TopMetal2 tank bar, 22 um wide for about 0.5 mohm per um
-set bar_d0 4.0           ;# bars stop 8 um apart at the axis
 set mim_h0 11.5          ;# lower edge of every MIM in the band above the devices
 set var_d 41.0           ;# varactor centre
-set switch_d {60.0 74.0 93.0}
-set fixed_d 29.0         ;# fixed MIM centre, under the port
-set port_d 42.0          ;# port stub near the capacitance centroid
-set port_w 10.0
-set res_d 105.0          ;# first bias resistor strip
-set inv_d 121.0
+set switch_d {63.0 77.0 96.0}
+set res_d 108.0          ;# first bias resistor strip
+set inv_d 124.0
 set edge_h 52.5          ;# VSS bus along the top and bottom edges
+set line_end [expr {$inv_d + 7.0}]
+set stack_d 23.0         ;# pair bus stacks up to the bar
+
+# Coupling network on the axis, sections stacked outward from the band, switched ones first
+set section_order {B C1 C0 A}
+set section_space 2.0
+set res_top 50.3         ;# highest resistor head, under the VSS bus
+set strip_pitch 1.0
+set column_d0 2.8        ;# innermost resistor column
+set gate_x [dict create B -1.3 C0 1.3 C1 1.9]
+set cross_x [dict create B 0.0 C0 0.62 C1 -0.62]
+set cross_w [dict create B 0.44 C0 0.3 C1 0.3]
+set drain_x -2.0
+set driver_h 7.0         ;# switch driver row between the band and the first section
+
+# Place each section by its largest arm
+set h $mim_h0
+foreach section $section_order {
+    set arm_max($section) [tcl::mathfunc::max {*}[lmap key [array names arm $section??] {set arm($key)}]]
+    set section_h($section) [expr {$h + $arm_max($section) / 2.0}]
+    set h [expr {$h + $arm_max($section) + $section_space}]
+}
+set network_top [expr {$h - $section_space}]
+
+# Fold each resistor into an odd number of strips that end below the VSS bus
+foreach section $section_order {
+    set length [tcl::mathfunc::max $res_len(${section}P) $res_len(${section}N)]
+    set room [expr {$res_top - $section_h($section) + 0.15 - 0.86}]
+    set count [expr {int(ceil($length / $room - 1e-9))}]
+    set strips($section) [expr {$count % 2 ? $count : $count + 1}]
+}
+
+# Give each resistor adjacent columns on the side with more room
+set used(-1) 0
+set used(1) 0
+foreach section [lsort -command {apply {{a b} {expr {$::strips($b) - $::strips($a)}}}} $section_order] {
+    set side [expr {$used(1) <= $used(-1) ? 1 : -1}]
+    set columns($section) {}
+    for {set k 0} {$k < $strips($section)} {incr k} {
+        lappend columns($section) [expr {$side * ($column_d0 + ($used($side) + $k) * $strip_pitch)}]
+    }
+    incr used($side) $strips($section)
+}
+set gap_half [expr {$column_d0 + (max($used(-1), $used(1)) - 1) * $strip_pitch + 0.6}]
+
+# Tank bars start beyond the widest arm, and the fixed MIMs start under their inner ends
+set bar_d0 0.0
+foreach section $section_order {
+    set bar_d0 [expr {max($bar_d0, $gap_half + $arm_max($section) + 2.1)}]
+}
+set spine_d [expr {$bar_d0 + 10.0}]
+set strip_h [expr {[lindex $bar_h 1] + 5.0}]
+if {$bar_d0 > $stack_d - 1.2} {
+    error "coupling network needs the bars to start at [format %.2f $bar_d0] um, past the pair stacks"
+}
+foreach tank {1 2} {
+    set fixed_d($tank) [expr {$bar_d0 + 0.5 + $fixed($tank) / 2.0}]
+    set tall_top($tank) [expr {max($mim_h0 + $fixed($tank) - 0.3, $network_top)}]
+    set clearance [expr {[lindex $switch_d 0] - $bank_cap(0) / 2.0 - $fixed_d($tank) - $fixed($tank) / 2.0 - 1.2}]
+    if {$clearance < 1.0} {
+        error "fixed MIM of tank $tank reaches the first bank MIM"
+    }
+}
 
 # Half devices for the common-centroid pair array, A drains P, B drains N
 set pair_order {dummy A1 B2 B1 A2 A2 B1 B2 A1 dummy}
@@ -251,7 +331,7 @@ dict for {net y} $bus_y {
         continue
     }
     set side [expr {$tank == 1 ? -1 : 1}]
-    set end [expr {$side * 23.0}]
+    set end [expr {$side * $stack_d}]
     gbox m5 [expr {-$side * $array_half}] [expr {$y - 0.4}] $end [expr {$y + 0.4}]
     set up [expr {$y > 0 ? 1 : -1}]
     gbox m5 [expr {$end - 1.2}] $y [expr {$end + 1.2}] [expr {$up * 9.9}]
@@ -260,7 +340,6 @@ dict for {net y} $bus_y {
 
 # Control lines on TopMetal1 across the core
 set lines [dict create B0 -4.92 B1 -1.64 B2 1.64 VDDA 4.92]
-set line_end [expr {$inv_d + 7.0}]
 dict for {net y} $lines {
     gbox m6 -$line_end [expr {$y - 0.82}] $line_end [expr {$y + 0.82}]
     port_label $net m6 0 $y 1.64 1.64
@@ -275,35 +354,40 @@ port_label VTUNE m5 0 0 1.0 0.8
 proc tank {tank} {
     global sx sy
     foreach name {fixed bank_cap switch_w switch_ng row bar_h bar_d0 mim_h0 var_d var_w var_l var_ng
-            switch_d switch_l fixed_d port_d port_w res_d inv_d edge_h bias_w bias_l inv_nw inv_pw
+            switch_d switch_l fixed_d tall_top spine_d strip_h line_end res_d inv_d edge_h bias_w bias_l inv_nw inv_pw
             inv_l lines} {
         upvar #0 $name $name
     }
     set sx [expr {$tank == 1 ? -1 : 1}]
     set flipx [expr {$sx < 0}]
-    set bar_d1 [expr {[lindex $switch_d 2] + $bank_cap(2) / 2.0 + 0.6}]
     set res_l [expr {$bias_l / 2.0}]
+    set half [expr {$fixed($tank) / 2.0}]
+    set fixed_edge [expr {$fixed_d($tank) + $half}]
 
     foreach side {P N} {
         set sy [expr {$side eq "P" ? 1 : -1}]
         set flipy [expr {$sy < 0}]
         set net T$tank$side
 
-        # Tank bar and port stub on TopMetal2
-        tbox m7 $bar_d0 [lindex $bar_h 0] $bar_d1 [lindex $bar_h 1]
-        tbox m7 [expr {$port_d - $port_w / 2}] [lindex $bar_h 1] [expr {$port_d + $port_w / 2}] [expr {$edge_h + 1.0}]
-        port_label $net m7 [expr {$sx * $port_d}] [expr {$sy * $edge_h}] $port_w 2.0
+        # Tank bar on TopMetal2 out to the port on the macro edge, with a spine up the inner end
+        # and a strip over the fixed MIM's upper part, slotted so that no piece is over 30 um wide
+        tbox m7 $bar_d0 [lindex $bar_h 0] $line_end [lindex $bar_h 1]
+        tbox m7 $bar_d0 [lindex $bar_h 0] $spine_d $tall_top($tank)
+        tbox m7 $bar_d0 $strip_h $fixed_edge $tall_top($tank)
+        port_label $net m7 [expr {$sx * ($line_end - 1.0)}] [expr {$sy * ([lindex $bar_h 0] + [lindex $bar_h 1]) / 2.0}] \
+            2.0 [expr {[lindex $bar_h 1] - [lindex $bar_h 0]}]
 
-        # Fixed MIM under the port, bottom plate up to the VSS edge bus
-        set half [expr {$fixed($tank) / 2.0}]
-        place xf$tank$side cap_cmim [expr {$sx * $fixed_d}] [expr {$sy * ($mim_h0 + $half)}] \
+        # Fixed MIM beside the coupling network, bottom plate up to the VSS edge bus
+        place xf$tank$side cap_cmim [expr {$sx * $fixed_d($tank)}] [expr {$sy * ($mim_h0 + $half)}] \
             $flipx $flipy w $fixed($tank) l $fixed($tank) wmax 80 lmax 80
-        tbox via6 [expr {$fixed_d - $half + 0.4}] [expr {$mim_h0 + 0.4}] \
-            [expr {$fixed_d + $half - 0.4}] [expr {[lindex $bar_h 1] - 0.5}]
-        tbox m5 [expr {$fixed_d - $half - 0.6}] [expr {$mim_h0 + 2 * $half}] \
-            [expr {$fixed_d + $half + 0.6}] [expr {$edge_h - 1.6}]
-        tbox m5 0 [expr {$edge_h - 1.6}] [expr {$fixed_d + $half + 0.6}] $edge_h
-        foreach d {4.0 20.0 36.0} {
+        foreach {x2 y1 y2} [list $fixed_edge $mim_h0 [lindex $bar_h 1] $spine_d [lindex $bar_h 1] $strip_h \
+                $fixed_edge $strip_h [expr {$mim_h0 + 2 * $half}]] {
+            tbox via6 [expr {$fixed_d($tank) - $half + 0.4}] [expr {$y1 + 0.5}] [expr {$x2 - 0.5}] [expr {$y2 - 0.5}]
+        }
+        tbox m5 [expr {$fixed_d($tank) - $half - 0.6}] [expr {$mim_h0 + 2 * $half}] \
+            [expr {$fixed_edge + 0.6}] [expr {$edge_h - 1.6}]
+        tbox m5 0 [expr {$edge_h - 1.6}] [expr {$fixed_edge + 0.6}] $edge_h
+        foreach d {9.0 26.0 44.0} {
             set y [expr {$sy * ($edge_h - 0.8)}]
             tap psc [expr {$sx * $d - 0.3}] [expr {$y - 0.3}] [expr {$sx * $d + 0.3}] [expr {$y + 0.3}]
             low_stack [expr {$sx * $d}] $y 1 5
@@ -406,7 +490,7 @@ proc tank {tank} {
     }
 
     # Substrate taps along the axis between the rows
-    tap psc [expr {$sx * 24.0}] -0.25 [expr {$sx * 103.0}] 0.25
+    tap psc [expr {$sx * 24.0}] -0.25 [expr {$sx * ($res_d - 2.0)}] 0.25
 
     # Bit inverters driving the resistor strips, one row each
     set tap_d [expr {$inv_d - 1.8}]
@@ -467,19 +551,205 @@ proc tank {tank} {
 tank 1
 tank 2
 
-# Coupling capacitors on the axis, top plate on tank 1, bottom plate on tank 2
-foreach sy {1 -1} {
-    foreach row {0 1} {
-        set h [expr {$mim_h0 + $couple / 2.0 + $row * ($couple + 2.5)}]
+# Cuts in a drawn via box, as the GDS writer places them (border, size, space)
+proc cuts {kind width height} {
+    lassign [dict get {via5 {0.1 0.42 0.42} via6 {0.5 0.9 1.06}} $kind] border size space
+    set across [expr {int(floor(($width - 2 * $border + $space) / ($size + $space) + 1e-9))}]
+    set down [expr {int(floor(($height - 2 * $border + $space) / ($size + $space) + 1e-9))}]
+    return [expr {max($across, 0) * max($down, 0)}]
+}
+
+# An arm whose top plate holds no TopVia2 gets a TopMetal1 tab
+proc arm_tab {w} {
+    return [expr {[cuts via6 [expr {$w - 0.92}] [expr {$w - 0.92}]] == 0}]
+}
+
+# Coupling network, one side at a time
+proc network {side} {
+    global sx sy
+    foreach name {section_order section_h arm res_len res_width switch_width switch_length arm_max
+            columns gap_half bar_d0 gate_x cross_x drain_x edge_h section_space} {
+        upvar #0 $name $name
+    }
+    set sy [expr {$side eq "P" ? 1 : -1}]
+    set flipy [expr {$sy < 0}]
+    foreach section $section_order {
+        set h $section_h($section)
         set y [expr {$sy * $h}]
-        set inner [expr {$couple / 2.0 - 0.36}]
-        place xcc$sy$row cap_cmim 0 $y 0 [expr {$sy < 0}] w $couple l $couple
-        gbox m7 -$bar_d0 [expr {$y - $inner}] [expr {$inner - 0.1}] [expr {$y + $inner}]
-        cbox via6 0 $y [expr {2 * $inner - 0.2}] [expr {2 * $inner - 0.2}]
-        gbox m5 [expr {$couple / 2.0}] [expr {$y - $couple / 2.0 - 0.6}] 7.2 [expr {$y + $couple / 2.0 + 0.6}]
-        top_stack 6.0 $y 2.4
+
+        # Arms, top plates strapped to their tank bars on TopMetal2
+        foreach tank {1 2} {
+            set sx [expr {$tank == 1 ? -1 : 1}]
+            set w $arm($section$side$tank)
+            set d [expr {$gap_half + $w / 2.0}]
+            set inner [expr {$w / 2.0 - 0.36}]
+            place xa$section$side$tank cap_cmim [expr {$sx * $d}] $y [expr {$sx < 0}] $flipy w $w l $w
+            if {[arm_tab $w]} {
+                # Too small for a TopVia2 on the plate, so take TopMetal1 out to one beside it
+                set tab_end [expr {$d + $w / 2.0 + 3.0}]
+                tbox m6 [expr {$d - $inner}] [expr {$h - 1.0}] $tab_end [expr {$h + 1.0}]
+                tbox m7 [expr {$d - $inner}] [expr {$h - 1.0}] [expr {$bar_d0 + 0.5}] [expr {$h + 1.0}]
+                tbox via6 [expr {$tab_end - 2.0}] [expr {$h - 1.0}] $tab_end [expr {$h + 1.0}]
+            } else {
+                tbox m7 [expr {$d - $inner}] [expr {$h - $inner}] [expr {$bar_d0 + 0.5}] [expr {$h + $inner}]
+                tbox via6 [expr {$d - $inner + 0.1}] [expr {$h - $inner + 0.1}] \
+                    [expr {$d + $inner - 0.1}] [expr {$h + $inner - 0.1}]
+            }
+        }
+
+        # Midpoint bridge between the two bottom plates
+        set half [expr {min($arm($section${side}1), $arm($section${side}2)) / 2.0 + 0.6}]
+        gbox m5 -$gap_half [expr {$y - $half}] $gap_half [expr {$y + $half}]
+
+        # Switch under the P bridge, its source line crossing the band to the N bridge
+        if {[info exists switch_width($section)]} {
+            set x [dict get $cross_x $section]
+            if {$side eq "P"} {
+                set width $switch_width($section)
+                set count [expr {int(ceil($width / max($arm_max($section) - 1.0, 2.0) - 1e-9))}]
+                while {abs($width / $count * 100.0 - round($width / $count * 100.0)) > 1e-6} {incr count}
+                if {$width / $count < 2.0} {
+                    set count [expr {max(1, int(floor($width / 2.0 + 1e-9)))}]
+                }
+                set finger [expr {$width / $count}]
+                place xs$section sg13_lv_nmos 0 $y 0 0 w $finger l $switch_length($section) \
+                    nf $count guard 0 conn_gates 1
+                lassign [mos_bars xs$section $count $finger] - - - drain source gtop gbot
+                foreach bar [list $drain $source $gtop $gbot] {
+                    gbox m3 [expr {$drain_x - 0.2}] [expr {$bar - 0.15}] 2.15 [expr {$bar + 0.15}]
+                }
+                cbox via3 $drain_x $drain 0.26 0.26
+                cbox m4 $drain_x $drain 0.4 0.4
+                cbox via4 $drain_x $drain 0.26 0.26
+                cbox via3 $x $source 0.26 0.26
+                foreach bar [list $gtop $gbot] {
+                    cbox via3 [dict get $gate_x $section] $bar 0.26 0.26
+                }
+                set ::switch_source($section) $source
+
+                # Substrate tie in the gap on the band side of the section, for latch-up
+                set tie [expr {$h - $arm_max($section) / 2.0 - $section_space / 2.0}]
+                tap psc -1.2 [expr {$tie - 0.15}] 1.2 [expr {$tie + 0.15}]
+                set ::switch_gate($section) $gtop
+            } else {
+                cbox m4 $x $y 0.4 0.4
+                cbox via4 $x $y 0.26 0.26
+            }
+        }
+
+        # Midpoint resistor, strips in series outward, its last head up to the VSS edge bus
+        set xs $columns($section)
+        set count [llength $xs]
+        set length [expr {round($res_len($section$side) / $count * 100.0) / 100.0}]
+        for {set k 0} {$k < $count} {incr k} {
+            set name xr$section$side$k
+            set center [expr {$h - 0.15 + ($length + 0.86) / 2.0}]
+            place $name rppd [lindex $xs $k] [expr {$sy * $center}] 0 $flipy \
+                w $res_width($section$side) l $length guard 0 bar 0
+            set ends [lsort -real -index 1 -command {apply {{a b} {expr {abs($a) < abs($b) ? -1 : 1}}}} \
+                [list [pin_at $name R1] [pin_at $name R2]]]
+            set near($k) [lindex $ends 0]
+            set far($k) [lindex $ends 1]
+        }
+        low_stack {*}$near(0) 2 5
+        for {set k 0} {$k < $count - 1} {incr k} {
+            if {$k % 2 == 0} {
+                lassign $far($k) xa ya
+                lassign $far([expr {$k + 1}]) xb
+            } else {
+                lassign $near($k) xa ya
+                lassign $near([expr {$k + 1}]) xb
+            }
+            gbox m2 [expr {$xa - 0.18}] [expr {$ya - 0.145}] [expr {$xb + 0.18}] [expr {$ya + 0.145}]
+        }
+        lassign $far([expr {$count - 1}]) x y
+        low_stack $x $y 2 4
+        gbox m4 [expr {$x - 0.2}] $y [expr {$x + 0.2}] [expr {$sy * ($edge_h - 0.5)}]
+        cbox via4 $x [expr {$sy * ($edge_h - 0.8)}] 0.26 0.26
     }
 }
+
+network P
+network N
+
+# The N side's resistors end on the bottom VSS bus, so tie it to the top one with metal,
+# on Metal4 through a free gap of the pair array
+set tie_x [expr {($slots / 2 - 1) * $pair_pitch}]
+gbox m4 [expr {$tie_x - 0.15}] [expr {0.5 - $edge_h}] [expr {$tie_x + 0.15}] [expr {$edge_h - 0.5}]
+foreach sy {1 -1} {
+    cbox via4 $tie_x [expr {$sy * ($edge_h - 0.8)}] 0.26 0.26
+}
+
+# Switch source lines on Metal4 across the pair array, in its middle gap
+foreach {section x} $cross_x {
+    set half [expr {[dict get $cross_w $section] / 2.0}]
+    gbox m4 [expr {$x - $half}] -[expr {$section_h($section) + 0.2}] [expr {$x + $half}] [expr {$switch_source($section) + 0.2}]
+}
+
+# Switch drivers in one row above the band on the P side, bank inverter cells
+set driver_x [dict create B -17.0 C0 -7.5 C1 3.0]
+set run_h [dict create B 6.1 C0 6.88 C1 8.1]
+set vss_h 5.7
+set vdda_h 8.6
+foreach section {B C0 C1} {
+    set tag [dict get $tags $section]
+    set x0 [dict get $driver_x $section]
+    set y $driver_h
+    set tap_x [expr {$x0 - 1.8}]
+    set well_x [expr {$x0 + 5.3}]
+    tap psc [expr {$tap_x - 0.25}] [expr {$y - 0.8}] [expr {$tap_x + 0.25}] [expr {$y + 0.8}]
+    gbox nwell [expr {$x0 + 1.6}] [expr {$y - 1.7}] [expr {$x0 + 6.4}] [expr {$y + 1.5}]
+    tap nsc [expr {$well_x - 0.25}] [expr {$y - 1.0}] [expr {$well_x + 0.25}] [expr {$y + 1.0}]
+    place xdn$tag sg13_lv_nmos $x0 $y 1 0 w $driver_nw($section) l $driver_l($section) nf 1 guard 0 \
+        viasrc 0 viadrn 0 viagate 0 botc 0
+    place xdp$tag sg13_lv_pmos [expr {$x0 + 3.0}] [expr {$y - 0.25}] 0 0 w $driver_pw($section) \
+        l $driver_l($section) nf 1 guard 0 viasrc 0 viadrn 0 viagate 0 botc 0 diffcov 80
+    lassign [pin_at xdn$tag D] ndx ndy
+    lassign [pin_at xdn$tag S] nsx nsy
+    lassign [pin_at xdn$tag G] ngx ngy
+    lassign [pin_at xdp$tag D] pdx pdy
+    lassign [pin_at xdp$tag S] psx psy
+    lassign [pin_at xdp$tag G] pgx pgy
+    gbox m1 $ndx [expr {$y - 0.4}] $pdx [expr {$y + 0.05}]
+    set xg [expr {$x0 + 2.0}]
+    gbox m1 $ngx [expr {$ngy - 0.1}] $xg [expr {$ngy + 0.1}]
+    gbox m1 $xg [expr {$pgy - 0.1}] $pgx [expr {$pgy + 0.1}]
+    gbox m1 [expr {$xg - 0.1}] [expr {min($ngy, $pgy) - 0.1}] [expr {$xg + 0.1}] [expr {max($ngy, $pgy) + 0.1}]
+    gbox m1 $tap_x [expr {$nsy - 0.15}] $nsx [expr {$nsy + 0.15}]
+    gbox m1 $psx [expr {$psy - 0.15}] $well_x [expr {$psy + 0.15}]
+
+    # Input pin on Metal5 over the gate
+    low_stack $xg $pgy 1 5
+    port_label [dict get $drivers $section] m5 $xg $pgy 0.6 0.6
+
+    # Output up its gate line
+    set xo [expr {$x0 + 1.0}]
+    set yo [expr {$y - 0.12}]
+    set run [dict get $run_h $section]
+    set x [dict get $gate_x $section]
+    low_stack $xo $yo 1 3
+    gbox m3 [expr {$xo - 0.15}] [expr {min($yo, $run) - 0.15}] [expr {$xo + 0.15}] [expr {max($yo, $run) + 0.15}]
+    gbox m3 [expr {min($x, $xo) - 0.15}] [expr {$run - 0.15}] [expr {max($x, $xo) + 0.15}] [expr {$run + 0.15}]
+    cbox via3 $x $run 0.26 0.26
+    gbox m4 [expr {$x - 0.15}] [expr {$run - 0.25}] [expr {$x + 0.15}] [expr {$switch_gate($section) + 0.25}]
+
+    # Sources: the substrate tap down to the VSS bar, the well tap up to VDDA on TopMetal1
+    gbox m1 [expr {$tap_x - 0.25}] [expr {$vss_h - 0.2}] [expr {$tap_x + 0.25}] $y
+    low_stack $tap_x $vss_h 1 2
+    gbox m1 [expr {$well_x - 0.25}] $y [expr {$well_x + 0.25}] [expr {$vdda_h + 0.2}]
+    low_stack $well_x $vdda_h 1 5
+    cbox m5 $well_x $vdda_h 1.4 1.4
+    cbox via5 $well_x $vdda_h 0.7 0.7
+    gbox m6 [expr {$well_x - 0.82}] [dict get $lines VDDA] [expr {$well_x + 0.82}] [expr {$vdda_h + 0.82}]
+}
+
+# Driver VSS bar on Metal2, up to the bottom plate of tank 1's fixed P MIM
+set vss_x [expr {min([dict get $driver_x B] - 1.8, -$bar_d0 - 1.0)}]
+gbox m2 [expr {$vss_x - 0.2}] [expr {$vss_h - 0.15}] [expr {[dict get $driver_x C1] - 1.6}] [expr {$vss_h + 0.15}]
+low_stack $vss_x $vss_h 2 4
+gbox m4 [expr {$vss_x - 0.2}] $vss_h [expr {$vss_x + 0.2}] [expr {$mim_h0 + 0.5}]
+cbox via4 $vss_x [expr {$mim_h0 + 0.3}] 0.26 0.26
+
 port_label VSS m5 0 [expr {$edge_h - 0.8}] 1.0 1.0
 
 # Series wiring resistance of each tank side
@@ -492,37 +762,41 @@ set cut [dict create via3 9.0 via4 9.0 via5 2.2 via6 1.1]
 set mim_density 1.5e-3   ;# pF per um2
 set oxide 15.41e-3       ;# pF per um2, 3.9 eps0 / 2.24 nm
 
-# Cuts in a drawn via box, as the GDS writer places them (border, size, space)
-proc cuts {kind width height} {
-    lassign [dict get {via5 {0.1 0.42 0.42} via6 {0.5 0.9 1.06}} $kind] border size space
-    set across [expr {int(floor(($width - 2 * $border + $space) / ($size + $space) + 1e-9))}]
-    set down [expr {int(floor(($height - 2 * $border + $space) / ($size + $space) + 1e-9))}]
-    return [expr {max($across, 0) * max($down, 0)}]
-}
 proc via_r {kind width height} {
-    return [expr {[dict get $::cut $kind] / [cuts $kind $width $height]}]
+    set count [cuts $kind $width $height]
+    if {$count == 0} {
+        error "no $kind cut fits in [format %.2f $width] x [format %.2f $height] um"
+    }
+    return [expr {[dict get $::cut $kind] / $count}]
+}
+
+# TopMetal2 bar between two distances from the axis, the spine and strip left out
+proc bar_r {d1 d2} {
+    upvar #0 bar_h bar_h sheet sheet
+    return [expr {[dict get $sheet m7] * ($d2 - $d1) / ([lindex $bar_h 1] - [lindex $bar_h 0])}]
 }
 
 # Each drop is lumped at its centre and weighted by its share of the side's
 # capacitance squared, because the loss is sum(I^2 R) with I = j omega C V.
 proc side_resistance {tank} {
-    foreach name {fixed bank_cap switch_d fixed_d port_d port_w bar_h mim_h0 edge_h var_d var_w var_l
-            var_ng pair_w pair_l couple sheet cut mim_density oxide bar_d0} {
+    foreach name {fixed bank_cap switch_d fixed_d bar_h mim_h0 var_d var_w var_l var_ng pair_w pair_l
+            section_order arm gap_half bar_d0 spine_d strip_h stack_d line_end sheet cut mim_density oxide} {
         upvar #0 $name $name
     }
-    set width [expr {[lindex $bar_h 1] - [lindex $bar_h 0]}]
-    set top [expr {[lindex $bar_h 1] - 0.5}]
     set stack [expr {[via_r via6 2.2 2.2] + [via_r via5 1.7 1.7]}]
     set drops {}
 
-    # Fixed and bank MIMs through their TopVia2 arrays
-    set half [expr {$fixed($tank) / 2.0}]
-    lappend drops [list $fixed_d [expr {$mim_density * $fixed($tank) ** 2}] \
-        [via_r via6 [expr {2 * $half - 0.8}] [expr {$top - $mim_h0 - 0.4}]]]
+    # Fixed MIM through its three TopVia2 arrays, bank MIMs through theirs
+    set across [expr {$fixed($tank) - 0.9}]
+    set top [expr {$mim_h0 + $fixed($tank)}]
+    set count [expr {[cuts via6 $across [expr {[lindex $bar_h 1] - $mim_h0 - 1.0}]] \
+        + [cuts via6 [expr {$spine_d - $fixed_d($tank) + $fixed($tank) / 2.0 - 0.9}] [expr {$strip_h - [lindex $bar_h 1] - 1.0}]] \
+        + [cuts via6 $across [expr {$top - $strip_h - 1.0}]]}]
+    lappend drops [list $fixed_d($tank) [expr {$mim_density * $fixed($tank) ** 2}] [expr {[dict get $cut via6] / $count}]]
     foreach bit {0 1 2} {
         set c $bank_cap($bit)
         lappend drops [list [lindex $switch_d $bit] [expr {$mim_density * $c ** 2}] \
-            [via_r via6 [expr {$c - 0.8}] [expr {min($c - 0.8, $top - $mim_h0 - 0.4)}]]]
+            [via_r via6 [expr {$c - 0.8}] [expr {min($c - 0.8, [lindex $bar_h 1] - 0.9 - $mim_h0)}]]]
     }
 
     # Varactor: four stacks, then one Metal4 strap per gate pair with its via4 and two via3
@@ -530,43 +804,40 @@ proc side_resistance {tank} {
     set strap_r [expr {[dict get $cut via4] + [dict get $cut via3] / 2.0 + [dict get $sheet m4] * 4.0 / 0.4}]
     lappend drops [list $var_d [expr {$oxide * $var_w * $var_l}] [expr {$stack / 4.0 + $strap_r / $straps}]]
 
-    # Pair: one stack, 23 um of Metal5 bus, four straps
-    set bus_r [expr {[dict get $sheet m5] * 23.0 / 0.8}]
-    lappend drops [list 23.0 [expr {$oxide * $pair_w * $pair_l}] [expr {$stack + $bus_r + $strap_r / 4.0}]]
+    # Pair: one stack, its Metal5 bus, four straps
+    set bus_r [expr {[dict get $sheet m5] * $stack_d / 0.8}]
+    lappend drops [list $stack_d [expr {$oxide * $pair_w * $pair_l}] [expr {$stack + $bus_r + $strap_r / 4.0}]]
 
-    # Coupling MIMs on the axis, tank 1 on the top plates, tank 2 through a stack each
-    set inner [expr {$couple - 0.72}]
-    if {$tank == 1} {
-        set couple_r [expr {([via_r via6 [expr {$inner - 0.2}] [expr {$inner - 0.2}]] \
-            + [dict get $sheet m7] * $bar_d0 / $inner) / 2.0}]
-    } else {
-        set couple_r [expr {($stack + [dict get $sheet m5] * 3.0 / ($couple + 1.2)) / 2.0}]
+    # Coupling arms: with the midpoint at 0 V in the antiphase mode each arm carries its
+    # own current, through its TopVia2 array and its strap in from the bar
+    foreach section $section_order {
+        set w $arm(${section}P$tank)
+        if {[arm_tab $w]} {
+            set path [expr {[via_r via6 2.0 2.0] + [dict get $sheet m6] * ($w / 2.0 + 2.0) / 2.0 \
+                + [dict get $sheet m7] * ($bar_d0 - $gap_half - $w - 2.0) / 2.0}]
+        } else {
+            set path [expr {[via_r via6 [expr {$w - 0.92}] [expr {$w - 0.92}]] \
+                + [dict get $sheet m7] * ($bar_d0 - $gap_half - $w / 2.0) / ($w - 0.72)}]
+        }
+        lappend drops [list $bar_d0 [expr {$mim_density * $w ** 2}] $path]
     }
-    lappend drops [list 0.0 [expr {2 * $mim_density * $couple ** 2}] $couple_r]
 
     set total 0.0
     foreach drop $drops {set total [expr {$total + [lindex $drop 1]}]}
-
-    # Port stub carries the whole current, then the bar on either side of it
-    set r [expr {[dict get $sheet m7] * ($edge_h + 1.0 - [lindex $bar_h 1]) / $port_w}]
+    set r 0.0
     foreach drop $drops {
         lassign $drop d c drop_r
         set r [expr {$r + $drop_r * ($c / $total) ** 2}]
     }
-    foreach direction {-1 1} {
-        set ahead [lsort -real -index 0 [lmap drop $drops {
-            if {($direction < 0) != ([lindex $drop 0] < $port_d)} continue
-            set drop
-        }]]
-        if {$direction < 0} {set ahead [lreverse $ahead]}
-        set position $port_d
-        set feeding [expr {[tcl::mathop::+ 0.0 {*}[lmap drop $ahead {lindex $drop 1}]]}]
-        foreach drop $ahead {
-            lassign $drop d c
-            set r [expr {$r + [dict get $sheet m7] * abs($d - $position) / $width * ($feeding / $total) ** 2}]
-            set feeding [expr {$feeding - $c}]
-            set position $d
-        }
+
+    # Bar from the port on the edge inward, each stretch carrying all that lies beyond it
+    set position $line_end
+    set feeding $total
+    foreach drop [lsort -real -decreasing -index 0 $drops] {
+        lassign $drop d c
+        set r [expr {$r + [bar_r $d $position] * ($feeding / $total) ** 2}]
+        set feeding [expr {$feeding - $c}]
+        set position $d
     }
     return [list $r $total]
 }

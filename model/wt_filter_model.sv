@@ -19,7 +19,9 @@ module wt_filter_model #(
     parameter real F2 = 2.44e9,
     parameter real Q2 = 30.0,
     parameter real R2 = 1.0e3,
-    parameter real K = 0.025,             // coupling, Cc / sqrt(C1 C2)
+    // Coupling, Y21 = G12 + j B12 with B12 = -w K sqrt(C1 C2)
+    parameter real K = 0.025,             // Cc / sqrt(C1 C2)
+    parameter real G12 = 0.0,             // S, differential
 
     // Net conductance against the DAC code: G(code) = G(TRIM) + slope * (TRIM - code)
     parameter integer TRIM = 30,
@@ -49,12 +51,12 @@ module wt_filter_model #(
 
     localparam real PI = 3.14159265358979;
 
-    // Susceptance slopes (S/Hz), tank capacitances and coupling admittance
+    // Susceptance slopes (S/Hz), tank capacitances and coupling susceptance
     localparam real S1 = 2.0 * Q1 / (R1 * F1);
     localparam real S2 = 2.0 * Q2 / (R2 * F2);
     localparam real C1 = S1 / (4.0 * PI);
     localparam real C2 = S2 / (4.0 * PI);
-    localparam real Y12_IM = -2.0 * PI * FC * K * $sqrt(C1 * C2);
+    localparam real B12 = -2.0 * PI * FC * K * $sqrt(C1 * C2);
 
     // Envelope capacitance: j S df becomes S / (2 pi) d/dt
     localparam real CE1 = S1 / (2.0 * PI);
@@ -86,13 +88,13 @@ module wt_filter_model #(
         m1 = 0.75 * PAIR1_A3 * (a_re * a_re + a_im * a_im);
         m2 = 0.75 * PAIR2_A3 * (b_re * b_re + b_im * b_im);
 
-        // Tank 1: drive less own admittance, coupling and compression
-        l1_re = i_re - (g1 + m1) * a_re + B1 * a_im + Y12_IM * b_im;
-        l1_im = i_im - (g1 + m1) * a_im - B1 * a_re - Y12_IM * b_re;
+        // Tank 1: CE1 dV1/dt = I - (g1 + m1 + j B1) V1 - Y21 V2
+        l1_re = i_re - (g1 + m1) * a_re + B1 * a_im - G12 * b_re + B12 * b_im;
+        l1_im = i_im - (g1 + m1) * a_im - B1 * a_re - G12 * b_im - B12 * b_re;
 
-        // Tank 2: coupling in, own admittance and compression
-        l2_re = -(g2 + m2) * b_re + B2 * b_im + Y12_IM * a_im;
-        l2_im = -(g2 + m2) * b_im - B2 * b_re - Y12_IM * a_re;
+        // Tank 2: CE2 dV2/dt = -(g2 + m2 + j B2) V2 - Y21 V1
+        l2_re = -(g2 + m2) * b_re + B2 * b_im - G12 * a_re + B12 * a_im;
+        l2_im = -(g2 + m2) * b_im - B2 * b_re - G12 * a_im - B12 * a_re;
 
         d1_re = l1_re / CE1;
         d1_im = l1_im / CE1;

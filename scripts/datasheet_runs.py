@@ -18,7 +18,7 @@ from wiltune.bench import (T_EN, TAILS, Bench, BenchError, Transient, macro_para
                            ready_time, recorded, tail_vectors)
 from wiltune.measure import MeasureError, NoEdgeError, SplitBandError  # noqa: E402
 from wiltune.spice import SpiceError  # noqa: E402
-from wiltune.trim import TARGET, Pins, Trim, TrimError  # noqa: E402
+from wiltune.trim import NARROW, TARGET, WIDE, Pins, Trim, TrimError  # noqa: E402
 
 from trim import ADMITTANCES, IN_PHASE, RESPONSE, trimmed  # noqa: E402
 from tune import SWEEP as TUNE_SWEEP  # noqa: E402
@@ -27,10 +27,11 @@ from wake import SETTLE, STEP_WINDOW, TAIL  # noqa: E402
 
 DATA = ROOT / "build" / "datasheet"
 CORNERS = ("tt", "ss_cold", "ff_hot")
-WORKERS = 2
+WORKERS = 4
+CHANNELS = (2.40e9, 2.44e9, 2.50e9)
 
-# Start the longest run first, so that the AC runs share the second worker
-JOBS = [("wake", "tt")] + [("ac", corner) for corner in CORNERS]
+# Start the longest runs first, so that the short AC runs fill in behind them
+JOBS = [("channels", corner) for corner in CORNERS] + [("wake", "tt")] + [("ac", corner) for corner in CORNERS]
 
 GAIN_SWEEP = "ac lin 501 2.2g 2.7g"
 BW_SWEEP = "ac lin 1201 1.9g 3.1g"
@@ -94,6 +95,35 @@ def ac_job(corner):
         session.close()
     path = write_figures("ac", corner, figures)
     say("ac", corner, f"wrote {path.relative_to(ROOT)}")
+
+
+def channels_job(corner):
+    """Gain against frequency, trimmed at each channel in both ranges."""
+    bench = Bench("datasheet_channels")
+    session = None
+    rows = []
+    figures = {}
+    try:
+        for bw in (WIDE, NARROW):
+            name = "80" if bw == WIDE else "40"
+            for channel in CHANNELS:
+                session, search, result = trimmed(bench, target=channel, session=session, bw=bw)
+                freq, response = search.response(result.bank, result.vtune, result.code, GAIN_SWEEP)
+                gain = 20.0 * np.log10(np.abs(response))
+                rows += [(name, f"{channel / 1e9:.2f}", f"{f / 1e9:.6f}", f"{g:.5f}") for f, g in zip(freq, gain)]
+                label = f"{name}_{channel / 1e6:.0f}"
+                figures.update({f"bw_{label}_mhz": result.bw / 1e6, f"cw_{label}": result.cw,
+                                f"code_{label}": result.code, f"gain_{label}_db": result.gain_db})
+                say("channels", corner, f"{name} MHz range at {channel / 1e9:.2f} GHz: CW {result.cw} code "
+                    f"{result.code}, {result.bw / 1e6:.1f} MHz, {result.gain_db:.2f} dB")
+    finally:
+        if session is not None:
+            session.close()
+    path = DATA / f"channels_{corner}.csv"
+    write_table(path, ["range_mhz", "channel_ghz", "freq_ghz", "gain_db"], rows)
+    say("channels", corner, f"wrote {path.relative_to(ROOT)}")
+    path = write_figures("channels", corner, figures)
+    say("channels", corner, f"wrote {path.relative_to(ROOT)}")
 
 
 def bandwidth_codes(walk, result):
@@ -242,6 +272,8 @@ def child(kind, corner):
     DATA.mkdir(parents=True, exist_ok=True)
     if kind == "ac":
         ac_job(corner)
+    elif kind == "channels":
+        channels_job(corner)
     elif kind == "wake":
         wake_job(corner)
     else:

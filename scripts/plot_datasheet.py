@@ -97,6 +97,8 @@ def load():
     for corner in CORNERS:
         data[f"gain_{corner}"] = read_table(f"gain_{corner}.csv", ["freq_ghz", "gain_db"], minimum=100)
         data[f"trim_{corner}"] = read_figures(f"figures_ac_{corner}.csv", ["bank", "vtune_v", "code", "gain_db"])
+        data[f"channels_{corner}"] = read_table(f"channels_{corner}.csv", ["range_mhz", "channel_ghz", "freq_ghz",
+                                                "gain_db"], minimum=600)
     data["tuning"] = read_table("tuning_tt.csv", ["bank", "vtune_v", "bw_mhz", "centre_ghz"], text=("status",),
                                 optional=("centre_ghz", "bw_mhz"), minimum=len(BANKS) * 6)
     data["bw_code"] = read_table("bw_code_tt.csv", ["code", "bw_mhz", "centre_ghz"], text=("status",),
@@ -126,6 +128,32 @@ def gain_corners(data):
     axes.legend(loc="lower center", fontsize=8)
     figure.tight_layout()
     save(figure, "gain_corners.png")
+
+
+def channels(data):
+    figure, grid = plt.subplots(2, len(CORNERS), figsize=(11.0, 6.5), dpi=DPI, sharex=True, sharey="row")
+    for row, width in enumerate((80.0, 40.0)):
+        for column, corner in enumerate(CORNERS):
+            axes = grid[row][column]
+            table = data[f"channels_{corner}"]
+            for channel in (2.40, 2.44, 2.50):
+                chosen = (table["range_mhz"] == width) & (np.abs(table["channel_ghz"] - channel) < 1e-6)
+                if not chosen.any():
+                    raise PlotError(f"channels_{corner}.csv has no {width:.0f} MHz run at {channel} GHz")
+                axes.plot(table["freq_ghz"][chosen], table["gain_db"][chosen], label=f"{channel:.2f} GHz")
+                axes.axvline(channel, color="0.6", linewidth=0.6, linestyle=":")
+            axes.set_title(f"{width:.0f} MHz range, {corner}", fontsize=9)
+            axes.set_xlim(2.25, 2.65)
+            axes.grid(True, linewidth=0.4)
+            if row == 1:
+                axes.set_xlabel("Frequency (GHz)")
+            if column == 0:
+                axes.set_ylabel("Gain, OUT over IN (dB)")
+                axes.legend(loc="lower center", fontsize=7)
+        grid[row][0].set_ylim(-10.0 if row == 0 else -5.0, 14.0 if row == 0 else 22.0)
+    figure.suptitle("Gain trimmed at each channel in both ranges (extracted core)", fontsize=10)
+    figure.tight_layout()
+    save(figure, "channels.png")
 
 
 def tuning(data):
@@ -229,7 +257,7 @@ def wake(data):
 def main():
     data = load()
     print(f"plot_datasheet: read {len(data)} tables from {DATA.relative_to(ROOT)}")
-    for step in (gain_corners, tuning, bandwidth_code, wake):
+    for step in (gain_corners, channels, tuning, bandwidth_code, wake):
         step(data)
 
 

@@ -1,10 +1,9 @@
 * wt_rf analog macro
-.subckt wt_rf INP INN OUTP OUTN VTUNE IREF BANK0 BANK1 BANK2
-+ CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 BIASEN MUTE VDDA VSS
+.subckt wt_rf INP INN OUTP OUTN VTUNE IREF BANK0 BANK1 BANK2 BW CW0 CW1
++ CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 BIASEN MUTE VDDA VSS kl=0
 XGM INP INN T1P T1N NG VB VDDA VSS wt_gm
-XL1 T1P T1N VDDA wt_ind
-XL2 T2P T2N VDDA wt_ind
-XCORE K1P K1N K2P K2N CS1 CS2 VTUNE BANK0 BANK1 BANK2 VDDA VSS wt_core
+XL T1P T1N T2P T2N VDDA wt_ind kl={kl}
+XCORE K1P K1N K2P K2N CS1 CS2 VTUNE BANK0 BANK1 BANK2 BW CW0 CW1 VDDA VSS wt_core
 * Tank wiring of the drawn core, which its extraction leaves out
 RW1P T1P K1P {rw_t1p}
 RW1N T1N K1N {rw_t1n}

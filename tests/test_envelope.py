@@ -5,9 +5,9 @@ import math
 import numpy as np
 import pytest
 
-from wiltune.envelope import (EnvelopeError, Run, Tank, capacitance, code_slopes, coupling, fit_tank,
-                              linear_gain, parameters, read_output, simulate, tone_products,
-                              two_tone_runs)
+from wiltune.envelope import (EnvelopeError, Run, Tank, capacitance, code_slopes, coupling,
+                              coupling_conductance, fit_tank, linear_gain, parameters, read_output,
+                              simulate, tone_products, two_tone_runs)
 from wiltune.linearity import intercept, peak_volts, tone
 
 CARRIER = 2.44e9
@@ -16,6 +16,8 @@ SPACING = 10e6
 # A trimmed filter of about the drawn core's size at typical
 GM = complex(-3.93e-3, 0.48e-3)
 GM_C3 = -3.2
+BUFFER_GAIN = complex(0.572, -0.095)
+SWEEP = np.linspace(2.39e9, 2.49e9, 21)
 
 
 def rlc_admittance(freq, resistance, inductance, capacitance_value):
@@ -23,11 +25,55 @@ def rlc_admittance(freq, resistance, inductance, capacitance_value):
     return 1.0 / resistance + 1j * omega * capacitance_value + 1.0 / (1j * omega * inductance)
 
 
+def series_rc(freq, resistance, capacitance_value):
+    """Own and transfer admittance of a series R-C between the tanks."""
+    arm = 1.0 / (resistance + 1.0 / (1j * 2.0 * math.pi * np.asarray(freq) * capacitance_value))
+    return arm, -arm
+
+
+def midpoint_tee(freq, arm_capacitance, shunt_conductance):
+    """Own and transfer admittance of two series capacitors with a conductance from their midpoint."""
+    arm = 1j * 2.0 * math.pi * np.asarray(freq) * arm_capacitance
+    total = 2.0 * arm + shunt_conductance
+    return arm * (arm + shunt_conductance) / total, -arm * arm / total
+
+
+# Lossy couplings: the series R-C gives G12 < 0, the midpoint tee G12 > 0
+COUPLINGS = {
+    "series_rc": lambda freq: series_rc(freq, 250.0, 75e-15),
+    "midpoint_tee": lambda freq: midpoint_tee(freq, 150e-15, 1e-3),
+}
+INDUCTANCE = 1.5e-9
+TANKS = ((2600.0, 2.76e-12), (2400.0, 2.75e-12))
+
+
+def lossy_filter(network):
+    """Model parameters of two RLC tanks under a lossy coupling, fitted as the model bench does."""
+    own = network(SWEEP)[0]
+    tanks = [fit_tank(SWEEP, rlc_admittance(SWEEP, resistance, INDUCTANCE, capacitance_value) + own, CARRIER)
+             for resistance, capacitance_value in TANKS]
+    y21 = network(CARRIER)[1]
+    return parameters(carrier=CARRIER, gm=GM, gm_c3=0.0, tank1=tanks[0], tank2=tanks[1],
+                      k=coupling(y21, *tanks, CARRIER), g12=coupling_conductance(y21), trim=30,
+                      slopes1=(30e-6, 25e-6), slopes2=(30e-6, 25e-6), pair_a3=(0.0, 0.0),
+                      buffer_gain=BUFFER_GAIN, buffer_c3=0.0, mute_gain=0.5)
+
+
+def lossy_filter_gain(network, offset):
+    """Gain of the same circuit solved as a two-port at carrier + offset."""
+    freq = CARRIER + offset
+    own, transfer = network(freq)
+    diagonal = [rlc_admittance(freq, resistance, INDUCTANCE, capacitance_value) + own
+                for resistance, capacitance_value in TANKS]
+    matrix = np.array([[diagonal[0], transfer], [transfer, diagonal[1]]])
+    return BUFFER_GAIN * np.linalg.solve(matrix, np.array([GM, 0.0]))[1]
+
+
 def filter_parameters(gm_c3=GM_C3, pair_a3=(0.0, 0.0), buffer_c3=0.0):
     tank = Tank(frequency=2.435e9, q=44.0, resistance=2080.0, slope=2.0 * 44.0 / (2080.0 * 2.435e9))
-    return parameters(carrier=CARRIER, gm=GM, gm_c3=gm_c3, tank1=tank, tank2=tank, k=0.026, trim=30,
+    return parameters(carrier=CARRIER, gm=GM, gm_c3=gm_c3, tank1=tank, tank2=tank, k=0.026, g12=0.0, trim=30,
                       slopes1=(30e-6, 25e-6), slopes2=(30e-6, 25e-6), pair_a3=pair_a3,
-                      buffer_gain=complex(0.572, -0.095), buffer_c3=buffer_c3, mute_gain=0.5)
+                      buffer_gain=BUFFER_GAIN, buffer_c3=buffer_c3, mute_gain=0.5)
 
 
 def test_fit_tank_recovers_rlc():
@@ -65,6 +111,13 @@ def test_coupling_of_a_capacitor():
     assert coupling(y21, tank, tank, CARRIER) == pytest.approx(75e-15 / capacitance(tank), rel=1e-9)
     with pytest.raises(EnvelopeError, match="capacitive"):
         coupling(-y21, tank, tank, CARRIER)
+    assert coupling_conductance(y21) == 0.0
+
+
+def test_coupling_conductance_is_the_real_part():
+    assert coupling_conductance(complex(-3e-4, -1.1e-3)) == pytest.approx(-3e-4, rel=1e-12)
+    with pytest.raises(EnvelopeError, match="number"):
+        coupling_conductance(complex(math.nan, -1.1e-3))
 
 
 def test_code_slopes_in_both_directions():
@@ -85,6 +138,47 @@ def test_linear_gain_matches_two_port():
     voltages = np.linalg.solve(np.array([[own, y12], [y12, own]]), np.array([GM, 0.0]))
     expected = abs(complex(params["AB_RE"], params["AB_IM"]) * voltages[1])
     assert abs(linear_gain(params)) == pytest.approx(expected, rel=0.01)
+
+
+@pytest.mark.parametrize("name", sorted(COUPLINGS))
+def test_linear_gain_with_real_coupling(name):
+    params = lossy_filter(COUPLINGS[name])
+    print(f"{name}: K {params['K']:.5f}, G12 {params['G12'] * 1e6:.1f} uS")
+    assert params["G12"] == pytest.approx(COUPLINGS[name](CARRIER)[1].real, rel=1e-12)
+    assert abs(params["G12"]) > 1e-4
+
+    # Allow for the tanks fitted as lines over the sweep and Y21 held at its carrier value
+    dropped = []
+    for offset in (0.0, -30e6, 30e6):
+        expected = 20.0 * math.log10(abs(lossy_filter_gain(COUPLINGS[name], offset)))
+        found = 20.0 * math.log10(abs(linear_gain(params, offset)))
+        without = 20.0 * math.log10(abs(linear_gain(dict(params, G12=0.0), offset)))
+        print(f"{offset / 1e6:+.0f} MHz: two-port {expected:.3f} dB, equations {found:.3f} dB, "
+              f"without G12 {without:.3f} dB")
+        assert found == pytest.approx(expected, abs=0.05 if offset == 0.0 else 0.12)
+        dropped.append(abs(without - expected))
+    assert max(dropped) > 1.0
+
+
+@pytest.mark.parametrize("name", sorted(COUPLINGS))
+def test_model_with_real_coupling_matches_equations(name, tmp_path):
+    params = lossy_filter(COUPLINGS[name])
+    amplitude = peak_volts(-70.0)
+    offsets = {"centre": 0.0, "below": -30e6, "above": 30e6}
+    runs = [Run(run, ((offset, amplitude),), 30) for run, offset in offsets.items()]
+    outputs = simulate(params, runs, 400.0, 200.0, tmp_path)
+    for run, offset in offsets.items():
+        model = 20.0 * math.log10(abs(tone(*outputs[run], offset)) / amplitude)
+        equations = 20.0 * math.log10(abs(linear_gain(params, offset)))
+        print(f"{name}, {offset / 1e6:+.0f} MHz: model {model:.3f} dB, equations {equations:.3f} dB")
+        assert model == pytest.approx(equations, abs=0.02)
+
+
+def test_simulate_needs_the_real_coupling(tmp_path):
+    params = filter_parameters()
+    del params["G12"]
+    with pytest.raises(EnvelopeError, match="G12"):
+        simulate(params, [Run("centre", ((0.0, peak_volts(-70.0)),), 30)], 400.0, 200.0, tmp_path)
 
 
 def test_model_small_signal_matches_equations(tmp_path):

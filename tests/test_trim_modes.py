@@ -14,7 +14,9 @@ C_COUPLING = 66e-15
 STEP = 0.06e-3
 G_FIX = 1.45e-3
 DIP_LIMIT_DB = 0.1
-SWEEP_FREQ = np.linspace(2.15e9, 2.75e9, 501)
+
+# Sample the reference on the trim's own sweep, since a sharp hump's peak depends on the grid
+SWEEP_FREQ = np.linspace(2.15e9, 2.75e9, int(SWEEP.split()[2]))
 
 
 def tank_capacitance(bank, vtune, code=0, per_code=0.0):
@@ -102,7 +104,9 @@ def test_humps_ten_db_apart_rejected(cases):
     assert found.freq == pytest.approx(tuple(expected_freq), abs=1.0)
     assert found.gain_db == pytest.approx(tuple(expected_gain), abs=0.01)
     assert found.dip_db == pytest.approx(expected_dip, abs=0.01)
-    assert found.gain_db[1] - found.gain_db[0] == pytest.approx(10.2, abs=0.5)
+    fine = np.linspace(2.15e9, 2.75e9, 6001)
+    _, fine_gain, _ = reference_humps(fine, model.response(fine))
+    assert fine_gain[1] - fine_gain[0] == pytest.approx(10.2, abs=0.5)
     assert band.f_low > found.freq[0] + 30e6
     assert not check.passed
     assert check.reason.startswith("split")

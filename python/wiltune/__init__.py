@@ -13,18 +13,21 @@ from .measure import (
     coverage_gap,
     gnet,
     humps,
+    mode_poles,
     noise_figure,
     ring_ratio,
 )
 from .spice import Session, SpiceError, kit_osdi
-from .trim import Evaluation, Trim, TrimError, TrimResult, TuneRow
+from .trim import CouplingTry, Evaluation, ModeDamping, Trim, TrimError, TrimResult, TuneRow
 
 __all__ = [
     "Bandwidth",
+    "CouplingTry",
     "Evaluation",
     "Gap",
     "Humps",
     "MeasureError",
+    "ModeDamping",
     "NoEdgeError",
     "Resonance",
     "Session",
@@ -40,6 +43,7 @@ __all__ = [
     "gnet",
     "humps",
     "kit_osdi",
+    "mode_poles",
     "noise_figure",
     "ring_ratio",
 ]

@@ -197,7 +197,8 @@ def recorded(vectors, tran, filename):
 
 def macro_params(result, **changes):
     """Parameters of benches/macro_tran.inc for a trimmed setting, no RF and EN held high."""
-    params = dict(bank=result.bank, vtune=result.vtune, trim=result.code, trim_next=result.code,
+    params = dict(bank=result.bank, vtune=result.vtune, bw=result.bw_range, cw=result.cw,
+                  trim=result.code, trim_next=result.code,
                   t_step=1.0, t_en=T_EN, t_off=1.0,
                   t_rf=1.0, a1=0.0, a2=0.0, f1=2.44e9, f2=2.34e9, phase2=0.0, iref_ua=20.0)
     unknown = set(changes) - set(params)

@@ -77,6 +77,13 @@ def coupling(y21, tank1, tank2, carrier):
     return coupling_capacitance / math.sqrt(capacitance(tank1) * capacitance(tank2))
 
 
+def coupling_conductance(y21):
+    """Real coupling admittance G12 = Re(Y21), S, differential like Y21 itself."""
+    if not np.isfinite(y21):
+        raise EnvelopeError("Y21 is not a number")
+    return float(complex(y21).real)
+
+
 def code_slopes(trim, conductance_code0, conductance_trim, conductance_plus_two):
     """Net-conductance change per code below and above the trim code, S."""
     if trim < 1:
@@ -90,7 +97,7 @@ def code_slopes(trim, conductance_code0, conductance_trim, conductance_plus_two)
     return below, above
 
 
-def parameters(carrier, gm, gm_c3, tank1, tank2, k, trim, slopes1, slopes2,
+def parameters(carrier, gm, gm_c3, tank1, tank2, k, g12, trim, slopes1, slopes2,
                pair_a3, buffer_gain, buffer_c3, mute_gain):
     """SystemVerilog parameters of wt_filter_model."""
     return {
@@ -106,6 +113,7 @@ def parameters(carrier, gm, gm_c3, tank1, tank2, k, trim, slopes1, slopes2,
         "Q2": tank2.q,
         "R2": tank2.resistance,
         "K": k,
+        "G12": g12,
         "TRIM": int(trim),
         "G1_SLOPE_BELOW": slopes1[0],
         "G1_SLOPE_ABOVE": slopes1[1],
@@ -129,7 +137,7 @@ def linear_gain(params, offset=0.0):
         slope = 2.0 * q / (resistance * frequency)
         tanks.append((slope, 1.0 / resistance + 1j * slope * (carrier + offset - frequency)))
     capacitances = [slope / (4.0 * math.pi) for slope, _ in tanks]
-    y12 = -2j * math.pi * carrier * params["K"] * math.sqrt(capacitances[0] * capacitances[1])
+    y12 = params["G12"] - 2j * math.pi * carrier * params["K"] * math.sqrt(capacitances[0] * capacitances[1])
     matrix = np.array([[tanks[0][1], y12], [y12, tanks[1][1]]])
     gm = complex(params["GM_RE"], params["GM_IM"])
     voltages = np.linalg.solve(matrix, np.array([gm, 0.0]))
@@ -242,6 +250,8 @@ def simulate(params, runs, settle_ns, window_ns, folder, log=print):
     """Compile and run the model runs in Icarus; return each run's output envelope."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
+    if "G12" not in params:
+        raise EnvelopeError("the parameters carry no G12, so the model would drop the real coupling")
     if not MODEL.is_file():
         raise EnvelopeError(f"{MODEL} is missing")
     top = testbench(params, runs, settle_ns, window_ns, folder)

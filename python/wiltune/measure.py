@@ -362,3 +362,84 @@ def noise_figure(output, source, kelvin):
     added = output - source
     factor = 1 + added / (source * T0 / kelvin)
     return float(10 * np.log10(factor))
+
+
+def mode_poles(freq, h, pairs=2, iterations=30, max_error=0.01):
+    """Upper-half-plane poles of a band-limited response, by vector fitting.
+
+    The response is fitted over the sweep given as `pairs` conjugate pole
+    pairs with a constant and a term in s, all with real coefficients.
+    Returns the poles in rad/s, lowest frequency first, and the RMS fit
+    error relative to the RMS response. A fit whose error is over
+    max_error, or that ends with a real pole, raises MeasureError.
+    """
+    freq = _real_axis("freq", freq)
+    response = _samples("response", h, freq.size).astype(complex)
+    if not (isinstance(pairs, (int, np.integer)) and pairs >= 1):
+        raise MeasureError(f"pole pairs must be a positive count, got {pairs!r}")
+    if not (isinstance(iterations, (int, np.integer)) and iterations >= 1):
+        raise MeasureError(f"iterations must be a positive count, got {iterations!r}")
+    unknowns = 4 * pairs + 2
+    if freq.size < 2 * unknowns:
+        raise MeasureError(f"{freq.size} points are too few to fit {pairs} pole pairs, at least {2 * unknowns} needed")
+    if freq[0] <= 0.0:
+        raise MeasureError("fit frequencies must be positive")
+    level = np.sqrt(np.mean(np.abs(response) ** 2))
+    if level <= 0.0:
+        raise MeasureError("response is zero at every point")
+
+    # Normalise frequency and level
+    reference = float(np.mean(freq))
+    s = 1j * freq / reference
+    data = response / level
+
+    def pair_basis(poles):
+        columns = []
+        for pole in poles:
+            columns += [1.0 / (s - pole) + 1.0 / (s - np.conj(pole)),
+                        1j / (s - pole) - 1j / (s - np.conj(pole))]
+        return np.stack(columns, axis=1)
+
+    def solve(matrix, rhs):
+        stacked = np.vstack([matrix.real, matrix.imag])
+        norms = np.linalg.norm(stacked, axis=0)
+        norms[norms == 0.0] = 1.0
+        solution = np.linalg.lstsq(stacked / norms, np.concatenate([rhs.real, rhs.imag]), rcond=None)[0]
+        return solution / norms
+
+    # Start from lightly damped poles spread over the band
+    span = (freq[0] / reference, freq[-1] / reference)
+    heights = span[0] + (span[1] - span[0]) * np.arange(1, pairs + 1) / (pairs + 1)
+    poles = heights * (-0.01 + 1j)
+    constant = np.stack([np.ones_like(s), s], axis=1)
+
+    # Relocate the poles to the zeros of the weighting function
+    for _ in range(iterations):
+        basis = pair_basis(poles)
+        matrix = np.hstack([basis, constant, -data[:, None] * basis])
+        weights = solve(matrix, data)[2 * pairs + 2:]
+        state = np.zeros((2 * pairs, 2 * pairs))
+        drive = np.zeros(2 * pairs)
+        for index, pole in enumerate(poles):
+            block = slice(2 * index, 2 * index + 2)
+            state[block, block] = [[pole.real, pole.imag], [-pole.imag, pole.real]]
+            drive[2 * index] = 2.0
+        zeros = np.linalg.eigvals(state - np.outer(drive, weights))
+        upper = zeros[zeros.imag > 0.0]
+        if upper.size != pairs:
+            raise MeasureError(f"the fit ended with real poles, not {pairs} conjugate pairs")
+        found = -np.abs(upper.real) + 1j * upper.imag
+        found = found[np.argsort(found.imag)]
+        moved = float(np.max(np.abs(found - poles)))
+        poles = found
+        if moved < 1e-12:
+            break
+
+    # Fit the residues at the final poles, and the error
+    matrix = np.hstack([pair_basis(poles), constant])
+    fitted = matrix @ solve(matrix, data)
+    error = float(np.sqrt(np.mean(np.abs(fitted - data) ** 2)))
+    if not np.isfinite(error) or error > max_error:
+        raise MeasureError(f"{pairs} pole pairs fit the response with an RMS error of {error:.3g}, "
+                           f"over the limit of {max_error:.3g}")
+    return tuple(complex(pole) * 2.0 * np.pi * reference for pole in poles), error

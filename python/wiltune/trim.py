@@ -5,12 +5,12 @@ from typing import NamedTuple, Optional
 
 import numpy as np
 
-from .measure import Humps, MeasureError, NoEdgeError, SplitBandError, bandwidth, gnet, humps
+from .measure import Humps, MeasureError, NoEdgeError, SplitBandError, bandwidth, gnet, humps, mode_poles
 from .spice import spice_number
 
 TARGET = 2.44e9
-SWEEP = "ac lin 501 2.15g 2.75g"
-WIDE_SWEEP = "ac lin 301 1.6g 3.4g"
+SWEEP = "ac lin 251 2.15g 2.75g"
+WIDE_SWEEP = "ac lin 181 1.6g 3.4g"
 RESPONSE = "v(outp)-v(outn)"
 ADMITTANCES = ("1/(v(t1p)-v(t1n))", "1/(v(t2p)-v(t2n))")
 IN_PHASE = "2/((v(t1p)-v(t1n))+(v(t2p)-v(t2n)))"
@@ -20,6 +20,9 @@ SHORT = 1e-9
 OPEN = 1e-21
 BANKS = tuple(range(8))
 CODE_MAX = 63
+CW_MAX = 3
+WIDE = 1
+NARROW = 0
 MARGIN_CODES = 2
 CODE_TOP = CODE_MAX - MARGIN_CODES
 VTUNE_MIN = 0.1
@@ -38,6 +41,15 @@ MIN_VTUNE_STEP = 0.005
 TUNE_POINTS = 5
 TUNE_REFINE = 5
 TUNE_JUMP = 8e6
+CW_START = 2
+WIDTHS = {WIDE: 80e6, NARROW: 40e6}
+WIDTH_TOLERANCES = {WIDE: 0.10, NARROW: 0.25}
+CW_STEPS = {WIDE: 0.10, NARROW: 0.25}
+NEAR_STEP = 0.25
+DAMPING_MARGIN = 0.2e-3
+L_SIDE = 1.5e-9
+SLOPE_CODES = 4
+FIT_SPAN = 1.0
 
 
 class TrimError(RuntimeError):
@@ -127,6 +139,58 @@ class TrimResult:
     saturated: bool
     tried: tuple = ()
     target: float = TARGET
+    bw_range: Optional[int] = None
+    cw: Optional[int] = None
+    tried_cw: tuple = ()
+    widths: tuple = ()
+    margin: Optional[float] = None
+    backoff: int = 0
+    modes: Optional["ModeDamping"] = None
+
+
+class CouplingTry(NamedTuple):
+    """Flat-code trim at one coupling code."""
+
+    cw: int
+    code: int
+    vtune: float
+    bw: float
+
+
+class ModeDamping(NamedTuple):
+    """Net conductance per side of both modes, from poles fitted to the pin response.
+
+    The lower mode comes first. Each is read at `code` and falls by its own
+    step per code, found from a second fit at `lower_code`.
+    """
+
+    code: int
+    lower_code: int
+    conductance: tuple
+    step: tuple
+    frequency: tuple
+    error: float
+
+    def at(self, code):
+        return tuple(value - (code - self.code) * step for value, step in zip(self.conductance, self.step))
+
+    def lesser_at(self, code):
+        return min(self.at(code))
+
+    def describe(self):
+        modes = ", ".join(f"{name} mode {value * 1e3:.4f} mS at {frequency / 1e9:.4f} GHz, "
+                          f"{step * 1e3:.4f} mS per code"
+                          for name, value, frequency, step
+                          in zip(("lower", "upper"), self.conductance, self.frequency, self.step))
+        return f"code {self.code} per side from the pins: {modes}"
+
+
+class _Flat(NamedTuple):
+    cw: Optional[int]
+    vtune: float
+    code: int
+    check: "Check"
+    rounds: int
 
 
 class Verification(NamedTuple):
@@ -210,15 +274,22 @@ class Pins:
 
     BANK = ("vbank0", "vbank1", "vbank2")
     CODE = ("vcode0", "vcode1", "vcode2", "vcode3", "vcode4", "vcode5")
+    CW = ("vcw0", "vcw1")
 
     def __init__(self, vdd):
         if not vdd > 0.0:
             raise TrimError(f"supply {vdd!r} is not a positive voltage")
         self.vdd = float(vdd)
 
-    def values(self, bank=None, vtune=None, code=None, probe=None, mute=None):
+    def values(self, bank=None, vtune=None, code=None, probe=None, mute=None, bw=None, cw=None):
         """Element values for these settings, by (element, parameter)."""
         values = {}
+        if bw is not None:
+            if bw not in (NARROW, WIDE):
+                raise TrimError(f"range {bw!r} is not {NARROW} (40 MHz) or {WIDE} (80 MHz)")
+            values[("vbw", "dc")] = self.vdd * bw
+        if cw is not None:
+            values.update(self._bits(self.CW, cw, CW_MAX))
         if bank is not None:
             values.update(self._bits(self.BANK, bank, len(BANKS) - 1))
         if code is not None:
@@ -270,6 +341,17 @@ class Trim:
     is ever set. The highest flat code is kept, the band is centred again
     and the code checked again, at most ROUNDS times. The tank probes are
     read only by verify(), after the search.
+
+    With a range (bw_range) and no coupling code (cw=None), the coupling
+    code is chosen as well. The bank is chosen once, at cw_start, and each
+    coupling code is trimmed to its flat code as above, starting from the
+    last one's VTUNE and flat code. The code steps toward the range's
+    target width while the width is on the wrong side of it, and the code
+    whose flat-code width is nearest the target is kept. In the 40 MHz
+    range the code then backs off from the flat code until both modes keep
+    damping_margin per side at the code + 2. Each mode's net conductance
+    comes from poles fitted to the pin response at two codes. With neither
+    a range nor a code, the deck's own coupling is kept.
     """
 
     def __init__(
@@ -285,6 +367,16 @@ class Trim:
         dip_limit=DIP_LIMIT,
         controls=None,
         log=print,
+        bw_range=None,
+        cw=None,
+        cw_start=CW_START,
+        widths=WIDTHS,
+        width_tolerances=WIDTH_TOLERANCES,
+        cw_steps=CW_STEPS,
+        near_step=NEAR_STEP,
+        damping_margin=DAMPING_MARGIN,
+        l_side=L_SIDE,
+        estimate_margin=False,
     ):
         if len(admittances) != 2:
             raise TrimError("two admittance expressions are needed, one per tank")
@@ -301,6 +393,30 @@ class Trim:
         self.dip_limit = float(dip_limit)
         self.controls = controls or Parameters()
         self.log = log
+        # Range and coupling code, set at the start of a run; None leaves the deck's own
+        if bw_range not in (None, NARROW, WIDE):
+            raise TrimError(f"range {bw_range!r} is not {NARROW} (40 MHz) or {WIDE} (80 MHz)")
+        if not (cw is None or (isinstance(cw, (int, np.integer)) and 0 <= cw <= CW_MAX)):
+            raise TrimError(f"coupling code {cw!r} is outside 0..{CW_MAX}")
+        self.bw_range = bw_range
+        self.cw = cw
+        if not (isinstance(cw_start, (int, np.integer)) and 0 <= cw_start <= CW_MAX):
+            raise TrimError(f"starting coupling code {cw_start!r} is outside 0..{CW_MAX}")
+        self.cw_start = int(cw_start)
+        self.widths = {key: float(value) for key, value in widths.items()}
+        self.width_tolerances = {key: float(value) for key, value in width_tolerances.items()}
+        self.cw_steps = {key: float(value) for key, value in cw_steps.items()}
+        if bw_range is not None and cw is None:
+            for name, table in (("target width", self.widths), ("width tolerance", self.width_tolerances),
+                                ("coupling step", self.cw_steps)):
+                if not table.get(bw_range, 0.0) > 0.0:
+                    raise TrimError(f"no positive {name} is given for range {bw_range}")
+        self.near_step = float(near_step)
+        self.damping_margin = float(damping_margin)
+        if not l_side > 0.0:
+            raise TrimError(f"side inductance {l_side!r} is not positive")
+        self.l_side = float(l_side)
+        self.estimate_margin = bool(estimate_margin)
         words = sweep.split()
         if len(words) != 5:
             raise TrimError(f"sweep {sweep!r} must read: ac lin|dec|oct points start stop")
@@ -309,6 +425,9 @@ class Trim:
         self._responses = None
         self._checks = {}
         self._tried = []
+        self._tried_cw = []
+        self._coupling = cw
+        self._by_coupling = {}
         self._probes = None
         self._probes_damping = None
 
@@ -479,6 +598,7 @@ class Trim:
         if not (isinstance(code, (int, np.integer)) and 0 <= code <= CODE_TOP):
             raise TrimError(f"code {code!r} is outside 0..{CODE_TOP}, the codes with two above them")
         self._tried.append(int(code))
+        self._tried_cw.append(self._coupling)
         freq, h = self.response(bank, vtune, code)
         verdict = dict(code=int(code), vtune=float(vtune), humps=None, band=None, gain_db=None, damping=None)
 
@@ -558,17 +678,99 @@ class Trim:
         return TrimError(text)
 
     def run(self):
-        """Choose bank, VTUNE and code at the channel, and return the trimmed filter."""
+        """Choose bank, VTUNE, coupling and code at the channel, and return the trimmed filter."""
         start = self.session.sweeps
         self._responses = {}
         self._checks = {}
+        self._by_coupling = {}
         self._tried = []
+        self._tried_cw = []
+        self._coupling = self.cw
+        self._state = None
+        if self.bw_range is not None:
+            self.controls.apply(self.session, bw=self.bw_range)
+        if self.cw is not None:
+            self._use_coupling(self.cw)
+        elif self.bw_range is not None:
+            self._use_coupling(self.cw_start)
         try:
             return self._run(start)
         finally:
             self._responses = None
+            self._by_coupling = {}
+
+    def _use_coupling(self, cw):
+        """Set one coupling code, with the checks and responses already seen at it."""
+        if cw != self._coupling or cw not in self._by_coupling:
+            self.controls.apply(self.session, cw=cw)
+        self._coupling = cw
+        self._responses, self._checks = self._by_coupling.setdefault(cw, ({}, {}))
 
     def _run(self, start):
+        bank, vtune, slope = self._centre_code0()
+
+        # Trim the coupling and the code, or the code alone
+        if self.cw is None and self.bw_range is not None:
+            tries, chosen = self._choose_coupling(bank, vtune, slope)
+        else:
+            chosen = self._flat(bank, vtune, 0, slope)
+            tries = (chosen,) if self._coupling is not None else ()
+        vtune, flat, final, rounds = chosen.vtune, chosen.code, chosen.check, chosen.rounds
+
+        # Back off for damping in the 40 MHz range
+        code, modes, margin = flat, None, None
+        if self.bw_range == NARROW or self.estimate_margin:
+            modes = self.mode_damping(bank, vtune, flat)
+            if self.bw_range == NARROW:
+                code = self._back_off(modes)
+            margin = modes.lesser_at(code + MARGIN_CODES)
+            self.log(f"trim: {modes.describe()}; lesser mode at code {code + MARGIN_CODES} "
+                     f"{margin * 1e3:.4f} mS against {self.damping_margin * 1e3:.4f} mS, "
+                     f"back-off {flat - code} code{'s' if flat - code != 1 else ''}")
+        if code != flat:
+            vtune, _ = self._recentre(bank, vtune, code, slope)
+            final = self._logged_check(bank, vtune, code)
+            if not final.passed:
+                raise TrimError(f"the backed-off code {code} fails at VTUNE {vtune:.4f} V: {final.describe()}")
+
+        band = final.band
+        ripple_db = self.ripple(bank, vtune, code)
+        result = TrimResult(
+            bank=bank,
+            vtune=vtune,
+            code=code,
+            bw=band.bw,
+            centre=band.centre,
+            gain_db=final.gain_db,
+            peak_db=band.peak_db,
+            dip_db=band.dip_db,
+            ripple_db=ripple_db,
+            humps=final.humps,
+            rounds=rounds,
+            sweeps=self.session.sweeps - start,
+            saturated=flat == CODE_TOP,
+            tried=tuple(self._tried),
+            target=self.target,
+            bw_range=self.bw_range,
+            cw=self._coupling,
+            tried_cw=tuple(self._tried_cw),
+            widths=tuple(CouplingTry(cw=item.cw, code=item.code, vtune=item.vtune, bw=item.check.band.bw)
+                         for item in tries),
+            margin=margin,
+            backoff=flat - code,
+            modes=modes,
+        )
+        coupling = "" if self._coupling is None else f" CW {self._coupling}"
+        self.log(
+            f"trim: bank {bank} VTUNE {vtune:.4f} V{coupling} code {code} centre {_ghz(band.centre)} "
+            f"bw {band.bw / 1e6:.2f} MHz dip {band.dip_db:.3f} dB gain {final.gain_db:.2f} dB at "
+            f"{_ghz(self.target)} (peak {band.peak_db:.2f} dB), ripple {result.ripple_db:.3f} dB over "
+            f"+-{RIPPLE_SPAN / 1e6:.0f} MHz, {rounds} round{'s' if rounds > 1 else ''}, {result.sweeps} sweeps"
+        )
+        return result
+
+    def _centre_code0(self):
+        """Bank and VTUNE that centre the channel at code 0, with the centre's slope in VTUNE."""
         # Choose the bank at code 0
         self.log(f"trim: centre at code 0 on {_ghz(self.target)}")
         ranges = {}
@@ -594,9 +796,10 @@ class Trim:
         # Centre VTUNE at code 0
         vtune, band = self._solve_vtune(bank, 0, self.wide_sweep, (VTUNE_MIN, low), (VTUNE_MAX, high))
         self.log(f"trim: VTUNE {vtune:.4f} V centres code 0 at {_ghz(band.centre)}")
+        return bank, vtune, slope
 
-        # Raise the code, centre again and check the final setting
-        code = 0
+    def _flat(self, bank, vtune, code, slope):
+        """Raise the code from `code`, centre again and check the final setting, at most ROUNDS times."""
         for rounds in range(1, ROUNDS + 1):
             code = self._climb(bank, vtune, code)
             searched = self.check(bank, vtune, code)
@@ -612,32 +815,88 @@ class Trim:
                 raise TrimError(f"no setting is flat after {ROUNDS} rounds: bank {bank} VTUNE {vtune:.4f} V "
                                 f"code {code}: {final.describe()}")
             self.log(f"trim: code {code} kept after {ROUNDS} rounds, width still moving")
+        return _Flat(cw=self._coupling, vtune=vtune, code=code, check=final, rounds=rounds)
 
-        band = final.band
-        result = TrimResult(
-            bank=bank,
-            vtune=vtune,
-            code=code,
-            bw=band.bw,
-            centre=band.centre,
-            gain_db=final.gain_db,
-            peak_db=band.peak_db,
-            dip_db=band.dip_db,
-            ripple_db=self.ripple(bank, vtune, code),
-            humps=final.humps,
-            rounds=rounds,
-            sweeps=self.session.sweeps - start,
-            saturated=code == CODE_TOP,
-            tried=tuple(self._tried),
-            target=self.target,
-        )
-        self.log(
-            f"trim: bank {bank} VTUNE {vtune:.4f} V code {code} centre {_ghz(band.centre)} "
-            f"bw {band.bw / 1e6:.2f} MHz dip {band.dip_db:.3f} dB gain {final.gain_db:.2f} dB at "
-            f"{_ghz(self.target)} (peak {band.peak_db:.2f} dB), ripple {result.ripple_db:.3f} dB over "
-            f"+-{RIPPLE_SPAN / 1e6:.0f} MHz, {rounds} round{'s' if rounds > 1 else ''}, {result.sweeps} sweeps"
-        )
-        return result
+    def _choose_coupling(self, bank, vtune, slope):
+        """Flat-code trims from cw_start toward the target width, and the one nearest it."""
+        target = self.widths[self.bw_range]
+        near = self.near_step * self.cw_steps[self.bw_range] * target
+        tries = []
+        code = 0
+        direction = 0
+        while True:
+            # A larger coupling flattens at a lower code, so the climb can start split and step down
+            flat = self._flat(bank, vtune, code, slope)
+            tries.append(flat)
+            width = flat.check.band.bw
+            self.log(f"trim: CW {flat.cw} gives {width / 1e6:.2f} MHz at code {flat.code} VTUNE "
+                     f"{flat.vtune:.4f} V, {target / 1e6:.0f} MHz wanted")
+            if abs(width - target) <= near:
+                break
+            step = 1 if width < target else -1
+            if (direction and step != direction) or not 0 <= flat.cw + step <= CW_MAX:
+                break
+            direction = step
+            vtune, code = flat.vtune, flat.code
+            self._use_coupling(flat.cw + step)
+
+        # Keep the nearest width
+        chosen = min(tries, key=lambda item: abs(item.check.band.bw - target))
+        tolerance = self.width_tolerances[self.bw_range] * target
+        if abs(chosen.check.band.bw - target) > tolerance:
+            gave = ", ".join(f"CW {item.cw} {item.check.band.bw / 1e6:.2f} MHz" for item in tries)
+            raise TrimError(f"no coupling code gives {(target - tolerance) / 1e6:.1f} to "
+                            f"{(target + tolerance) / 1e6:.1f} MHz in the {target / 1e6:.0f} MHz range: {gave}")
+        if chosen.cw != self._coupling:
+            # Lower the code before the coupling changes, so no state passes above either flat code
+            if chosen.code < tries[-1].code:
+                self._apply(bank, chosen.vtune, chosen.code, 0)
+            self._use_coupling(chosen.cw)
+            self._apply(bank, chosen.vtune, chosen.code, 0)
+        self.log(f"trim: CW {chosen.cw} kept, {chosen.check.band.bw / 1e6:.2f} MHz")
+        return tuple(tries), chosen
+
+    def mode_damping(self, bank, vtune, code, lower_code=None):
+        """Both modes' net conductance per side at one code, from the pin response alone.
+
+        Two conjugate pole pairs are fitted to the response over the band
+        +-FIT_SPAN widths, at this code and at `lower_code` (SLOPE_CODES
+        below by default). Each pole's damping sigma gives G = 2 sigma C per
+        side, with C = 1/(w^2 l_side) at the pole's own frequency.
+        """
+        if lower_code is None:
+            lower_code = max(code - SLOPE_CODES, 0)
+        if not 0 <= lower_code < code:
+            raise TrimError(f"the conductance step needs a lower code than {code}, got {lower_code!r}")
+        band = self._band(bank, vtune, code)
+        low, high = band.centre - FIT_SPAN * band.bw, band.centre + FIT_SPAN * band.bw
+        readings = []
+        for at in (code, lower_code):
+            freq, h = self.response(bank, vtune, at)
+            inside = (freq >= low) & (freq <= high)
+            try:
+                poles, error = mode_poles(freq[inside], h[inside])
+            except MeasureError as failure:
+                raise TrimError(f"mode fit at bank {bank} VTUNE {vtune:.4f} V code {at}: {failure}") from failure
+            capacitances = [1.0 / (abs(pole) ** 2 * self.l_side) for pole in poles]
+            readings.append(([2.0 * -pole.real * capacitance for pole, capacitance in zip(poles, capacitances)],
+                             [pole.imag / (2.0 * np.pi) for pole in poles], error))
+        (conductance, frequency, error), (lower, _, lower_error) = readings
+        step = tuple((below - value) / (code - lower_code) for value, below in zip(conductance, lower))
+        return ModeDamping(code=int(code), lower_code=int(lower_code), conductance=tuple(conductance),
+                           step=step, frequency=tuple(frequency), error=max(error, lower_error))
+
+    def _back_off(self, modes):
+        """Highest code at or below the flat one whose lesser mode keeps the margin at the code + 2."""
+        if not all(step > 0.0 for step in modes.step):
+            raise TrimError(f"the mode damping does not fall as the code rises ({modes.describe()})")
+        code = modes.code
+        while modes.lesser_at(code + MARGIN_CODES) < self.damping_margin:
+            code -= 1
+            if code < 0:
+                raise TrimError(f"no code keeps {self.damping_margin * 1e3:.3f} mS per side at the code + "
+                                f"{MARGIN_CODES} ({modes.describe()})")
+        return code
 
     def _code0_centre(self, bank, vtune):
         try:

@@ -2,19 +2,23 @@
 
 Wiltune is a hard-macro channel-select bandpass filter for a 2.4 GHz receiver on IHP SG13G2.
 It sits between the LNA and a double-balanced passive mixer, and its passband is trimmed to
-80 MHz and tuned across 2.40 to 2.50 GHz. A differential transconductor drives the first of two
-LC tanks, a small capacitor couples it to the second, and a source follower reads the second
-tank into the mixer. Each tank inductor has a Q of only 10, so a cross-coupled NMOS pair across
-each tank cancels most of its loss. A 6-bit current DAC sets that negative conductance and brings
-the tanks to critical coupling, where the passband is flat and the coupling capacitor sets its
-width. A 3-bit capacitor bank and a MOS varactor set the centre frequency. A small sequencer
-brings the filter up in a fixed order so that the radio can duty-cycle it.
+80 MHz (or 40 MHz with BW low) and tuned across 2.40 to 2.50 GHz. A differential transconductor
+drives the first of two LC tanks, a network of switched capacitive T-sections couples it to the
+second, and a source follower reads the second tank into the mixer. Each tank inductor has a Q of
+only 10, so a cross-coupled NMOS pair across each tank cancels most of its loss. A 6-bit current
+DAC sets that negative conductance and brings the tanks to critical coupling, where the passband
+is flat and the coupling sets its width. The T-sections' midpoint resistors damp the upper mode
+alone, which keeps the passband flat, and CW[1:0] trims the coupling so that the width holds at
+every channel and corner. A 3-bit capacitor bank and a MOS varactor set the centre frequency. A
+small sequencer brings the filter up in a fixed order so that the radio can duty-cycle it.
 
 The circuit uses sg13_lv MOS, cap_cmim and rppd at 1.2 V (1.08 to 1.32 V, -40 to 85 C). Leaf
 cells are xschem schematics, everything above them is hand-written SPICE, and the sequencer is
 synthesisable SystemVerilog. The resonator core (both pairs in one common-centroid row, the
-varactors, the banks, the fixed and coupling MIMs) is drawn by a Magic Tcl script and simulated
-as extracted in every bench, with its tank wiring resistance added at its ports.
+varactors, the banks, the fixed MIMs and the coupling network) is drawn by a Magic Tcl script and
+simulated as extracted in every bench, with its tank wiring resistance added at its ports. Tank 1's
+ports leave on the left edge and tank 2's on the right, so that the inductors sit on opposite sides
+of the macro, and their mutual coupling kl is recorded by `make inductor-coupling`.
 
 The transconductor is cascoded so that its output conductance does not load tank 1, and one
 rppd across the follower inputs cancels the follower's negative input conductance on tank 2, so
@@ -35,11 +39,11 @@ hold both tanks well damped while the code ramps.
 ```
                VDDA         L1 2 x 1.5 nH, Q 10            L2 2 x 1.5 nH, Q 10
                  |            centre tap to VDDA             centre tap to VDDA
-  INP  --||--+--[wt_gm]-----T1P/T1N----Cc 70 fF----T2P/T2N-----[wt_buf]--||-- OUTP  mixer,
+  INP  --||--+--[wt_gm]-----T1P/T1N---T-sections---T2P/T2N-----[wt_buf]--||-- OUTP  mixer,
   INN  --||--+   tail          |                     |          mute    --||-- OUTN  100 ohm || 0.3 pF
              cascode       [wt_mute]             [wt_mute]  <- MUTE
-                 |        [wt_core, drawn: wt_ngm, wt_var, wt_bank per tank, fixed MIM, Cc]
-                 |             CS1 |   VTUNE  BANK[2:0]  | CS2
+                 |        [wt_core, drawn: wt_ngm, wt_var, wt_bank per tank, fixed MIM, T-sections]
+                 |             CS1 |   VTUNE  BANK[2:0]  BW  CW[1:0]  | CS2
                  +--NG, VB----[wt_dac: IREF diode, 6-bit binary mirror, two equal outputs]
                                     ^ CODE[5:0], BIASEN
   EN, CLK 40 MHz, TRIM[5:0] ---> [wt_seq] ---> MUTE, READY
@@ -56,6 +60,8 @@ hold both tanks well damped while the code ramps.
 | VTUNE | input | 0.1 to 1.1 V | varactor tuning voltage |
 | IREF | input | 20 uA sink | reference current, switched off with EN |
 | BANK[2:0] | input | CMOS | capacitor bank code |
+| BW | input | CMOS | bandwidth range, high for 80 MHz, low for 40 MHz |
+| CW[1:0] | input | CMOS | coupling trim inside the range |
 | TRIM[5:0] | input | CMOS | negative-gm trim code, may change while enabled |
 | EN | input | CMOS, asynchronous | enable; low is power-down |
 | CLK | input | 40 MHz | sequencer clock |

@@ -4,10 +4,12 @@ Wiltune is a channel-select bandpass filter for the 2.4 GHz receiver of an IHP S
 place it between the LNA and a double-balanced passive mixer. A differential transconductor
 drives the first of two capacitively coupled LC tanks, and a source follower reads the second
 tank into the mixer. Cross-coupled NMOS pairs across both tanks cancel most of the loss of the
-Q = 10 inductors, and a 6-bit current DAC sets how much. With the DAC trimmed, the passband is
-about 80 MHz wide with a single hump. A 3-bit capacitor bank and a MOS varactor per tank place it anywhere
-from 2.40 to 2.50 GHz. A small sequencer powers the filter up in a fixed order, so that you can
-duty-cycle it.
+Q = 10 inductors, and a 6-bit current DAC sets how much. The tanks are coupled through switched
+T-sections whose midpoint resistors damp the upper mode alone, so that the trimmed passband is
+flat. BW selects an 80 MHz or a 40 MHz range, and CW[1:0] trims the coupling, so that the width
+holds at every channel and corner. A 3-bit capacitor bank and a MOS varactor per tank place the
+passband anywhere from 2.40 to 2.50 GHz. A small sequencer powers the filter up in a fixed order,
+so that you can duty-cycle it.
 
 The macro runs from 1.2 V (1.08 to 1.32 V) over -40 to 85 C and draws about 10.5 mW enabled and
 under 1 uA disabled. The inductors (two 1.5 nH halves per tank, centre tap to VDDA) sit outside
@@ -26,6 +28,8 @@ the drawn resonator core.
 | VTUNE | input | 0.1 to 1.1 V | varactor tuning voltage |
 | IREF | input | 20 uA sink | reference current; switch it off with EN |
 | BANK[2:0] | input | CMOS | capacitor bank code, higher code is lower frequency |
+| BW | input | CMOS | bandwidth range, high for the 80 MHz range, low for the 40 MHz range |
+| CW[1:0] | input | CMOS | coupling trim inside the range, higher code is wider |
 | TRIM[5:0] | input | CMOS | DAC code for the bandwidth, may change while enabled |
 | EN | input | CMOS, asynchronous | enable; low is power-down |
 | CLK | input | 40 MHz | sequencer clock |
@@ -74,6 +78,33 @@ While MUTE is high, a pMOS switch shorts each tank across its two sides and the 
 35.9 to 47.0 dB at 2.44 GHz (README, Results). The follower stays biased, so its tails do not move when MUTE
 falls. The shunts also hold both tanks damped while CODE ramps.
 
+## Coupling network and bandwidth ranges
+
+On each side (P and N) the tanks are coupled through four T-sections. Each has a MIM arm from
+tank 1 to a midpoint, an equal arm from the midpoint to tank 2, and an rppd from the midpoint to
+VSS. In the lower (antiphase) mode both midpoints sit at 0 V, so the resistors carry no current.
+In the upper (in-phase) mode each midpoint follows its tanks, so the resistors damp that mode
+alone. This makes up for the inductor's parallel loss, which falls as 1/omega squared and so
+leaves the upper mode less damped. Every section has the same arm area times resistor length,
+so the damping follows the coupling in every code.
+
+| Section | Arms (MIM, each) | Midpoint rppd (w 0.5 um) | On when |
+|---|---|---|---|
+| A | 5.5 x 5.5 um | 40 um | always |
+| B | 7.5 x 7.5 um | 5.0 um | BW high |
+| C0 | 3.2 x 3.2 um | 34 um | CW0 high |
+| C1 | 4.5 x 4.5 um | 17 um | CW1 high |
+
+A section is switched off by an NMOS that shorts its two midpoints together. Its arms are then
+capacitance to ground in both modes, and the varactor re-centres the small shift that this
+gives. The in-phase current of an off section flows through its switch, so each switch is sized
+with its arm, and section A's resistor is long enough to give back that damping.
+
+BW low turns section B off and gives the 40 MHz range. CW[1:0] adds C0 and C1 in both ranges.
+One CW step moves the width by about 8 MHz in the 80 MHz range and by about 8 MHz, a larger
+fraction, in the 40 MHz range. BW and CW are static inputs. Change them only as part of a channel
+change (below), with TRIM lowered first.
+
 ## Trim procedure
 
 Trim every channel that the radio uses, once at power-on, and keep one bank, VTUNE and TRIM per
@@ -95,8 +126,19 @@ order matters. Centre first at TRIM 0, where every setting is heavily damped, th
 4. **Re-centre.** TRIM pulls the centre down by 5 to 7 MHz. Re-centre with VTUNE as in step 2 at
    the kept code, check flatness again, and step the code down while it splits. If the width
    moved by more than 2%, repeat steps 3 and 4 from that code, at most three rounds in all.
+5. **Coupling.** Steps 1 to 4 run with the range's BW and CW 2. If the width at the kept code is on
+   the wrong side of the range's target (80 MHz, or 40 MHz with BW low), lower TRIM, step CW by one
+   toward the target, re-centre from the present VTUNE and climb again from the last flat code.
+   Stop once the width crosses the target, comes within a quarter of a step of it, or CW reaches 0
+   or 3. Keep the CW whose width is nearest the target. If that width is more than 10% from
+   80 MHz (25% from 40 MHz), the search fails and lists the width that each CW gave.
+6. **Back-off in the 40 MHz range.** With the smaller coupling the net conductance at the flat code
+   is small. Two pole pairs are fitted to the pin response at the kept code and four codes below,
+   each mode's net conductance per side is taken from its damping (G = 2 sigma C), and TRIM is
+   lowered until the weaker mode keeps 0.2 mS per side two codes above it. The 80 MHz range keeps
+   its flat code.
 
-There is no back-off. The flat code falls toward the top of the band, because the inductor's
+In the 80 MHz range there is no back-off. The flat code falls toward the top of the band, because the inductor's
 parallel loss falls with frequency, so every channel gets its own code (at tt 38 at 2.40 GHz,
 33 at 2.44 GHz and 29 at 2.50 GHz). One search takes 35 to 43 AC sweeps on the bench
 (501 points from 2.15 to 2.75 GHz, 301 points from 1.6 to 3.4 GHz at TRIM 0), about 25 s of one

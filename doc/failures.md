@@ -258,3 +258,41 @@ ss_cold_bcs. The trimmed gain at 2.44 GHz rose to 10.49, 9.13 and 10.77 dB (`sig
 signoff/wiltune.toml trim`), and the block operating point loads tank 1 with 0.095, 0.064 and
 0.122 mS per side against 0.108, 0.064 and 0.154 mS before. The bias branches add 26 uA, and pon
 at tt rose from 9.96 to 10.39 mW with the larger tail current.
+
+## Off coupling sections damped the upper mode
+
+The first coupling network shunted each midpoint of an off section to VSS through its own NMOS
+(8, 4 and 2 um for sections B, C1 and C0). On the schematic core at tt (`python3 benches/trim.py`
+with the coupling code held) the 80 MHz range trimmed to 78 to 105 MHz, but the 40 MHz range,
+with section B off, found its flat code only at 45 to 53 and a width of 2.4 to 24 MHz, against
+about 28 to 56 MHz from its coupling. The in-phase and antiphase probes at code 30 showed why:
+the upper mode carried 0.12 to 0.18 mS (differential) more loss than the lower one with B off,
+and 0.01 to 0.05 mS with B on. Both tanks drive an off section's midpoints in phase in the upper
+mode, so its arm current flows through the switch and damps that mode by about (omega C)^2 Ron,
+which for section B's 85 fF arms and a 70 ohm switch is about 0.2 mS per side.
+
+Fix: one NMOS shorts an off section's two midpoints together, which carries the same current
+through a single device at a quarter of the loss for the same total width. The switches are
+sized with their arms (32, 12 and 6 um), and the fixed section's resistor is lengthened from
+14.4 to 40 um so that the damping that the off switches add is taken from it, while the switched
+sections' resistors are shortened in proportion. The mode loss difference at code 30 is now
+-0.01 to +0.001 mS in every range and code, and the 40 MHz range trims to 30 to 53 MHz over CW on
+the schematic core.
+
+## Fixed MIMs left tank 2 above 2.40 GHz at ff_hot
+
+With the fixed MIMs shrunk to 33.8 and 33.4 um for the coupling arms, the drawn core's own tuning
+(`signoff run signoff/wt_core.toml`, bench core) left tank 2 at 2.4099 GHz at bank 7 and the top
+of VTUNE at ff_hot, a core_tune_gap of 9.9 MHz. Tank 2 is 0.4 um smaller than tank 1, because the
+follower's gate capacitance loads it in the macro, and the core bench has no follower.
+
+Fix: both fixed MIMs grew by 0.4 um (34.2 and 33.8 um). Tank 2 now reaches 2.3947 GHz at ff_hot,
+and the macro's tuning keeps 2.617 GHz at the top at tt (`python3 benches/tune.py`).
+
+## A stronger coupling fault stops the trim
+
+The planted fault coupling_resistor_slip enters the range section's resistors at 1.5 um instead
+of 5.0 um. At 1.0 um and 0.8 um the ripple at 2.44 GHz reached 1.7 and 2.2 dB at tt, but at
+ff_hot the trim then found no flat setting or no coupling code within 72 to 88 MHz, and a bench
+that stops is no catch. At 1.5 um the trim bench gives 1.01, 0.76 and 1.36 dB at tt, ss_cold and
+ff_hot on the extracted core, so the row fails at two corners and every corner gives a value.
