@@ -9,6 +9,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "python"))
 
 from wiltune.bench import ROOT, Bench, BenchError
+from wiltune.spice import Session
 from wiltune.trim import TrimError
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
@@ -40,6 +41,10 @@ def record(corner, channel):
                     _, _, result = trimmed(bench, target=channel, session=session, cw=None if searched else held)
                 except TrimError as error:
                     row.update(cw="", code="", bw_mhz="", gain_db="", ripple_db="", error=str(error))
+
+                    # A failed trim closes its session, so load the deck again at this kl
+                    session = Session(bench.deck(["benches/rf_ac.inc"]), osdi=bench.osdi)
+                    session.set(kl=kl)
                 else:
                     row.update(cw=result.cw, code=result.code, bw_mhz=f"{result.bw / 1e6:.2f}",
                                gain_db=f"{result.gain_db:.2f}", ripple_db=f"{result.ripple_db:.3f}", error="")
@@ -65,16 +70,25 @@ def keeps_rows(row):
     return WIDTH[0] <= width <= WIDTH[1] and gain >= GAIN_MIN and ripple <= RIPPLE_MAX
 
 
-def largest_kept(rows, searched):
-    """Largest |kl| such that every kl of at most that size keeps width, gain and ripple."""
-    chosen = [row for row in rows if int(row["coupling_trim"]) == int(searched)]
-    kept = 0.0
-    for size in sorted({abs(float(row["kl"])) for row in chosen}):
-        if all(keeps_rows(row) for row in chosen if abs(float(row["kl"])) <= size + 1e-12):
-            kept = size
-        else:
-            break
-    return kept
+def kept_span(rows, searched):
+    """Lowest and highest kl of the unbroken run around kl = 0 that keeps width, gain and ripple."""
+    chosen = sorted((row for row in rows if int(row["coupling_trim"]) == int(searched)), key=lambda row: float(row["kl"]))
+    values = [float(row["kl"]) for row in chosen]
+    if 0.0 not in values:
+        raise BenchError("the record has no kl = 0 run")
+    middle = values.index(0.0)
+    if not keeps_rows(chosen[middle]):
+        return None
+    low = high = middle
+    while low > 0 and keeps_rows(chosen[low - 1]):
+        low -= 1
+    while high < len(chosen) - 1 and keeps_rows(chosen[high + 1]):
+        high += 1
+    return values[low], values[high]
+
+
+def span_text(span):
+    return "none" if span is None else f"{span[0]:+g} to {span[1]:+g}"
 
 
 def report():
@@ -96,24 +110,27 @@ def report():
         "that the trim chose at kl = 0 for that corner and channel. A row is kept when the width is 72 to 88 MHz,",
         f"the gain at the channel at least {GAIN_MIN:g} dB and the ripple over the channel +-20 MHz at most {RIPPLE_MAX:g} dB.",
         "",
-        "| Corner | Channel (GHz) | Coupling trim | Largest kept abs(kl) |",
+        "| Corner | Channel (GHz) | Coupling trim | kl that keeps every row |",
         "|---|---|---|---|",
     ]
+    spans = {True: [], False: []}
     for corner in CORNERS:
         for channel in CHANNELS:
             group = [row for row in rows if row["corner"] == corner and float(row["channel_ghz"]) == channel / 1e9]
             for searched in (True, False):
-                lines.append(f"| {corner} | {channel / 1e9:.2f} | {'on' if searched else 'off'} | "
-                             f"{largest_kept(group, searched):g} |")
-    overall = min(largest_kept([row for row in rows if row["corner"] == corner
-                                and float(row["channel_ghz"]) == channel / 1e9], True)
-                  for corner in CORNERS for channel in CHANNELS)
-    lines += ["", f"With the coupling trim, every row is kept for abs(kl) up to {overall:g} at both corners and channels.",
+                span = kept_span(group, searched)
+                spans[searched].append(span)
+                lines.append(f"| {corner} | {channel / 1e9:.2f} | {'on' if searched else 'off'} | {span_text(span)} |")
+    overall = {}
+    for searched, found in spans.items():
+        overall[searched] = None if None in found else (max(low for low, _ in found), min(high for _, high in found))
+    lines += ["", f"Over both corners and channels, kl from {span_text(overall[True])} keeps every row with the coupling "
+              f"trim, and {span_text(overall[False])} without it.",
               "", "| Corner | Channel (GHz) | kl | Coupling trim | CW | Code | Width (MHz) | Gain (dB) | Ripple (dB) |",
               "|---|---|---|---|---|---|---|---|---|"]
     for row in rows:
         if row["error"]:
-            values = f"| | | {row['error'][:60]} | | |"
+            values = f"| | | {row['error']} | | |"
         else:
             values = f"| {row['cw']} | {row['code']} | {row['bw_mhz']} | {row['gain_db']} | {row['ripple_db']} |"
         lines.append(f"| {row['corner']} | {float(row['channel_ghz']):.2f} | {float(row['kl']):+g} | "

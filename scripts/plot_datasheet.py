@@ -81,9 +81,9 @@ def read_figures(name, required):
     return values
 
 
-def save(figure, name):
+def save(figure, name, dpi=DPI):
     path = DOC / name
-    figure.savefig(path, dpi=DPI)
+    figure.savefig(path, dpi=dpi)
     plt.close(figure)
     size = path.stat().st_size
     print(f"plot_datasheet: wrote {path.relative_to(ROOT)}, {size // 1000} kB")
@@ -131,7 +131,7 @@ def gain_corners(data):
 
 
 def channels(data):
-    figure, grid = plt.subplots(2, len(CORNERS), figsize=(11.0, 6.5), dpi=DPI, sharex=True, sharey="row")
+    figure, grid = plt.subplots(2, len(CORNERS), figsize=(10.0, 6.0), dpi=DPI, sharex=True, sharey="row")
     for row, width in enumerate((80.0, 40.0)):
         for column, corner in enumerate(CORNERS):
             axes = grid[row][column]
@@ -140,7 +140,7 @@ def channels(data):
                 chosen = (table["range_mhz"] == width) & (np.abs(table["channel_ghz"] - channel) < 1e-6)
                 if not chosen.any():
                     raise PlotError(f"channels_{corner}.csv has no {width:.0f} MHz run at {channel} GHz")
-                axes.plot(table["freq_ghz"][chosen], table["gain_db"][chosen], label=f"{channel:.2f} GHz")
+                axes.plot(table["freq_ghz"][chosen], table["gain_db"][chosen], label=f"{channel:.2f} GHz", linewidth=1.0)
                 axes.axvline(channel, color="0.6", linewidth=0.6, linestyle=":")
             axes.set_title(f"{width:.0f} MHz range, {corner}", fontsize=9)
             axes.set_xlim(2.25, 2.65)
@@ -153,7 +153,8 @@ def channels(data):
         grid[row][0].set_ylim(-10.0 if row == 0 else -5.0, 14.0 if row == 0 else 22.0)
     figure.suptitle("Gain trimmed at each channel in both ranges (extracted core)", fontsize=10)
     figure.tight_layout()
-    save(figure, "channels.png")
+    # Six panels at the usual resolution exceed the size limit, so this one is saved coarser
+    save(figure, "channels.png", dpi=75)
 
 
 def tuning(data):

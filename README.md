@@ -34,7 +34,7 @@ switch identical to the one on tank 2, so both tanks carry the same off-capacita
 follower stays biased, so the unmute does not disturb the tail gate line. The switches also
 hold both tanks well damped while the code ramps.
 
-![Drawn resonator core, 256 x 107 um](doc/wt_core.png)
+![Drawn resonator core, 262 x 105 um](doc/wt_core.png)
 
 ```
                VDDA         L1 2 x 1.5 nH, Q 10            L2 2 x 1.5 nH, Q 10
@@ -70,7 +70,7 @@ hold both tanks well damped while the code ramps.
 ## Results
 
 The table below comes from one `signoff run signoff/wiltune.toml`, run by `.ci/run` (`make
-test`) in a clean clone of commit 6f4caf9 with an empty HOME, which ended SIGNOFF PASS. It is written into this file
+test`) in a clean clone of commit b3afb32 with an empty HOME, which ended SIGNOFF PASS. It is written into this file
 by `python3 scripts/results_table.py build/signoff/wiltune/spec/values.csv README.md` from that
 run's values.csv, so edit the run, not the table. The resonator core is the extracted layout with
 its tank wiring resistance added, and wt_gm, wt_dac, wt_buf and wt_mute are xschem schematics with
@@ -85,76 +85,93 @@ corners are tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C, worst-case passives) and f
 
 | Row | Limit | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|
-| main_gain_tt | at least 6 dB | 11.43 |  |  | extracted core |
-| main_gain | at least 6 dB | 11.43 | 10.43 | 12.57 | extracted core |
-| main_reject_tt | at least 10 dB | 15.49 |  |  | extracted core |
-| main_reject | at least 10 dB | 15.49 | 13.84 | 16.96 | extracted core |
-| tune_low | at most 2.4 GHz | 2.267 | 2.182 | 2.363 | extracted core |
-| tune_high | at least 2.5 GHz | 2.664 | 2.534 | 2.738 | extracted core |
+| main_gain_tt | at least 6 dB | 10.73 |  |  | extracted core |
+| main_gain | at least 6 dB | 10.73 | 10.36 | 10.18 | extracted core |
+| main_reject_tt | at least 10 dB | 16.54 |  |  | extracted core |
+| main_reject | at least 10 dB | 16.54 | 16.66 | 15.17 | extracted core |
+| tune_low | at most 2.4 GHz | 2.259 | 2.174 | 2.358 | extracted core |
+| tune_high | at least 2.5 GHz | 2.617 | 2.519 | 2.624 | extracted core |
 | tune_gap | at most 0 MHz | 0 | 0 | 0 | extracted core |
-| bw | at least 60 and at most 100 MHz | 80.32 | 86.13 | 73.11 | extracted core |
-| bw_mc | at least 60 and at most 100 MHz | 79.03 to 80.71 over 20 samples |  |  | extracted core |
-| stab_gnet | at least 0 mS | 0.7149 | 0.7473 | 0.6551 | extracted core |
-| stab_decay | at most 1 | 0.008651 | 0.007441 | 0.01265 | extracted core |
-| gain | at least 6 dB | 11.23 | 10.25 | 12.32 | extracted core |
+| bw | at least 60 and at most 100 MHz | 78.04 | 78.47 | 82.86 | extracted core |
+| bw_mc | at least 60 and at most 100 MHz | 77.59 to 78.37 over 20 samples |  |  | extracted core |
+| stab_gnet | at least 0 mS | 0.7908 | 0.7538 | 0.8826 | extracted core |
+| stab_decay | at most 1 | 0.003179 | 0.004126 | 0.001698 | extracted core |
+| gain | at least 6 dB | 10.71 | 10.37 | 10.18 | extracted core |
 | pon | at most 14 mW | 10.5 |  |  | extracted core |
-| ipd | at most 5 uA | 0.1846 | 0.1453 | 1.048 | extracted core |
-| wake | at most 2.5 us | 1.286 | 1.186 | 1.436 | extracted core |
-| iip3 | at least -30 dBm | -19.44 | -19.35 | -20.32 | model |
-| model_gain | at most 1 dB | 0.1157 |  |  | model |
-| nf | at most 15 dB (stretch) | 7.284 | 6.753 | 7.909 | extracted core |
+| ipd | at most 5 uA | 0.1849 | 0.1453 | 1.059 | extracted core |
+| wake | at most 2.5 us | 1.286 | 1.211 | 1.361 | extracted core |
+| iip3 | at least -30 dBm | -19.57 | -20.21 | -17.93 | model |
+| model_gain | at most 1 dB | 0.1224 |  |  | model |
+| nf | at most 15 dB (stretch) | 7.743 | 7.107 | 8.386 | extracted core |
 | seq_bench | at most 0 | 0 |  |  | RTL in Icarus |
 | seq_reset | at most 0 | 0 |  |  | RTL in Icarus |
 | seq_drc | at most 0 | 0 |  |  | routed netlist |
 | seq_setup | at least 0 ns | 3.43 |  |  | routed netlist |
 | seq_hold | at least 0 ns | 0.1179 |  |  | routed netlist |
-| tail_ramp | at most 1 % | 0.9068 | 0.5 | 0.6194 | extracted core |
-| tail_step | at most 1 % | 0.04914 | 0.1094 | 0.06262 | extracted core |
-| gnet_margin | at least 0.4 mS | 0.7149 | 0.7473 | 0.6551 | extracted core |
-| gnet_margin_mc | at least 0.4 mS | 0.6559 to 0.7394 over 20 samples |  |  | extracted core |
-| gm_headroom | at least 50 mV | 91.24 | 64.06 | 118.3 | extracted core |
-| code_spare | at least 0 codes | 25.89 | 29.9 | 19.75 | extracted core |
-| mute_atten | at least 30 dB | 41.08 | 35.86 | 47 | extracted core |
-| model_gain_corners | at least 6 dB | 11.11 | 10.17 | 12.15 | model |
-| channel_bw_2400 | at least 60 and at most 100 MHz | 75.18 | 82.19 | 69.14 | extracted core |
-| channel_bw_2500 | at least 60 and at most 100 MHz | 85.3 | 93.9 | 78.02 | extracted core |
-| channel_gain_2400 | at least 6 dB | 11.75 | 10.35 | 12.6 | extracted core |
-| channel_gain_2500 | at least 6 dB | 11.37 | 9.723 | 12.29 | extracted core |
-| wrong_order | at least 0 mS | 0.2521 | 0.2967 | 0.2338 | extracted core |
+| tail_ramp | at most 1 % | 0.907 | 0.5798 | 0.6213 | extracted core |
+| tail_step | at most 1 % | 0.04914 | 0.06968 | 0.0802 | extracted core |
+| gnet_margin | at least 0.4 mS | 0.7908 | 0.7538 | 0.8826 | extracted core |
+| gnet_margin_mc | at least 0.4 mS | 0.7393 to 0.8317 over 20 samples |  |  | extracted core |
+| gm_headroom | at least 50 mV | 91.24 | 63.96 | 118.2 | extracted core |
+| code_spare | at least 0 codes | 25.75 | 28.74 | 22.65 | extracted core |
+| mute_atten | at least 30 dB | 41.92 | 37.89 | 45.1 | extracted core |
+| model_gain_corners | at least 6 dB | 10.59 | 10.29 | 10.02 | model |
+| channel_bw_2400 | at least 72 and at most 88 MHz | 81 | 81.6 | 78.9 | extracted core |
+| channel_bw_2500 | at least 72 and at most 88 MHz | 76.84 | 84.71 | 81.84 | extracted core |
+| channel_gain_2400 | at least 6 dB | 10.28 | 9.853 | 10.48 | extracted core |
+| channel_gain_2500 | at least 6 dB | 10.98 | 9.799 | 11.1 | extracted core |
+| wrong_order | at least 0 mS | 0.503 | 0.4625 | 0.5323 | extracted core |
+| width_2440 | at least 72 and at most 88 MHz | 78.04 | 78.47 | 82.86 | extracted core |
+| ripple_2440 | at most 1 dB | 0.3497 | 0.3657 | 0.2286 | extracted core |
+| ripple_2400 | at most 1 dB | 0.3038 | 0.3899 | 0.2273 | extracted core |
+| ripple_2500 | at most 1 dB | 0.373 | 0.3343 | 0.1708 | extracted core |
+| narrow_width | at least 30 and at most 50 MHz | 39.19 | 37.1 | 40.84 | extracted core |
+| narrow_gain | at least 6 dB | 16.17 | 15.81 | 16.63 | extracted core |
+| narrow_ripple | at most 1 dB | 0.4119 | 0.4392 | 0.3935 | extracted core |
+| narrow_margin | at least 0.2 mS | 0.3639 | 0.3357 | 0.3623 | extracted core |
+| narrow_stab_gnet | at least 0 mS | 0.3639 | 0.3357 | 0.3623 | extracted core |
+| narrow_stab_decay | at most 1 | 0.006829 | 0.007578 | 0.008715 | extracted core |
 
 <!-- end of results -->
 
 Every bench feeds IREF from one kit-transistor reference (benches/reference.inc), so the trim is
 found with the current that the transients see. Each channel is trimmed at its own frequency
-from the pins alone (doc/datasheet.md, Trim procedure): the rows bw, bw_mc and gain at 2.44 GHz,
-the channel rows at 2.40 and 2.50 GHz. The tank probes verify each trim at its code + 2
-(gnet_margin, code_spare, stab rows), and wrong_order reads the damping with the 2.40 GHz code
-left in place at the 2.50 GHz setting. The tune rows walk the banks at the 2.50 GHz trim code,
-the lowest of the band. The passband keeps 1.5 to 1.7 dB of ripple over the channel +-20 MHz
-(trim.ripple_db, channel.ripple_*: 1.48 to 1.78 dB), because the upper mode is less damped than
-the lower.
+from the pins alone (doc/datasheet.md, Trim procedure), coupling code first and then the DAC
+code: the rows bw, bw_mc, width_2440, ripple_2440 and gain at 2.44 GHz, the channel rows at 2.40
+and 2.50 GHz, and the narrow rows in the 40 MHz range at 2.44 GHz. The tank probes verify each
+trim at its code + 2 (gnet_margin, code_spare, stab and narrow_margin rows), and wrong_order reads
+the damping in the 80 MHz range with the 2.40 GHz code left in place at the 2.50 GHz setting. The
+tune rows walk the banks at the 2.50 GHz trim code, the lowest of the band.
 
-The trim codes at 2.40, 2.44 and 2.50 GHz are 38, 33 and 29 at tt, 33, 29 and 23 at ss_cold, and
-43, 39 and 34 at ff_hot. The least margins are tail_ramp at tt (0.91% against 1%), tune_high at
-ss_cold (34 MHz) and tune_low at ff_hot (37 MHz), mute_atten at ss_cold (5.9 dB) and gm_headroom
-at ss_cold (14 mV). The main bench also runs the model at its own corner: the model's
-small-signal gain is 0.26 to 0.42 dB under the transient's (main.model_err_db), and 0.12 dB from
-the AC gain at tt (model_gain). The three planted faults of this configuration (the
-transconductor tail drawn at a tenth of its width, caught by model_gain_corners; the output
-shunt's source on VDDA, caught by ipd; a ramp that wraps, caught by seq_bench) are each caught,
-and the drawn core passes `signoff run signoff/wt_core.toml` (DRC, LVS, its planted layout fault
-caught, core_tune_gap 0 MHz at every corner) with SIGNOFF PASS. doc/datasheet.md is the user
-guide, and doc/failures.md gives the design failures met on the way.
+In the 80 MHz range the trim codes at 2.40, 2.44 and 2.50 GHz are 36, 33 and 29 at tt (CW 2, 1
+and 0), 33, 30 and 24 at ss_cold (CW 1, 0 and 0), and 40, 36 and 33 at ff_hot (CW 3, 3 and 2). In
+the 40 MHz range at 2.44 GHz they are 41, 38 and 46 (CW 1, 0 and 2). There the pin estimate of the
+margin at trim + 2 is 0.35 to 0.37 mS against 0.34 to 0.36 mS from the probes, so the trim keeps
+its flat code at every corner and the back-off, which the product-code tests cover, is not taken.
+The least margins are tail_ramp at tt (0.91% against 1%), tune_high at ss_cold (19 MHz),
+channel_bw_2500 at ss_cold (84.7 MHz against 88 MHz), the CW code itself (ff_hot uses CW 3 at
+2.40 and 2.44 GHz, ss_cold CW 0 at 2.44 and 2.50 GHz), and gm_headroom at ss_cold (14 mV). The
+main bench also runs the model at its own corner: the model's small-signal gain is 0.07 to 0.16
+dB from the transient's (main.model_err_db), and 0.12 dB from the AC gain at tt (model_gain). The
+four planted faults of this configuration (the transconductor tail drawn at a tenth of its width,
+caught by model_gain_corners; the output shunt's source on VDDA, caught by ipd; a ramp that wraps,
+caught by seq_bench; the range section's midpoint resistors entered at 1.5 um instead of 5.0 um,
+caught by ripple_2440) are each caught, and the drawn core passes `signoff run
+signoff/wt_core.toml` (DRC, LVS, its planted layout fault caught, core_tune_gap 0 MHz at every
+corner) with SIGNOFF PASS. doc/datasheet.md is the user guide, and doc/failures.md gives the
+design failures met on the way.
 
 Records outside CI, each a make target whose run writes its file:
 
 | Record | Run | State |
 |---|---|---|
 | doc/main_step.md | the main bench with the coarse wake against the old fine step, every corner | within 0.0001 dB, on the design before this stage |
-| doc/drift.md | `make drift`: gain, width and ripple after a tt trim with IREF at +-5% and the temperature 30 C either way | this design, tt |
-| doc/crossings.md | `make crossings`: trim, tune, stab, pd and wake at the other crossings of the ranges | this design; every figure holds but tail_ramp at ss_cold_bcs (1.54%), listed in signoff/pending |
+| doc/drift.md | `make drift`: gain, width and ripple after a tt trim with IREF at +-5% and the temperature 30 C either way | on the design before the coupling network, tt |
+| doc/crossings.md | `make crossings`: trim, tune, stab, pd and wake at the other crossings of the ranges | on the design before the coupling network; every figure held but tail_ramp at ss_cold_bcs (1.54%), listed in signoff/pending |
 | doc/iip3.md | `make iip3`: two-tone IIP3 of the extracted core beside the model | on the design before this stage; ends with a failure, listed in signoff/pending |
 | doc/main_levels.md | `make main-levels`: the main transient at three tone levels and two phases | on the first schematic; listed in signoff/pending |
+| doc/inductor_coupling.md | `make inductor-coupling`: trims against the inductors' mutual coupling kl at ss_cold and ff_hot, 2.40 and 2.50 GHz, with and without the coupling trim | this design |
+| datasheet, Changing channel | `make narrow-change`: the band edges and the wrong-order change in the 40 MHz range at every corner | this design; the wrong order leaves -0.037 mS at tt, so the datasheet forbids it |
 
 A row that is not met stands in signoff/pending with its reason, and `signoff run` then ends
 with SIGNOFF OPEN. Only SIGNOFF PASS is signed off.
@@ -189,6 +206,8 @@ You need the tools below on PATH, and `PDK_ROOT` pointing at a folder that holds
 | `make seqflow` | the sequencer through the stock OpenROAD flow, printing its DRC count and slacks |
 | `make datasheet-runs`, `make plots` | the runs behind the datasheet's plots, then the plots (doc/*.png), outside CI |
 | `make main-levels` | the main transient at two tone levels 10 dB apart and two neighbour phases, outside CI (doc/main_levels.md) |
+| `make inductor-coupling` | trims at kl from -0.005 to +0.005 at ss_cold and ff_hot, 2.40 and 2.50 GHz, with and without the coupling trim, outside CI (doc/inductor_coupling.md) |
+| `make narrow-change` | the band edges and the wrong-order channel change in the 40 MHz range at every corner, outside CI |
 | `make drift` | gain, width and ripple after a tt trim with IREF at -5% and +5% and the temperature 30 C either way, every setting held, outside CI (doc/drift.md) |
 | `python3 benches/deck.py benches/pd.sp` | a plain deck of signoff's run by hand at `WILTUNE_CORNER` (tt by default) |
 | `.ci/run` | installs what the build uses, runs `make test`, and prints its wall and CPU time with a CPU table by bench |
@@ -198,37 +217,41 @@ that failed is listed in signoff/pending. Only SIGNOFF PASS is signed off.
 
 ## Performance
 
-The clean-clone `.ci/run` of commit 6f4caf9, with an empty HOME on 8 cores, took 1450 s (24.2
-min) of wall time and 6590 s (109.8 min) of CPU time, all that it started counted. It prints the
-table below itself (scripts/cpu_table.py, from the CPU that each bench prints and a ledger of
+The clean-clone `.ci/run` of commit b3afb32, with an empty HOME on 8 cores, took 1252 s (20.9
+min) of wall time and 6548 s (109.1 min) of CPU time, all that it started counted. Other runs
+at the lowest priority shared the machine with it, so the wall time is an upper bound. It prints
+the table below itself (scripts/cpu_table.py, from the CPU that each bench prints and a ledger of
 each `signoff run`). A 2-core machine needs about 55 minutes of wall time for the same CPU.
 
 | Part of the CI run | CPU minutes |
 |---|---|
-| wiltune: spec/wake, the wake-up transient at 3 corners | 18.3 |
-| wiltune: spec/main, two tone transients and the model at 3 corners | 21.9 |
-| wiltune: spec/tune, the bank walk at 3 corners | 17.6 |
-| wiltune: spec/trim, 3 corners and 20 mismatch samples | 10.6 |
-| wiltune: spec/stab, probes, the wrong-order change and the pulse at 3 corners | 9.0 |
-| wiltune: spec/pd, plain deck at 3 corners (wall time) | 5.3 |
-| wiltune: spec/channel, 2.40 and 2.50 GHz at 3 corners | 2.0 |
+| wiltune: spec/main, two tone transients and the model at 3 corners | 24.0 |
+| wiltune: spec/wake, the wake-up transient at 3 corners | 16.7 |
+| wiltune: spec/tune, the bank walk at 3 corners | 14.1 |
+| wiltune: spec/trim, 3 corners and 20 mismatch samples | 12.1 |
+| wiltune: spec/stab, probes and the pulse at 3 corners | 7.7 |
+| wiltune: spec/narrow, the 40 MHz range's trim, probes and pulse at 3 corners | 6.5 |
+| wiltune: spec/pd, plain deck at 3 corners (wall time) | 5.5 |
+| wiltune: spec/channel, 2.40 and 2.50 GHz and the channel change at 3 corners | 2.2 |
 | wiltune: spec/model | 1.8 |
 | wiltune: spec/noise | 1.1 |
-| wiltune: spec/seq | 1.1 |
+| wiltune: spec/seq | 0.9 |
 | wiltune: spec/seqflow | 0.9 |
-| wiltune: faults/mute_switch_rail, pd at 3 corners (wall time) | 8.8 |
-| wiltune: faults/gm_tail_width, model at 3 corners | 2.4 |
-| wiltune: faults/seq_ramp_wrap, seq | 1.8 |
-| signoff-wiltune: its own work, less the plain decks' wait for a core | 0.3 |
-| wt_core: spec/core | 4.8 |
+| wiltune: faults/mute_switch_rail, pd at 3 corners (wall time) | 5.5 |
+| wiltune: faults/gm_tail_width, model at 3 corners | 1.6 |
+| wiltune: faults/coupling_resistor_slip, trim at 3 corners | 1.3 |
+| wiltune: faults/seq_ramp_wrap, seq | 1.2 |
+| signoff-wiltune: its own work, less the plain decks' wait for a core | 0.2 |
+| wt_core: spec/core | 4.0 |
 | signoff-wt_core: its own work | 0.4 |
-| installs, build, unit tests, sequencer test and synthesis | 1.7 |
-| total | 109.8 |
+| installs, build, unit tests, sequencer test and synthesis | 1.4 |
+| total | 109.1 |
 
 ngspice prints no CPU time for a plain deck, so the pd rows give its one thread's wall time,
-which is more than its CPU time when the machine is loaded. The spec group took 893 s, the
-faults 341 s and the core's configuration about 2 minutes. One trim search takes 35 to 43 AC
-runs and about 25 s of one core.
+which is more than its CPU time when the machine is loaded. The spec group took 848 s, the
+faults 221 s and the core's configuration about 2 minutes. The trim's AC sweeps take 251 points
+and the tune walk's 301, which give the same codes and figures as 501 and 601 points on the
+schematic core at every corner. One trim search takes 42 to 53 AC runs.
 
 ## Files
 
@@ -241,7 +264,7 @@ runs and about 25 s of one core.
 | model/ | wt_filter_model, the complex-envelope model of the filter |
 | flow/ | the stock-flow script for wt_seq, its ORFS configuration and constraints |
 | python/wiltune/ | product code: the ngspice session, the trim search, the measurements, the cubic fits and IIP3, and the model's parameters and runs |
-| benches/ | one bench per row group: trim, channel, tune, stab, pd (a plain deck), wake, main, noise, model, and core for the drawn core alone; reference.inc, the one bench reference; iip3, drift, main_levels and the crossings outside CI |
+| benches/ | one bench per row group: trim, channel, narrow, tune, stab, pd (a plain deck), wake, main, noise, model, and core for the drawn core alone; reference.inc, the one bench reference; iip3, drift, main_levels, inductor_coupling and the crossings outside CI |
 | tests/ | product-code tests, the sequencer's testbenches (tests/seq/) and the planted faults (tests/faults/); tests/cases/ holds their decks |
 | signoff/ | the configurations (wiltune.toml for the macro, wt_core.toml for the drawn core), the locked limits and the pending list |
 | scripts/ | the xschem netlister, the layout picture, the datasheet runs and plots, and the CPU ledger and table of the CI run |

@@ -15,7 +15,7 @@ The macro runs from 1.2 V (1.08 to 1.32 V) over -40 to 85 C and draws about 10.5
 under 1 uA disabled. The inductors (two 1.5 nH halves per tank, centre tap to VDDA) sit outside
 the drawn resonator core.
 
-![Drawn resonator core, 256 x 107 um](wt_core.png)
+![Drawn resonator core, 262 x 105 um](wt_core.png)
 
 ## Pins
 
@@ -63,8 +63,8 @@ CLK rising edges from the first one after EN rises:
 | 19 + TRIM | CODE equals the registered TRIM, MUTE falls and READY rises |
 
 At 40 MHz, READY rises 0.475 us + TRIM x 25 ns after EN, at most 2.05 us for TRIM 63. With the
-2.44 GHz trim codes found at the three corners (29 to 39) the wake-up, from EN until every bias
-current is within 2% of its final value and the output is unmuted, takes 1.19 to 1.44 us (README,
+2.44 GHz trim codes found at the three corners (30 to 36) the wake-up, from EN until every bias
+current is within 2% of its final value and the output is unmuted, takes 1.21 to 1.36 us (README,
 Results).
 
 While READY is high you can change TRIM. CODE follows it one LSB per cycle with the output
@@ -75,7 +75,7 @@ To power down, drop EN and switch IREF off. EN resets the sequencer asynchronous
 CODE, MUTE and READY take their OFF values at once, without a clock. You can stop CLK after that.
 
 While MUTE is high, a pMOS switch shorts each tank across its two sides and the output falls by
-35.9 to 47.0 dB at 2.44 GHz (README, Results). The follower stays biased, so its tails do not move when MUTE
+37.9 to 45.1 dB at 2.44 GHz (README, Results). The follower stays biased, so its tails do not move when MUTE
 falls. The shunts also hold both tanks damped while CODE ramps.
 
 ## Coupling network and bandwidth ranges
@@ -98,11 +98,24 @@ so the damping follows the coupling in every code.
 A section is switched off by an NMOS that shorts its two midpoints together. Its arms are then
 capacitance to ground in both modes, and the varactor re-centres the small shift that this
 gives. The in-phase current of an off section flows through its switch, so each switch is sized
-with its arm, and section A's resistor is long enough to give back that damping.
+with its arm, and section A's resistor is long enough to give back that damping. The switches'
+source lines cross the core on Metal4 and add about 6, 14 and 17 ohm to switches B, C1 and C0.
+The extraction is capacitance only, so the benches leave that resistance out.
 
 BW low turns section B off and gives the 40 MHz range. CW[1:0] adds C0 and C1 in both ranges.
-One CW step moves the width by about 8 MHz in the 80 MHz range and by about 8 MHz, a larger
-fraction, in the 40 MHz range. BW and CW are static inputs. Change them only as part of a channel
+One CW step moves the width by about 7 MHz in the 80 MHz range and by about 6 MHz, a sixth of
+the width, in the 40 MHz range (tt, trim and narrow benches). The width also rides on the mutual coupling kl between the two tanks' inductors, which the DAC
+cannot correct. The core brings tank 1's ports out on its left edge and tank 2's on its right, so
+place the inductors on opposite sides of the macro, as far apart as the floor plan allows. Over
+both band edges at ss_cold and ff_hot, kl from 0 to +0.001 keeps the width at 72 to 88 MHz, the
+gain at 6 dB or more and the ripple at 1 dB or less (`make inductor-coupling`, doc/inductor_coupling.md,
+extracted core). A positive kl narrows the band. The coupling trim holds each case over a wider
+span (for example -0.005 to +0.0025 at ff_hot and 2.50 GHz), but ss_cold at 2.50 GHz already uses
+CW 0 and ff_hot at 2.40 GHz CW 3, so no code is left there for a negative or a larger positive kl.
+The kit has no inductor model, so check your placement's kl with the inductor's own field
+solution.
+
+BW and CW are static inputs. Change them only as part of a channel
 change (below), with TRIM lowered first.
 
 ## Trim procedure
@@ -138,11 +151,12 @@ order matters. Centre first at TRIM 0, where every setting is heavily damped, th
    lowered until the weaker mode keeps 0.2 mS per side two codes above it. The 80 MHz range keeps
    its flat code.
 
-In the 80 MHz range there is no back-off. The flat code falls toward the top of the band, because the inductor's
-parallel loss falls with frequency, so every channel gets its own code (at tt 38 at 2.40 GHz,
-33 at 2.44 GHz and 29 at 2.50 GHz). One search takes 35 to 43 AC sweeps on the bench
-(501 points from 2.15 to 2.75 GHz, 301 points from 1.6 to 3.4 GHz at TRIM 0), about 25 s of one
-core on the extracted core.
+In the 80 MHz range there is no back-off. The flat code falls toward the top of the band,
+because the inductor's parallel loss falls with frequency, so every channel gets its own code (at
+tt 36 at 2.40 GHz, 33 at 2.44 GHz and 29 at 2.50 GHz, with CW 2, 1 and 0). One search takes 42 to
+53 AC sweeps on the bench (251 points from 2.15 to 2.75 GHz, 181 points from 1.6 to 3.4 GHz at
+TRIM 0), 20 to 60 s of one core with the extracted core, including the probes that verify it
+(`python3 benches/trim.py` at each corner). Each CW step beyond the first costs 3 to 7 sweeps.
 
 The centre moves with VTUNE by 0.02 to 0.56 GHz/V, steepest near the channel at tt and ss_cold
 (0.5 to 0.56 GHz/V) and flattest low on the varactor at ff_hot. Your VTUNE source therefore
@@ -153,17 +167,24 @@ A failed search stops and names why: no bank holds the channel at TRIM 0, a bank
 0, VTUNE does not centre within 12 steps, or no code is flat. A filter that no code flattens is
 mistuned (go back to step 1), or its tanks are out of balance, which no common code corrects.
 
-The passband is not flat inside the channel. Over the channel +-20 MHz the gain varies by 1.5 to
-1.8 dB at the flat code, the peak above the centre, because the upper (in-phase) mode is less
-damped than the lower (README, Results). The trim prints this ripple at every channel that it trims.
+The midpoint resistors keep the trimmed passband flat inside the channel. Over the channel
++-20 MHz the gain varies by 0.2 to 0.45 dB in the 80 MHz range at every channel and corner, and
+by about 0.4 dB over the channel +-10 MHz in the 40 MHz range (README, Results). The trim prints
+this ripple at every channel that it trims.
 
 ### Changing channel
 
-Lower TRIM first, then set the new bank and VTUNE, then raise TRIM to the new channel's code.
+Lower TRIM first, then set the new bank, VTUNE and CW, then raise TRIM to the new channel's code.
 CODE follows TRIM one LSB per cycle while READY is high. The tanks lose less toward the top of
 the band, so the low channel's code at the high channel's setting is the least damped state that
-a channel change can pass through. It stays damped even so (README, Results, wrong_order), but the right
-order keeps every intermediate state at or below the destination's own flat code.
+a channel change can pass through. In the 80 MHz range it stays damped even so (README, Results,
+wrong_order), but the right order keeps every intermediate state at or below the destination's own
+flat code.
+
+In the 40 MHz range the wrong order is forbidden. With 2.40 GHz's code kept at 2.50 GHz's bank,
+VTUNE and CW, the least net conductance per side is -0.037 mS at tt (the filter can oscillate),
+0.094 mS at ss_cold and 0.073 mS at ff_hot (`make narrow-change`, extracted core). Change BW only
+with TRIM at 0 or with EN low, and trim again in the new range.
 
 ### When to trim again
 
@@ -172,17 +193,18 @@ With every setting held after a trim at tt, `make drift` (doc/drift.md) gives:
 
 | Change after the trim | Gain at the channel | Width | Ripple +-20 MHz |
 |---|---|---|---|
-| none | 11.23 dB | 80.3 MHz | 1.54 dB |
-| IREF -5% | -1.25 dB | 83.0 MHz | 1.24 dB |
-| IREF +5% | +1.16 dB | 76.9 MHz | 2.03 dB |
-| -30 C | +1.29 dB | 75.1 MHz | 1.67 dB |
-| +30 C | -1.59 dB | 83.8 MHz | 0.98 dB |
+| none | 10.71 dB | 78.1 MHz | 0.34 dB |
+| IREF -5% | -1.40 dB | 78.7 MHz | 0.43 dB |
+| IREF +5% | +1.34 dB | 77.1 MHz | 0.38 dB |
+| -30 C | +1.82 dB | 76.9 MHz | 0.53 dB |
+| +30 C | -2.00 dB | 78.6 MHz | 0.80 dB |
 
-The gain moves about 0.24 dB per percent of IREF and 0.04 to 0.05 dB per degree. Trim again when
-the die temperature has moved by more than 30 C since the trim, or when IREF may have moved by
-more than 5%, for example after a change of its own trim. Inside those bounds the gain stays
-within 1.6 dB of its trimmed value and the passband stays in one piece. A cooler or higher-current
-filter moves toward the split, so trim at the coldest expected temperature if you trim only once.
+The gain moves about 0.27 dB per percent of IREF and 0.06 to 0.07 dB per degree, while the width
+hardly moves. Trim again when the die temperature has moved by more than 30 C since the trim, or
+when IREF may have moved by more than 5%, for example after a change of its own trim. Inside
+those bounds the gain stays within 2.0 dB of its trimmed value, the ripple within 0.8 dB and the
+passband in one piece. A cooler or higher-current filter has more gain and less damping, so trim
+at the coldest expected temperature if you trim only once.
 
 ## Results
 
@@ -192,8 +214,9 @@ them.
 
 The ranges of the specification that the three corners do not cross (slow and cold with
 best-case passives, fast and hot at low supply with worst-case passives, and both process corners
-hot at high supply) are run outside CI by `make crossings`, and doc/crossings.md records them.
-doc/iip3.md compares the model's IIP3 with a two-tone transient of the extracted core at tt.
+hot at high supply) are run outside CI by `make crossings`, and doc/crossings.md records them on
+the design before the coupling network. doc/iip3.md compares the model's IIP3 with a two-tone
+transient of the extracted core at tt, also on that design.
 
 ## The model
 
@@ -201,19 +224,20 @@ model/wt_filter_model.sv is a SystemVerilog real-number model of the filter for 
 simulation. It works on the complex envelope around a carrier (FC, 2.44 GHz by default), with one
 complex state per tank:
 
-    CE_k dV_k/dt = I_k - (G_k(CODE) + j S_k (FC - F_k)) V_k - j B12 V_other - 3/4 A3_k |V_k|^2 V_k
+    CE_k dV_k/dt = I_k - (G_k(CODE) + j S_k (FC - F_k)) V_k - (G12 + j B12) V_other - 3/4 A3_k |V_k|^2 V_k
     I_1 = GM (Vin + 3/4 GM_C3 |Vin|^2 Vin),  I_2 = 0
     Vout = AB (V2 + 3/4 BUF_C3 |V2|^2 V2),   times MUTE_GAIN while MUTE is high
 
 Here S_k = 2 Q_k / (R_k F_k) is the tank's susceptance slope, CE_k = S_k / 2 pi, G_k(CODE) is the
 net conductance 1/R_k at the trim code, moved linearly by the DAC code on each side of it, and
-B12 = -2 pi FC K sqrt(C1 C2) couples the tanks. The model bench (`signoff sim
+B12 = -2 pi FC K sqrt(C1 C2) and G12 couple the tanks. G12 is the real part of the transfer
+admittance, the loss of the T-sections' midpoint resistors seen between the tanks (36 uS at tt). The model bench (`signoff sim
 signoff/wiltune.toml model --corner tt`) fills its parameters at each corner:
 
 | Parameter | From |
 |---|---|
 | F_k, Q_k, R_k | AC of each tank's admittance on the trimmed filter with the other tank shorted, a linear fit over 2.39 to 2.49 GHz |
-| K | the transfer admittance, from tank 1 driven alone |
+| K, G12 | the imaginary and real parts of the transfer admittance Y21, from tank 1 driven alone |
 | G slopes | each tank's conductance at 2.44 GHz at code 0, the trim code and the trim code + 2 |
 | GM | AC of the transconductor alone, its drains held at VDDA, times the pin-to-gate ratio of the filter |
 | AB, MUTE_GAIN | AC of the follower alone into the mixer load, and the filter's output with MUTE high |
@@ -229,6 +253,8 @@ scripts/plot_datasheet.py), with the core extracted and the other blocks schemat
 lists each run.
 
 ![Gain against frequency, trimmed at 2.44 GHz at each corner](gain_corners.png)
+
+![Gain against frequency, trimmed at 2.40, 2.44 and 2.50 GHz in both ranges at each corner](channels.png)
 
 ![Passband centre against VTUNE for each bank at the tt trim code](tuning.png)
 
