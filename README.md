@@ -167,7 +167,7 @@ Records outside CI, each a make target whose run writes its file:
 |---|---|---|
 | doc/main_step.md | the main bench with the coarse wake against the old fine step, every corner | within 0.0001 dB, on the design before this stage |
 | doc/drift.md | `make drift`: gain, width and ripple after a tt trim with IREF at +-5% and the temperature 30 C either way | on the design before the coupling network, tt |
-| doc/crossings.md | `make crossings`: trim, tune, stab, pd and wake at the other crossings of the ranges | on the design before the coupling network; every figure held but tail_ramp at ss_cold_bcs (1.54%), listed in signoff/pending |
+| doc/crossings.md | `make crossings`: trim, tune, stab, pd and wake at the other crossings of the ranges | on the design before the coupling network, where every figure held but tail_ramp at ss_cold_bcs (1.54%). On this design the wake bench alone was run there (`WILTUNE_CORNER=ss_cold_bcs python3 benches/wake.py`): tail_ramp 0.59%, gm_headroom 52.6 mV, trimmed to CW 3 and code 31; the other crossings are not rerun |
 | doc/iip3.md | `make iip3`: two-tone IIP3 of the extracted core beside the model | on the design before this stage; ends with a failure, listed in signoff/pending |
 | doc/main_levels.md | `make main-levels`: the main transient at three tone levels and two phases | on the first schematic; listed in signoff/pending |
 | doc/inductor_coupling.md | `make inductor-coupling`: trims against the inductors' mutual coupling kl at ss_cold and ff_hot, 2.40 and 2.50 GHz, with and without the coupling trim | this design |
