@@ -219,7 +219,9 @@ that failed is listed in signoff/pending. Only SIGNOFF PASS is signed off.
 
 The clean-clone `.ci/run` of commit b3afb32, with an empty HOME on 8 cores, took 1252 s (20.9
 min) of wall time and 6548 s (109.1 min) of CPU time, all that it started counted. Other runs
-at the lowest priority shared the machine with it, so the wall time is an upper bound. It prints
+at the lowest priority shared the machine with it, so the wall time is an upper bound. A second clean-clone
+run, of commit 433bbee, gave the same values.csv and SIGNOFF PASS on both configurations in 1535 s and
+7392 s (123.2 min) of CPU, with other simulations loading the machine harder than in the first run. It prints
 the table below itself (scripts/cpu_table.py, from the CPU that each bench prints and a ledger of
 each `signoff run`). A 2-core machine needs about 55 minutes of wall time for the same CPU.
 
