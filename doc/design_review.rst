@@ -337,7 +337,8 @@ from the seat of the circuit, of each figure's measurement, and of the radio tha
        the width at every channel (finding 36).
      - `make inductor-coupling` (doc/inductor_coupling.md): trims at kl from -0.005 to
        +0.005 at ss_cold and ff_hot, 2.40 and 2.50 GHz, with and without the coupling trim;
-       the datasheet states the largest abs(kl) that keeps every row.
+       the datasheet states the span of kl that keeps every row (0 to +0.001, short of the
+       plan's +-0.001, listed in signoff/pending as kl_budget).
    * - 29
      - The fast, hot, 1.08 V crossing with worst-case passives gives the least AC gain
        anywhere, with no row.

@@ -16,7 +16,9 @@ XB2 T2P T2N B0 B1 B2 VDDA VSS wt_bank
 * fixed tank capacitance
 * Smaller than with a direct coupling MIM, because every arm of the T-sections below loads its
 * tank in the antiphase mode. Tank 2 is 0.4 um narrower because the buffer's gate capacitance
-* loads it more than the transconductor's drains load tank 1.
+* loads it more than the transconductor's drains load tank 1. 34.2 um is the least that still
+* takes tank 2 alone under 2.40 GHz at ff_hot (2.395 GHz, core bench), and it leaves the macro's
+* top centre at 2.519 GHz at ss_cold.
 XF1P T1P VSS cap_cmim w=34.2u l=34.2u
 XF1N T1N VSS cap_cmim w=34.2u l=34.2u
 XF2P T2P VSS cap_cmim w=33.8u l=33.8u
@@ -36,6 +38,9 @@ XF2N T2N VSS cap_cmim w=33.8u l=33.8u
 * proportion, so that the upper mode's damping follows the coupling in every code.
 
 * A: fixed section, the 40 MHz range's coupling with CW at 0
+* Arms of 30 um2 give about 33 MHz of width at CW 0 with BW low (tt). The resistor is 40 um, not
+* the 14 um of l x arm area = 435 um um2, because it also gives back the upper-mode damping of the
+* off switches.
 XAP1 T1P MAP cap_cmim w=5.5u l=5.5u
 XAP2 T2P MAP cap_cmim w=5.5u l=5.5u
 XRAP MAP VSS VSS rppd w=0.5u l=40u b=0
@@ -44,6 +49,9 @@ XAN2 T2N MAN cap_cmim w=5.5u l=5.5u
 XRAN MAN VSS VSS rppd w=0.5u l=40u b=0
 
 * B: range section, on under BW high (80 MHz range)
+* Arms of 56 um2 take the width from about 40 to 80 MHz. The resistor, 0.65 of the area rule,
+* was shortened from 6.2 to 5.0 um on the schematic core until the two modes' loss at code 30
+* agreed within 0.02 mS in both ranges. The switch is about 0.4 um per fF of arm.
 XBP1 T1P MBP cap_cmim w=7.5u l=7.5u
 XBP2 T2P MBP cap_cmim w=7.5u l=7.5u
 XRBP MBP VSS VSS rppd w=0.5u l=5.0u b=0
@@ -53,6 +61,10 @@ XRBN MBN VSS VSS rppd w=0.5u l=5.0u b=0
 XSB MBP SB MBN VSS sg13_lv_nmos w=32u l=0.13u ng=4
 
 * C0: coupling trim LSB, on under CW0 high, in both ranges
+* Arms of 10 um2 move the width by about 7 MHz in the 80 MHz range (6 MHz in the 40 MHz range),
+* so the four CW codes span the spread of width over corners and channels (CW 0 at ss_cold and
+* 2.50 GHz, CW 3 at ff_hot and 2.40 GHz). Resistor at 0.8 of the area rule, as the switched
+* sections give the fixed one's extra damping back.
 XC0P1 T1P M0P cap_cmim w=3.2u l=3.2u
 XC0P2 T2P M0P cap_cmim w=3.2u l=3.2u
 XR0P M0P VSS VSS rppd w=0.5u l=34u b=0
@@ -62,6 +74,7 @@ XR0N M0N VSS VSS rppd w=0.5u l=34u b=0
 XS0 M0P S0 M0N VSS sg13_lv_nmos w=6u l=0.13u ng=1
 
 * C1: coupling trim MSB, twice C0's area, on under CW1 high, in both ranges
+* Resistor and switch scaled from C0's by the arm area.
 XC1P1 T1P M1P cap_cmim w=4.5u l=4.5u
 XC1P2 T2P M1P cap_cmim w=4.5u l=4.5u
 XR1P M1P VSS VSS rppd w=0.5u l=17u b=0

@@ -253,7 +253,7 @@ ngspice prints no CPU time for a plain deck, so the pd rows give its one thread'
 which is more than its CPU time when the machine is loaded. The spec group took 848 s, the
 faults 221 s and the core's configuration about 2 minutes. The trim's AC sweeps take 251 points
 and the tune walk's 301, which give the same codes and figures as 501 and 601 points on the
-schematic core at every corner. One trim search takes 42 to 53 AC runs.
+schematic core at every corner. One trim search at 2.44 GHz takes 42 to 50 AC runs in this run's trim bench.
 
 ## Files
 

@@ -153,10 +153,11 @@ order matters. Centre first at TRIM 0, where every setting is heavily damped, th
 
 In the 80 MHz range there is no back-off. The flat code falls toward the top of the band,
 because the inductor's parallel loss falls with frequency, so every channel gets its own code (at
-tt 36 at 2.40 GHz, 33 at 2.44 GHz and 29 at 2.50 GHz, with CW 2, 1 and 0). One search takes 42 to
-53 AC sweeps on the bench (251 points from 2.15 to 2.75 GHz, 181 points from 1.6 to 3.4 GHz at
-TRIM 0), 20 to 60 s of one core with the extracted core, including the probes that verify it
-(`python3 benches/trim.py` at each corner). Each CW step beyond the first costs 3 to 7 sweeps.
+tt 36 at 2.40 GHz, 33 at 2.44 GHz and 29 at 2.50 GHz, with CW 2, 1 and 0). One search at 2.44 GHz takes 42 to
+50 AC sweeps on the bench (251 points from 2.15 to 2.75 GHz, 181 points from 1.6 to 3.4 GHz at
+TRIM 0), and the trim bench 19 to 51 s of one core with the extracted core, including the probes
+that verify it (the trim bench of the clean-clone CI run in the README, three corners and 20
+mismatch samples). Each CW step beyond the first costs 3 to 7 sweeps.
 
 The centre moves with VTUNE by 0.02 to 0.56 GHz/V, steepest near the channel at tt and ss_cold
 (0.5 to 0.56 GHz/V) and flattest low on the varactor at ff_hot. Your VTUNE source therefore
