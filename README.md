@@ -221,7 +221,9 @@ The clean-clone `.ci/run` of commit b3afb32, with an empty HOME on 8 cores, took
 min) of wall time and 6548 s (109.1 min) of CPU time, all that it started counted. Other runs
 at the lowest priority shared the machine with it, so the wall time is an upper bound. A second clean-clone
 run, of commit 433bbee, gave the same values.csv and SIGNOFF PASS on both configurations in 1535 s and
-7392 s (123.2 min) of CPU, with other simulations loading the machine harder than in the first run. It prints
+7392 s (123.2 min) of CPU, with other simulations loading the machine harder than in the first run. A third, of commit a2b0740
+(comments and text only since), again gave the same values.csv and SIGNOFF PASS on both
+configurations, in 1347 s and 7038 s (117.3 min) of CPU with nothing else running. It prints
 the table below itself (scripts/cpu_table.py, from the CPU that each bench prints and a ledger of
 each `signoff run`). A 2-core machine needs about 55 minutes of wall time for the same CPU.
 
