@@ -395,3 +395,10 @@ from the seat of the circuit, of each figure's measurement, and of the radio tha
        and 2.50 GHz.
      - Project rows width_2440, channel_bw_2400 and channel_bw_2500 (72 to 88 MHz) at every
        corner; `make inductor-coupling`.
+   * - 37
+     - A ground-referred VTUNE detunes as VDDA moves; EN high while VDDD ramps can leave the
+       sequencer in a wrong state.
+     - medium
+     - Datasheet and Pins: derive VTUNE from VDDA or trim again; hold EN low while VDDD
+       comes up.
+     - None; datasheet rules.

@@ -57,13 +57,13 @@ hold both tanks well damped while the code ramps.
 | VDDD | supply | 1.2 V | sequencer supply, kept apart from VDDA |
 | INP, INN | input | AC-coupled | RF input from the LNA, no on-chip termination |
 | OUTP, OUTN | output | AC-coupled | to the mixer, 100 ohm in parallel with 0.3 pF on each side |
-| VTUNE | input | 0.1 to 1.1 V | varactor tuning voltage |
+| VTUNE | input | 0.1 to 1.1 V | varactor tuning voltage; the varactors see VDDA less VTUNE, so derive VTUNE from VDDA, or trim again whenever VDDA has moved since the trim |
 | IREF | input | 20 uA sink | reference current, switched off with EN |
 | BANK[2:0] | input | CMOS | capacitor bank code |
 | BW | input | CMOS | bandwidth range, high for 80 MHz, low for 40 MHz |
 | CW[1:0] | input | CMOS | coupling trim inside the range |
 | TRIM[5:0] | input | CMOS | negative-gm trim code, may change while enabled |
-| EN | input | CMOS, asynchronous | enable; low is power-down |
+| EN | input | CMOS, asynchronous | enable; low is power-down. No power-on reset: hold EN low while VDDD comes up (or drop it once after VDDD is up) before you raise it |
 | CLK | input | 40 MHz | sequencer clock |
 | READY | output | CMOS | high once the output is unmuted |
 

@@ -25,13 +25,13 @@ the drawn resonator core.
 | VDDD | supply | 1.2 V | sequencer supply, kept apart from VDDA |
 | INP, INN | input | AC-coupled | RF input from the LNA, high impedance (no termination) |
 | OUTP, OUTN | output | AC-coupled | to the mixer, designed for 100 ohm in parallel with 0.3 pF on each side |
-| VTUNE | input | 0.1 to 1.1 V | varactor tuning voltage |
+| VTUNE | input | 0.1 to 1.1 V | varactor tuning voltage; the varactors see VDDA less VTUNE, so derive VTUNE from VDDA, or trim again whenever VDDA has moved since the trim |
 | IREF | input | 20 uA sink | reference current; switch it off with EN |
 | BANK[2:0] | input | CMOS | capacitor bank code, higher code is lower frequency |
 | BW | input | CMOS | bandwidth range, high for the 80 MHz range, low for the 40 MHz range |
 | CW[1:0] | input | CMOS | coupling trim inside the range, higher code is wider |
 | TRIM[5:0] | input | CMOS | DAC code for the bandwidth, may change while enabled |
-| EN | input | CMOS, asynchronous | enable; low is power-down |
+| EN | input | CMOS, asynchronous | enable; low is power-down. No power-on reset: hold EN low while VDDD comes up (or drop it once after VDDD is up) before you raise it |
 | CLK | input | 40 MHz | sequencer clock |
 | READY | output | CMOS | high once the output is unmuted |
 
@@ -50,6 +50,9 @@ The sequencer (wt_seq) holds the only state in the macro. You reach it through i
 | READY | 1 | 0 | high in ON |
 
 ## Power-up and power-down
+
+The sequencer has no power-on reset; only EN low resets it. Hold EN low while VDDD comes up (or
+drop it once after VDDD is up) before you raise it.
 
 Set BANK, VTUNE and TRIM from the trim procedure below, start IREF and CLK, then raise EN. Count
 CLK rising edges from the first one after EN rises:
@@ -206,6 +209,9 @@ when IREF may have moved by more than 5%, for example after a change of its own 
 those bounds the gain stays within 2.0 dB of its trimmed value, the ripple within 0.8 dB and the
 passband in one piece. A cooler or higher-current filter has more gain and less damping, so trim
 at the coldest expected temperature if you trim only once.
+
+The varactors see VDDA less VTUNE, so derive VTUNE from VDDA, or trim again whenever VDDA has
+moved since the trim.
 
 ## Results
 
